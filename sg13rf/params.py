@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------
+# params.py  parameter files of blocks and primitives
+# ----------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+
+class ParamError(ValueError):
+    pass
+
+
+def load(path, schema):
+    """Read a designs/*.toml file against a schema of key: (type, check or None)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamError(f"{path}: parameter file does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ParamError(f"{path}: cannot be read: {error}") from None
+    return check(data, schema, str(path))
+
+
+def check(data, schema, where):
+    unknown = sorted(set(data) - set(schema))
+    if unknown:
+        raise ParamError(f"{where}: unknown key '{unknown[0]}'")
+    values = {}
+    for key, (kind, test) in schema.items():
+        if key not in data:
+            raise ParamError(f"{where}: missing key '{key}'")
+        value = data[key]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool) and kind is not bool:
+            raise ParamError(f"{where}: key '{key}' must be {kind.__name__}, not {value!r}")
+        if test is not None:
+            problem = test(value)
+            if problem:
+                raise ParamError(f"{where}: key '{key}' {problem}")
+        values[key] = value
+    return values
+
+
+# ---------------------------------------------------------------- checks
+
+def at_least(low):
+    return lambda value: None if value >= low else f"must be at least {low}, not {value}"
+
+
+def between(low, high):
+    return lambda value: None if low <= value <= high else f"must lie from {low} to {high}, not {value}"
+
+
+def even(value):
+    return None if value % 2 == 0 else f"must be even, not {value}"
+
+
+def all_of(*tests):
+    def test(value):
+        for one in tests:
+            problem = one(value)
+            if problem:
+                return problem
+        return None
+    return test

@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------
+# common.py  shared result type and device loading
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from .. import devices, draw
+from ..netlist import Subckt
+
+
+@dataclass
+class Built:
+    cell: gdstk.Cell
+    subckt: Subckt
+    children: list = field(default_factory=list)
+    info: dict = field(default_factory=dict)
+
+    def write(self, gds_path, spice_path, title):
+        from .. import netlist
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell, *self.cell.dependencies(True))
+        Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
+        Path(spice_path).parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(str(gds_path))
+        netlist.write(spice_path, title, [self.subckt])
+
+
+@dataclass
+class Device:
+    """A cached kit device read back as a gdstk cell, with its pin shapes."""
+    cell: gdstk.Cell
+    pins: dict
+    outline: draw.Box
+
+
+def load_device(name, params):
+    path = devices.fetch_one(name, params)
+    library = gdstk.read_gds(str(path))
+    cell = library.top_level()[0]
+    return Device(cell, pin_shapes(cell), draw.bounding_box(cell))
+
+
+def pin_shapes(cell):
+    """Pin rectangles of a device cell, keyed by layer name, lowest first."""
+    from .. import tech
+    found = {}
+    for metal in draw.METALS:
+        layer, datatype = tech.layer(metal + ".pin")
+        boxes = []
+        for polygon in cell.get_polygons(layer=layer, datatype=datatype):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.append(draw.Box(x0, y0, x1, y1))
+        if boxes:
+            found[metal] = sorted(boxes, key=lambda box: box.y0)
+    return found
+
+
+def region_box(cell, layer_name):
+    from .. import tech
+    layer, datatype = tech.layer(layer_name)
+    polygons = cell.get_polygons(layer=layer, datatype=datatype)
+    if not polygons:
+        raise ValueError(f"cell {cell.name} has nothing on {layer_name}")
+    xs = [x for polygon in polygons for x, _ in polygon.points]
+    ys = [y for polygon in polygons for _, y in polygon.points]
+    return draw.Box(min(xs), min(ys), max(xs), max(ys))

@@ -1,0 +1,37 @@
+# sg13rf
+
+sg13rf is a Python library of RF layout primitives for the IHP SG13G2 BiCMOS kit, and the blocks assembled from them. The first block is a 3.3 V current-steering variable-gain amplifier for a phased-array receive channel. Every primitive places the kit's own device PCells, draws its wiring, dummies, guard rings and pins with gdstk, and writes its SPICE netlist from the same parameter file by separate code, so LVS compares two independent descriptions. A cell is regenerated at a new size by editing its file in designs/ and running make.
+
+The primitives built so far are listed in the following table.
+
+| cell | devices | layout |
+|------|---------|--------|
+| guard_ring | ptap ring | closed ring of Activ, pSD, contacts and Metal1 around a region, tied to VSS |
+| diffpair | npn13G2 | 8 devices of Nx = 2 per side in ABBA and BAAB rows around one centroid, dummies at both row ends, guard ring |
+
+The sizes, benches and limits of each primitive are in doc/primitives.rst, and the review findings of the plan with the test that covers each are in doc/design_review.rst. Every open item is a row of signoff/pending.
+
+## Commands
+
+The two commands are the following. Both install what they need on first use (a Python 3.11 virtual environment in .venv with the pinned packages of requirements.txt).
+
+| command | does |
+|---------|------|
+| `make` | builds every layout and netlist into build/ and signs off the primitives |
+| `make test` | builds every layout and netlist, runs pytest, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
+
+CI runs .ci/run, which checks the tools and calls `make test`.
+
+## Tools
+
+The following tools must be on PATH, with PDK_ROOT naming the folder that holds ihp-sg13g2.
+
+| tool | used for |
+|------|----------|
+| python3.11 | the library and its tests |
+| klayout | the kit's device PCells |
+| ngspice | benches |
+| magic, netgen | extraction and LVS, run by signoff |
+| signoff | sign-off of DRC, LVS, extraction and the specification rows |
+
+`signoff` is the sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
