@@ -13,7 +13,7 @@ from pathlib import Path
 from . import tech
 
 LIBRARY = "SG13_dev"
-CACHE = Path(os.environ.get("SG13RF_BUILD", "build")) / "devices"
+CACHE = Path(os.environ.get("SG13RF_BUILD", Path(__file__).resolve().parents[1] / "build")) / "devices"
 TIMEOUT_S = 600
 
 
@@ -131,6 +131,10 @@ def run(requests, cache):
               "path": str(cache_path(device, params, cache).resolve()),
               "cell": cell_name(device, params)} for device, params in requests]
     names = "; ".join(describe(d, p) for d, p in requests)
+    try:
+        program = klayout_command()
+    except DeviceError as error:
+        raise DeviceError(f"cannot draw {names}: {error}") from None
     with tempfile.TemporaryDirectory(prefix="sg13rf_pcell_") as folder:
         script = Path(folder) / "pcells.py"
         script.write_text(SCRIPT)
@@ -142,7 +146,7 @@ def run(requests, cache):
                            SG13RF_REQUESTS=str(request_file),
                            SG13RF_LIBRARY=LIBRARY)
         try:
-            result = subprocess.run([klayout_command(), "-zz", "-r", str(script)],
+            result = subprocess.run([program, "-zz", "-r", str(script)],
                                     env=environment, capture_output=True, text=True,
                                     timeout=TIMEOUT_S)
         except subprocess.TimeoutExpired:

@@ -72,9 +72,9 @@ def wire(cell, layer_name, start, end, width):
 
 def ring(cell, layer_name, outer, width):
     """Closed rectangular ring of four overlapping bars inside the outer box."""
-    inner = outer.grow(-width)
-    if inner.width <= 0 or inner.height <= 0:
+    if 2 * width >= min(outer.width, outer.height):
         raise ValueError(f"ring on {layer_name} of width {width} does not fit in {outer}")
+    inner = outer.grow(-width)
     rect(cell, layer_name, Box(outer.x0, outer.y0, outer.x1, inner.y0))
     rect(cell, layer_name, Box(outer.x0, inner.y1, outer.x1, outer.y1))
     rect(cell, layer_name, Box(outer.x0, outer.y0, inner.x0, outer.y1))

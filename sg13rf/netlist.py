@@ -4,7 +4,7 @@
 
 import re
 
-NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_!]*$")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_!]*")
 
 
 class NetlistError(ValueError):
@@ -32,6 +32,9 @@ class Subckt:
             raise NetlistError(f"subcircuit {self.name} has two instances named {name}")
         for node in nodes:
             check_name(node, "node")
+        check_name(model, "model")
+        for key in params:
+            check_name(key, "parameter")
         self.names.add(name.upper())
         words = [name, *nodes, model] + [f"{key}={format_value(value)}" for key, value in params.items()]
         self.lines.append(" ".join(words))
@@ -45,7 +48,7 @@ class Subckt:
 
 
 def check_name(name, kind):
-    if not isinstance(name, str) or not NAME.match(name):
+    if not isinstance(name, str) or not NAME.fullmatch(name):
         raise NetlistError(f"bad {kind} name {name!r}")
 
 

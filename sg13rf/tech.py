@@ -104,7 +104,7 @@ def rule(name, kit=KIT):
     key = name.replace(".", "_")
     table = rules(kit)
     value = table.get(key)
-    if not isinstance(value, (int, float)):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise TechError(f"kit {kit} has no numeric rule {name}")
     return float(value)
 

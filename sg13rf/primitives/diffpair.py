@@ -60,8 +60,7 @@ def ring_bar(device_cell):
     """Width of the substrate ring that the npn13G2 PCell draws around itself."""
     layer, datatype = tech.layer("Activ.drawing")
     widest = max(device_cell.get_polygons(layer=layer, datatype=datatype),
-                 key=lambda polygon: polygon.area() if False else
-                 (polygon.bounding_box()[1][0] - polygon.bounding_box()[0][0]))
+                 key=lambda polygon: polygon.bounding_box()[1][0] - polygon.bounding_box()[0][0])
     xs = sorted({round(x, 4) for x, _ in widest.points})
     if len(xs) < 4:
         raise LayoutError(f"{device_cell.name}: no substrate ring found on Activ")

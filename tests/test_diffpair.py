@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------
+# test_diffpair.py  common-centroid pair placement, ring and netlist
+# ----------------------------------------------------------------------
+
+import gdstk
+import pytest
+
+from sg13rf import draw, params, tech
+from sg13rf.primitives import diffpair
+
+SIDES = {"A": ["C1", "B1", "E1", "VSS"], "B": ["C2", "B2", "E2", "VSS"], "D": ["VSS"] * 4}
+
+
+@pytest.fixture(scope="module")
+def values(designs):
+    return params.load(designs / "diffpair.toml", diffpair.SCHEMA)
+
+
+@pytest.fixture(scope="module")
+def built(values):
+    return diffpair.build(values)
+
+
+def centroid_offset(placements):
+    (ax, ay), (bx, by) = (diffpair.centroid(placements, role) for role in "AB")
+    return abs(ax - bx), abs(ay - by)
+
+
+def inside(box, outer):
+    return (box.x0 >= outer.x0 - 1e-9 and box.y0 >= outer.y0 - 1e-9
+            and box.x1 <= outer.x1 + 1e-9 and box.y1 <= outer.y1 + 1e-9)
+
+
+# ---------------------------------------------------------------- centroid
+
+def test_centroids_coincide(built):
+    dx, dy = centroid_offset(built.info["placements"])
+    assert dx <= tech.grid()
+    assert dy <= tech.grid()
+
+
+def test_centroid_check_sees_moved_device(built):
+    pitch_x, _ = built.info["pitch"]
+    placements = [dict(placement) for placement in built.info["placements"]]
+    moved = next(placement for placement in placements if placement["role"] == "A")
+    x, y = moved["center"]
+    moved["center"] = (x + pitch_x, y)
+    dx, dy = centroid_offset(placements)
+    assert dx > tech.grid()
+    assert dy <= tech.grid()
+
+
+def test_centroid_needs_role(built):
+    with pytest.raises(diffpair.LayoutError, match="no device has role C"):
+        diffpair.centroid(built.info["placements"], "C")
+
+
+# ---------------------------------------------------------------- placement
+
+def test_dummy_at_row_ends(built, values):
+    rows = {}
+    for placement in built.info["placements"]:
+        rows.setdefault(placement["row"], []).append(placement)
+    assert sorted(rows) == list(range(values["rows"]))
+    for row in rows.values():
+        row.sort(key=lambda placement: placement["column"])
+        assert row[0]["role"] == "D"
+        assert row[-1]["role"] == "D"
+        assert [placement["role"] for placement in row[1:-1]].count("D") == 0
+
+
+def test_device_counts(built):
+    assert built.info["counts"] == {"A": 8, "B": 8, "D": 4}
+    assert len(built.cell.references) == 20
+    assert len({reference.cell.name for reference in built.cell.references}) == 1
+
+
+def test_devices_inside_ring(built, values):
+    inner = built.info["ring"].grow(-values["ring_width_um"])
+    for reference in built.cell.references:
+        (x0, y0), (x1, y1) = reference.bounding_box()
+        assert inside(draw.Box(x0, y0, x1, y1), inner), (reference.origin, inner)
+
+
+def test_ring_box_is_drawn_ring(built):
+    layer, datatype = tech.layer("Activ.drawing")
+    points = [point for polygon in built.cell.get_polygons(depth=0, layer=layer, datatype=datatype)
+              for point in polygon.points]
+    x0, y0 = min(x for x, _ in points), min(y for _, y in points)
+    x1, y1 = max(x for x, _ in points), max(y for _, y in points)
+    ring = built.info["ring"]
+    assert (x0, y0, x1, y1) == pytest.approx((ring.x0, ring.y0, ring.x1, ring.y1))
+
+
+# ---------------------------------------------------------------- netlist
+
+def test_netlist_ports(built):
+    assert built.subckt.ports == ["C1", "C2", "B1", "B2", "E1", "E2", "VSS"]
+    assert built.subckt.text().splitlines()[0] == ".subckt diffpair C1 C2 B1 B2 E1 E2 VSS"
+
+
+def test_netlist_follows_placement(built):
+    lines = built.subckt.lines
+    placements = built.info["placements"]
+    assert len(lines) == len(placements)
+    for placement, line in zip(placements, lines):
+        words = line.split()
+        assert words[1:5] == SIDES[placement["role"]], (placement, line)
+        assert words[5:] == ["npn13G2", "Nx=2"]
+
+
+def test_netlist_counts(built):
+    nodes = [tuple(line.split()[1:5]) for line in built.subckt.lines]
+    assert nodes.count(tuple(SIDES["A"])) == 8
+    assert nodes.count(tuple(SIDES["B"])) == 8
+    assert nodes.count(tuple(SIDES["D"])) == 4
+
+
+# ---------------------------------------------------------------- arrangement
+
+def test_arrangement_four_per_side():
+    assert diffpair.arrangement(4, 2, 1) == [
+        ["D", "A", "B", "B", "A", "D"],
+        ["D", "B", "A", "A", "B", "D"],
+    ]
+
+
+@pytest.mark.parametrize("units, rows, dummies", [(4, 2, 1), (8, 2, 1), (8, 4, 2), (12, 2, 1)])
+def test_arrangement_balanced(units, rows, dummies):
+    grid = diffpair.arrangement(units, rows, dummies)
+    assert len(grid) == rows
+    for role in "AB":
+        cells = [(row, column) for row, roles in enumerate(grid)
+                 for column, one in enumerate(roles) if one == role]
+        assert len(cells) == units
+        mean = (sum(row for row, _ in cells) / units, sum(column for _, column in cells) / units)
+        assert mean == pytest.approx(((rows - 1) / 2, (len(grid[0]) - 1) / 2))
+
+
+@pytest.mark.parametrize("units, rows", [(6, 2), (2, 2), (8, 3), (10, 2), (4, 4)])
+def test_arrangement_rejects(units, rows):
+    with pytest.raises(diffpair.LayoutError, match="do not fill"):
+        diffpair.arrangement(units, rows, 1)
+
+
+# ---------------------------------------------------------------- ring bar
+
+def ring_polygon(outer, width, layer, datatype):
+    (x0, y0), (x1, y1) = outer
+    hole = gdstk.rectangle((x0 + width, y0 + width), (x1 - width, y1 - width))
+    return gdstk.boolean(gdstk.rectangle(*outer), hole, "not", layer=layer, datatype=datatype)[0]
+
+
+@pytest.mark.parametrize("ring_first", [True, False])
+def test_ring_bar_picks_widest(ring_first):
+    layer, datatype = tech.layer("Activ.drawing")
+    ring = ring_polygon(((0, 0), (8, 6)), 0.5, layer, datatype)
+    emitter = gdstk.rectangle((3, 2), (5, 4), layer=layer, datatype=datatype)
+    cell = gdstk.Cell("device")
+    cell.add(*([ring, emitter] if ring_first else [emitter, ring]))
+    bar, box = diffpair.ring_bar(cell)
+    assert bar == pytest.approx(0.5)
+    assert (box.x0, box.y0, box.x1, box.y1) == pytest.approx((0, 0, 8, 6))
+
+
+def test_ring_bar_needs_ring():
+    layer, datatype = tech.layer("Activ.drawing")
+    cell = gdstk.Cell("device")
+    cell.add(gdstk.rectangle((0, 0), (8, 6), layer=layer, datatype=datatype))
+    with pytest.raises(diffpair.LayoutError, match="no substrate ring"):
+        diffpair.ring_bar(cell)
