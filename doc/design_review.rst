@@ -37,11 +37,10 @@ every covering run not built yet.
      - Compression bench on the schematic at the three corners, with and
        without the halved_degeneration patch, then the halved_degeneration
        fault entry on the extracted netlist. Not built yet, tracked by
-       ``vga:spec:p1db/schematic``, ``vga:spec:p1db``,
-       ``vga:faults:halved_degeneration`` and
+       ``vga:spec:p1db/schematic``, ``vga:spec:p1db`` and
        ``unbuilt:fault:halved_degeneration``. The pair is the diffpair
-       primitive (designs/diffpair.toml), being built now and tracked by
-       ``unbuilt:cell:diffpair``. No row limits the code-15 gain.
+       primitive (designs/diffpair.toml), signed off alone in
+       signoff/primitives.toml. No row limits the code-15 gain.
    * - R2
      - high
      - Removing one unit device from finger f3 changes the range by under
@@ -56,10 +55,10 @@ every covering run not built yet.
        patch the parameter file and have a build step that regenerates the
        layout and the netlist.
      - The dropped_finger and dropped_unit fault entries. Not built yet,
-       tracked by ``vga:faults:dropped_finger``,
-       ``vga:faults:dropped_unit``, ``unbuilt:fault:dropped_finger`` and
+       tracked by ``unbuilt:fault:dropped_finger`` and
        ``unbuilt:fault:dropped_unit``. A single device missing from the
-       layout alone is left to the block's LVS, tracked by ``vga:lvs``.
+       layout alone is left to the block's LVS, which comes with the
+       block's layout (``unbuilt:cell:vga``).
    * - R3
      - medium
      - The mismatch budget left out the HBT mismatch of the kit (an area
@@ -73,9 +72,10 @@ every covering run not built yet.
        300-sample run with a fresh seed. Not built yet. The row is tracked by
        ``vga:spec:gain_mismatch`` and ``vga:spec:gain_mismatch/schematic``,
        and no pending row tracks the 300-sample run. At primitive level the
-       diffpair offset bench (benches/diffpair_offset.sp, 3 sigma input
-       offset over 30 mismatch samples) in signoff/primitives.toml is being
-       built with the pair, tracked by ``unbuilt:cell:diffpair``.
+       pair_offset row of signoff/primitives.toml (benches/diffpair_offset.sp)
+       holds the 3 sigma input offset over 30 samples to 7.0 mV, which
+       doc/primitives.rst derives from a 0.10 dB share of the budget, and a
+       300-sample run of the extracted pair is reported there.
    * - R4
      - medium
      - With separate S and SB pins, both low connects VBH to VBL through four
@@ -86,7 +86,8 @@ every covering run not built yet.
        3.3 V inverters. A level shifter comes with the standard-cell decoder.
      - The op bench prints both base levels of every finger at every code
        and checks that they are complementary, and LVS checks the port list.
-       Not built yet. LVS is tracked by ``vga:lvs``, the switches and
+       Not built yet. LVS comes with the block's layout
+       (``unbuilt:cell:vga``), the switches and
        inverters by ``unbuilt:cell:steering_switch`` and the level shifter
        by ``unbuilt:cell:decoder_stdcell``. The base-level check has no
        pending row of its own and comes with the op bench of
@@ -123,4 +124,4 @@ every covering run not built yet.
        of each step.
      - CI step times printed by .ci/run and recorded with each landing. Not
        built yet, and no pending row tracks it. The first extracted run time
-       waits on the block's extraction, tracked by ``vga:pex``.
+       waits on the block's layout and extraction (``unbuilt:cell:vga``).

@@ -1,0 +1,290 @@
+.. ----------------------------------------------------------------------
+.. primitives.rst  primitive cells, benches and limits
+.. ----------------------------------------------------------------------
+
+Primitive Cells
+===============
+
+1 Library
+---------
+
+Every primitive places the kit's own device PCells (library SG13_dev, run in
+``klayout -zz``) and draws its wiring, dummies, guard ring and pins with
+gdstk. Rule values are read by name from the kit's DRC rule JSON and layer
+numbers from the kit's layer properties, and every coordinate is snapped to
+the 5 nm grid. The netlist of each cell is written from its parameter file
+in designs/ by separate code, so LVS compares two independent descriptions.
+Every port is a pin shape and a text label on metal in the top cell.
+
+The primitives built so far are listed in the following table, with the
+area that signoff reports for the layout.
+
+==========  ==============================  ==========
+cell        parameter file                  area
+==========  ==============================  ==========
+guard_ring  designs/guard_ring.toml         253 um2
+diffpair    designs/diffpair.toml           1,260 um2
+==========  ==============================  ==========
+
+The areas are from ``signoff run signoff/primitives.toml`` of 2026-12-19.
+A layout and netlist of both cells are written in 4.5 s from an empty
+device cache and in 0.3 s from a filled one (``python -m sg13rf.build``,
+same date, 8-core machine).
+
+2 Guard ring (guard_ring)
+-------------------------
+
+The guard ring is a closed ptap ring of Activ, pSD, contacts and Metal1
+around a given region, tied to VSS. The Activ and Metal1 bars are
+ring_width_um wide, pSD encloses Activ by the pSD.c1 rule on both edges,
+and contacts fill every bar at the Cnt.b1 spacing. The generator is also
+called by every primitive that holds npn13G2 devices.
+
+The standalone cell is a ring around an empty region of
+region_width_um by region_height_um, with one pin, VSS. It is clean in the
+kit's DRC deck and extracts in signoff. Its LVS stays open in
+signoff/pending, because signoff's LVS fails a cell whose schematic holds no
+device, and the ring has none by design. tests/test_guard_ring.py stands in
+for it: it checks that Activ, pSD and Metal1 each merge into exactly one
+polygon with one hole and that the VSS label lies on the Metal1 ring, and
+it fails on a ring with one bar removed and on a ring with a one-grid gap.
+
+3 Differential pair (diffpair)
+------------------------------
+
+3.1 Design
+~~~~~~~~~~
+
+The diffpair cell is the input pair of the VGA. Each side has 8 npn13G2
+devices with Nx = 2 (findings R1 and R3 of the design review), placed in
+two rows of the common-centroid patterns ABBA ABBA and BAAB BAAB, so the
+centroids of the two sides coincide in both axes. Each row ends in one
+shorted dummy device at both ends. Neighbouring devices share the
+substrate ring that the PCell draws around each device, so the array pitch
+is 7.65 um by 6.21 um.
+
+Six Metal3 buses run over each row, one for each of C1, C2, E1, E2, B1
+and B2. The emitters reach their bus through Via2 from the PCell's Metal2
+emitter plate, and the collectors and bases through Via1 and a Metal2
+riser. The second row swaps the order of the buses of the two sides, so
+both sides see the same wiring. Metal4 straps over the dummy columns at both
+ends join the buses of the two rows. A guard ring of 0.8 um encloses the
+array 0.6 um outside the device rings, and the dummies are tied to it on
+Metal2.
+
+The pins are listed in the following table, in subcircuit order.
+
+=========  ==========================================
+pin        description
+=========  ==========================================
+C1, C2     collectors of side 1 and side 2
+B1, B2     bases of side 1 and side 2
+E1, E2     emitters of side 1 and side 2
+VSS        ground, substrate, guard ring and dummies
+=========  ==========================================
+
+The parameters are listed in the following table.
+
+===============  =======  ==================================================
+key              default  meaning
+===============  =======  ==================================================
+nx               2        emitters of each device (Nx of the PCell)
+units_per_side   8        devices on each side
+rows             2        rows of devices, even
+dummies_per_end  1        dummy devices at each end of a row
+ring_width_um    0.8      width of the guard ring
+ring_gap_um      0.6      space from the device rings to the guard ring
+bus_width_um     0.5      width of the Metal3 buses
+strap_width_um   0.8      width of the Metal4 straps
+===============  =======  ==================================================
+
+3.2 Testbenches
+~~~~~~~~~~~~~~~
+
+Both testbenches bias the cell as the VGA does. The bases are held at a
+common mode of 1.5 V by ideal sources, each emitter pin returns through its
+own 14 ohm resistor to a common tail node, and one ideal sink draws the full
+6 mA from that node. A single sink is used because a 3 mA sink on each side
+would hold the two collector currents equal at every input, so the crossing
+that defines the offset would not exist. The collectors return to the supply
+through equal 470 ohm resistors and zero-volt sources that read the collector
+currents. The device Vce is then 1.20 V at tt, 1.16 V at slow_hot and
+1.25 V at fast_cold, and stays between 1.06 V and 1.34 V over the offset
+sweep.
+
+The figures are defined in the following table.
+
+=============  ===================  ==================================================
+figure         testbench            definition
+=============  ===================  ==================================================
+offset_mv      diffpair_offset.sp   v(B1) - v(B2) at which I(C1) = I(C2), read from a
+                                    301-point sweep of -15 mV to +15 mV
+split_pct      diffpair_split.sp    100 (I(C1) - I(C2)) / (I(C1) + I(C2)) at zero
+                                    differential input, signed
+split_abs_pct  diffpair_split.sp    absolute value of split_pct
+=============  ===================  ==================================================
+
+A negative split_pct means that side 1 carries less current, which is the
+sign of a longer emitter path on side 1.
+
+3.3 Offset from the HBT mismatch model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's mismatch library gives every npn13G2 instance an area factor
+agauss(1, 0.1, 1), which has a sigma of 10 %. The factor scales IS, IKF and
+the other model currents and divides RE and RTH. The 8 devices of one side
+act as one device whose area is the sum of their factors, so the relative
+area difference between the two sides has a sigma of
+0.1 x sqrt(2/8) = 5.0 %.
+
+At equal collector currents the input offset is k times the relative area
+difference. The terms of k are listed in the following table, for 3 mA per
+side at 27 C.
+
+=========================  ==========================================  =========
+term                       expression                                  value
+=========================  ==========================================  =========
+saturation current         1.08 x NF x VT                              28.4 mV
+model emitter resistance   IE x 7.13 ohm x 4 / Nx / 8                  5.3 mV
+self-heating               -0.92 mV/K x 0.45 mW x 6.08 K/mW            -2.5 mV
+k                          sum                                         31.2 mV
+=========================  ==========================================  =========
+
+The factor 1.08 is the high-injection term, because each device runs at
+0.083 of its IKF and IKF scales with the area factor. The self-heating term
+opposes the other two. At equal side currents the devices of the larger side
+have the lower RTH, so they run cooler and need more VBE. The temperature
+slope of VBE at this bias is taken from the model (emitter node 0.632 V at
+-40 C and 0.747 V at 85 C).
+
+The expected offset is therefore 1.56 mV for one sigma and 4.7 mV for
+3 sigma. A deterministic check that raises the area factor of all 8 side-1
+devices by 1 % moves the crossing by -0.311 mV, which is 31.3 mV per unit
+of relative area, and 33.6 mV with self-heating switched off.
+
+3.4 Limits
+~~~~~~~~~~
+
+3.4.1 Offset
+^^^^^^^^^^^^
+
+The same area factors set the model emitter resistance of each side,
+7.13 ohm x 4 / Nx divided by the area sum of its 8 devices, which is
+1.78 ohm at nominal. The total emitter resistance RT of one side in the VGA
+is 14 ohm + 1.8 ohm + VT / 3 mA = 24.4 ohm, and the differential gain is
+2 RL / (RT1 + RT2). The gain of an instance therefore follows the sum of the
+two side area deviations, while the offset follows their difference. Both
+have the same sigma and are independent, so the 3 sigma gain difference
+between two VGA instances that comes from the pair is 0.0144 dB per mV of
+3 sigma offset, from the following ratio.
+
+  8.69 dB x 1.78 ohm / (sqrt(2) x k x RT) = 0.0144 dB/mV
+
+The expected pair offset stands for 0.067 dB.
+
+The pair is given 0.10 dB of the 0.5 dB gain-mismatch budget. This is
+1.5 times its expected share, which covers the spread of a 30-sample
+estimate with a wide margin, and it uses only 4 % of the budget's variance.
+The other contributors combine in quadrature with it, so 0.49 dB remains
+for the rppd degeneration and load pairs, the tail mirror and the spread of
+the VGA's own 30-sample estimate. The resulting limit is a 3 sigma offset of
+at most 7.0 mV. The extracted emitter wiring carries no area factor, so it
+adds little to the random offset, and its systematic part is held by the
+split row.
+
+3.4.2 Current split
+^^^^^^^^^^^^^^^^^^^
+
+On the schematic the split is zero by symmetry, so on the extracted netlist
+every part of it comes from the wiring. An extra emitter resistance on one
+side moves the split by 100 / (2 x RT) % per ohm, where RT is the bench's
+total emitter resistance per side. The sensitivities found by adding
+0.25 ohm to one degeneration resistor are given in the following table.
+
+===========  ================  ===========================
+corner       split per ohm     emitter difference at 0.5 %
+===========  ================  ===========================
+tt           1.95 %            0.26 ohm
+slow_hot     1.79 %            0.28 ohm
+fast_cold    2.17 %            0.23 ohm
+===========  ================  ===========================
+
+The limit is a split_abs_pct of at most 0.5 % at every corner. At the most
+sensitive corner this is an emitter wiring difference of 0.23 ohm, which
+with 3 mA is an input offset of 0.7 mV. That is under half the random
+offset sigma, so the systematic part stays small next to the mismatch row,
+and a mirrored common-centroid layout is expected to stay well below it.
+
+Note that the split is almost blind to the collector and base wiring.
+One ohm in series with C1 moves it by 0.004 % (through Vce, the Early
+voltage and self-heating), and one ohm in series with B1 by 0.002 %. The
+collector wiring is harmless in the VGA, because the collectors feed the
+cascode emitters, and the base wiring is part of the input network.
+
+The proposed rows are listed in the following table. split_pct is printed
+for its sign and gets no row.
+
+===========  ============================  ===================  ==========  =======================
+row          figure                        statistic            limit       corners
+===========  ============================  ===================  ==========  =======================
+pair_offset  diffpair_offset.offset_mv     3 sigma, 30 samples  max 7.0 mV  tt
+pair_split   diffpair_split.split_abs_pct  every run            max 0.5 %   tt, slow_hot, fast_cold
+===========  ============================  ===================  ==========  =======================
+
+3.5 Results
+~~~~~~~~~~~
+
+The rows measured by ``signoff run signoff/primitives.toml`` of 2026-12-19
+on the netlist that Magic extracted from the layout (with wiring
+capacitance) are given in the following table.
+
+===========  =========================  ==================  ==========
+row          condition                  measured            limit
+===========  =========================  ==================  ==========
+pair_offset  tt, 3 sigma of 30 samples  5.86 mV             max 7.0 mV
+pair_split   tt                         2.9e-12 %           max 0.5 %
+pair_split   slow_hot                   2.1e-12 %           max 0.5 %
+pair_split   fast_cold                  2.0e-12 %           max 0.5 %
+===========  =========================  ==================  ==========
+
+signoff uses the seeds 1 to 30. The 30 samples have a mean of 0.03 mV and a
+sigma of 1.95 mV. The same extracted netlist was run standalone with
+ngspice-45 for the 300 seeds 101 to 400, which gave a sigma of 1.69 mV and a
+3 sigma offset of 5.07 mV. Over the ten 30-seed blocks of that run the
+3 sigma figure ranged from 3.75 mV to 5.95 mV, so the 30 seeds of signoff
+sit near the top of the spread and the hand value of 4.7 mV lies inside it.
+
+Magic extracts no wire resistance on the npn13G2 terminals, so the split
+on the extracted netlist is zero to the simulator's precision and the row
+cannot yet see an emitter wiring difference. The row is kept so that it
+holds the layout once the extraction gives those wires resistance.
+
+Both testbenches were also run standalone during design on a schematic
+stand-in of the cell (16 devices and 2 shorted dummies, no wiring), with
+the kit's HBT corner libraries and the seed set by .option seed. The offset
+results are given in the following table, with sigma as the sample standard
+deviation.
+
+==================================  =====  =========  =========  ========
+run                                 runs   mean       sigma      3 sigma
+==================================  =====  =========  =========  ========
+offset_mv, tt, seeds 1 to 30        30     0.24 mV    1.32 mV    3.95 mV
+offset_mv, tt, seeds 1001 to 1300   299    0.09 mV    1.56 mV    4.69 mV
+==================================  =====  =========  =========  ========
+
+Seed 1234 gave no figure (section 3.6). The stand-in numbers its devices
+in another order than the extracted netlist, so the same seed draws
+different area factors for the same device, and the 3 sigma figures of the
+two seed ranges differ for that reason.
+
+3.6 Convergence
+~~~~~~~~~~~~~~~
+
+The first operating point of the npn13G2 model does not always converge by
+plain Newton iteration. At 85 C every run of the split testbench prints the
+model's "temperature limiting function received NaN" note and recovers by
+gmin stepping. Under mismatch a shorted dummy device with an area factor
+below about 0.83 does the same, which affected 36 of 330 samples. In one of
+them (seed 1234) gmin stepping, source stepping and the transient operating
+point all failed, so that run produced no figure. The runs that recovered
+gave the same offset as runs with the dummy mismatch switched off.
