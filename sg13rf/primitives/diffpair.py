@@ -112,13 +112,16 @@ def build(values):
     counts = {"A": 0, "B": 0, "D": 0}
     side = {"A": "1", "B": "2"}
 
+    # odd rows swap the track order so both sides see the same wiring
+    def row_tracks(row):
+        first, second = ("1", "2") if row % 2 == 0 else ("2", "1")
+        return {"C" + first: c_low, "C" + second: c_high,
+                "E" + first: e_low, "E" + second: e_high,
+                "B" + first: b_high, "B" + second: b_low}
+
     for row, roles in enumerate(grid):
         oy = -row * pitch_y
-        # odd rows swap the track order so both sides see the same wiring
-        first, second = ("1", "2") if row % 2 == 0 else ("2", "1")
-        tracks = {"C" + first: c_low, "C" + second: c_high,
-                  "E" + first: e_low, "E" + second: e_high,
-                  "B" + first: b_high, "B" + second: b_low}
+        tracks = row_tracks(row)
         for column, role in enumerate(roles):
             ox = column * pitch_x
             draw.place(cell, device.cell, (ox, oy))
@@ -138,7 +141,7 @@ def build(values):
             emitter_via(cell, emitter, tracks["E" + s], ox, oy)
 
         # buses across the whole row
-        for net, track in tracks.items():
+        for track in tracks.values():
             draw.rect(cell, "Metal3", draw.Box(bus_x0, track.y0 + oy, bus_x1, track.y1 + oy))
 
     top = activ.y1 - bar
@@ -148,11 +151,8 @@ def build(values):
             x0 = tech.snap(strap_x[end_column] + index * strap_pitch)
             strap_box = draw.rect(cell, "Metal4", draw.Box(x0, bottom, x0 + strap, top))
             for row in range(values["rows"]):
-                oy = -row * pitch_y
-                first, second = ("1", "2") if row % 2 == 0 else ("2", "1")
-                track = {"C" + first: c_low, "C" + second: c_high, "E" + first: e_low,
-                         "E" + second: e_high, "B" + first: b_high, "B" + second: b_low}[net]
-                joint = draw.Box(strap_box.x0, track.y0 + oy, strap_box.x1, track.y1 + oy)
+                track = row_tracks(row)[net].moved(0, -row * pitch_y)
+                joint = draw.Box(strap_box.x0, track.y0, strap_box.x1, track.y1)
                 draw.cut_array(cell, "Via3", joint.grow(-draw.enclosure("Via3")))
             if end_column == 0:
                 draw.pin(cell, "Metal4", draw.Box(strap_box.x0, top - strap, strap_box.x1, top), net)
