@@ -70,8 +70,9 @@ for request in requests:
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
     options.format = "GDS2"
-    layout.write(path + ".tmp", options)
-    os.replace(path + ".tmp", path)
+    partial = "%s.%d.tmp" % (path, os.getpid())
+    layout.write(partial, options)
+    os.replace(partial, path)
     print("OK %s %s" % (name, path))
 sys.exit(1 if failed else 0)
 '''
