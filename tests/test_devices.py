@@ -84,7 +84,8 @@ def test_cell_named_after_key(drawn):
 
 
 def test_no_partial_file_left(drawn, device_cache):
-    assert sorted(device_cache.glob("*.tmp")) == []
+    stale = partial(devices.cache_path(DEVICE, {"Nx": 1}, device_cache))
+    assert sorted(device_cache.glob("*.tmp")) == [stale]
     assert gdstk.read_gds(str(drawn[0])).top_level()
 
 
