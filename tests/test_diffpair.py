@@ -6,7 +6,7 @@ import gdstk
 import pytest
 
 from sg13rf import draw, params, tech
-from sg13rf.primitives import diffpair
+from sg13rf.primitives import diffpair, hbt
 
 SIDES = {"A": ["C1", "B1", "E1", "VSS"], "B": ["C2", "B2", "E2", "VSS"], "D": ["VSS"] * 4}
 
@@ -158,7 +158,7 @@ def test_ring_bar_picks_widest(ring_first):
     emitter = gdstk.rectangle((3, 2), (5, 4), layer=layer, datatype=datatype)
     cell = gdstk.Cell("device")
     cell.add(*([ring, emitter] if ring_first else [emitter, ring]))
-    bar, box = diffpair.ring_bar(cell)
+    bar, box = hbt.ring_bar(cell)
     assert bar == pytest.approx(0.5)
     assert (box.x0, box.y0, box.x1, box.y1) == pytest.approx((0, 0, 8, 6))
 
@@ -167,5 +167,5 @@ def test_ring_bar_needs_ring():
     layer, datatype = tech.layer("Activ.drawing")
     cell = gdstk.Cell("device")
     cell.add(gdstk.rectangle((0, 0), (8, 6), layer=layer, datatype=datatype))
-    with pytest.raises(diffpair.LayoutError, match="no substrate ring"):
-        diffpair.ring_bar(cell)
+    with pytest.raises(hbt.LayoutError, match="no substrate ring"):
+        hbt.ring_bar(cell)
