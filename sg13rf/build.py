@@ -8,11 +8,12 @@ import time
 from pathlib import Path
 
 from . import params
-from .primitives import diffpair, guard_ring
+from .primitives import diffpair, guard_ring, steering_quad
 
 PRIMITIVES = {
     "guard_ring": guard_ring,
     "diffpair":   diffpair,
+    "steering_quad": steering_quad,
 }
 
 

@@ -101,7 +101,7 @@ def build(values):
             ox = column * pitch_x
             draw.place(cell, hbt.cell, (ox, oy))
             counts[role] += 1
-            placements.append({"role": role, "row": row, "column": column,
+            placements.append({"role": role, "dummy": role == "D", "row": row, "column": column,
                                "center": hbt.center(ox, oy), "origin": (ox, oy)})
             if role == "D":
                 subckt.add(f"XD{counts['D']}", ["VSS", "VSS", "VSS", "VSS"], "npn13G2", Nx=values["nx"])

@@ -122,7 +122,7 @@ def tie_dummy(cell, hbt, ox, oy):
 def tie_dummies_to_ring(cell, hbt, placements, region, outer):
     """Metal2 from each end dummy to the side of the ring, Via1 down onto it."""
     for placement in placements:
-        if placement["role"] != "D":
+        if not placement["dummy"]:
             continue
         ox, oy = placement["origin"]
         body = hbt.plate.moved(ox, oy)
