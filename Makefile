@@ -6,14 +6,14 @@ SHELL     := /bin/bash
 PYTHON311 ?= python3.11
 VENV      := .venv
 PYTHON    := $(VENV)/bin/python
-CELLS     := guard_ring diffpair
+CELLS     := guard_ring diffpair steering_quad
 
 export PYTHONPATH := $(CURDIR)
 
 # step name, command: runs it and prints its time
 timed = start=$$SECONDS; $(2); status=$$?; echo "==== $(1) took $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all cells signoff test pytest clean
+.PHONY: all cells signoff test pytest clean check-rings
 
 all: cells signoff
 
@@ -29,6 +29,11 @@ $(VENV)/stamp: requirements.txt
 cells: $(VENV)/stamp
 	$(PYTHON) -m sg13rf.build $(CELLS)
 
+# ---------------------------------------------------------------- own checks
+
+check-rings: cells
+	$(PYTHON) -m sg13rf.checks.rings $(CELLS:%=build/gds/%.gds)
+
 # ---------------------------------------------------------------- sign-off
 
 signoff: cells
@@ -42,6 +47,7 @@ pytest: $(VENV)/stamp
 test: $(VENV)/stamp
 	@$(call timed,cells,$(MAKE) --no-print-directory cells)
 	@$(call timed,pytest,$(MAKE) --no-print-directory pytest)
+	@$(call timed,check-rings,$(MAKE) --no-print-directory check-rings)
 	@failed=0; \
 	for config in primitives vga; do \
 	    ( $(call timed,signoff $$config,signoff run signoff/$$config.toml) ) || failed=1; \
