@@ -19,17 +19,28 @@ Every port is a pin shape and a text label on metal in the top cell.
 The primitives built so far are listed in the following table, with the
 area that signoff reports for the layout.
 
-==========  ==============================  ==========
-cell        parameter file                  area
-==========  ==============================  ==========
-guard_ring  designs/guard_ring.toml         253 um2
-diffpair    designs/diffpair.toml           1,260 um2
-==========  ==============================  ==========
+=============  ==============================  ==========
+cell           parameter file                  area
+=============  ==============================  ==========
+guard_ring     designs/guard_ring.toml         253 um2
+diffpair       designs/diffpair.toml           1,260 um2
+steering_quad  designs/steering_quad.toml      3,202 um2
+=============  ==============================  ==========
 
 The areas are from ``signoff run signoff/primitives.toml`` of 2026-12-19.
-A layout and netlist of both cells are written in 4.5 s from an empty
-device cache and in 0.3 s from a filled one (``python -m sg13rf.build``,
-same date, 8-core machine).
+The layouts and netlists of guard_ring and diffpair are written in 4.5 s
+from an empty device cache and in 0.3 s from a filled one
+(``python -m sg13rf.build``, same date, 8-core machine). The steering array
+adds one klayout run for its Nx = 1 device (5.3 s) and 0.1 s from the cache.
+
+Every cell that holds npn13G2 devices is checked by ``make check-rings``
+(sg13rf/checks/rings.py). It finds each device by the TRANS shape that the
+npn13G2 PCell draws over it with its emitter window inside, and fails with
+"open ring" and the device's place unless the device lies in a hole of the
+merged region where Activ, pSD and Metal1 overlap. The PCell's own
+substrate ring carries no Metal1, so it does not count. The fault
+removed_guard_ring in signoff/primitives.toml removes the pair's ring and
+must fail this check.
 
 2 Guard ring (guard_ring)
 -------------------------
@@ -288,3 +299,94 @@ below about 0.83 does the same, which affected 36 of 330 samples. In one of
 them (seed 1234) gmin stepping, source stepping and the transient operating
 point all failed, so that run produced no figure. The runs that recovered
 gave the same offset as runs with the dummy mismatch switched off.
+
+4 Steering array (steering_quad)
+--------------------------------
+
+4.1 Design
+~~~~~~~~~~
+
+The steering array is the cascode current-steering core of the VGA. Its
+fingers come from designs/steering_quad.toml and are listed in the following
+table. Each unit of weight is four npn13G2 devices of Nx = 1: an output and
+a dump device on each side.
+
+=======  ======  =================================
+finger   weight  state
+=======  ======  =================================
+base     2       output devices always on
+f0       1       output when S0 is high
+f1       2       output when S1 is high
+f2       4       output when S2 is high
+f3       8       output when S3 is high
+=======  ======  =================================
+
+The 68 devices are placed in 4 rows of 17 unit columns, with one dummy at
+both ends of every row. Rows 0 and 1 hold side 1 and rows 2 and 3 side 2.
+Each unit column holds the output and the dump device of one unit of side 1,
+one above the other, and the point mirror of every device about the array
+centre is the same finger and role on side 2. The columns of a finger are
+mirror pairs, with the one odd finger (f0) in the centre column, so the
+output and the dump devices of every finger share the array centroid, and
+for every finger of even weight they share it on each side too. Within a
+finger the output device alternates between the upper and the lower row
+from column to column.
+
+Each row carries three Metal3 tracks: the emitter node of its side (X1 or
+X2), its output (OUT1 or OUT2) and the dump collectors (VDD). The order of
+the output and VDD tracks alternates from row to row. Metal4 straps over
+the dummy columns at both ends join the rows. Each unit column has two
+Metal4 base lines, one for its output devices and one for its dump devices,
+and ten Metal5 buses over the array join the lines of each finger into the
+pins BO_name and BD_name. A guard ring of 0.8 um encloses the array.
+
+The pins are listed in the following table, in subcircuit order.
+
+==================  ==================================================
+pin                 description
+==================  ==================================================
+X1, X2              emitter nodes, the collectors of the input pair
+OUT1, OUT2          collectors of the output devices of side 1 and 2
+VDD                 collectors of every dump device
+BO_name, BD_name    base lines of the output and dump devices of a
+                    finger, in the order base, f0, f1, f2, f3
+VSS                 substrate, guard ring and dummies
+==================  ==================================================
+
+4.2 Testbench and limit
+~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/steering_quad_fraction.sp draws 3 mA from each of X1 and X2, holds
+OUT1 and OUT2 at 3.21 V (the output level at code 15) and the dump
+collectors at 3.3 V, and drives every base line from ideal 2.77 V (VBH) and
+2.47 V (VBL) sources. For each of the 16 codes it takes the output fraction
+as the output current of both sides over the output and dump current, and
+prints its error against (2 + code) / 17 in percent. The figure
+frac_err_max_pct is the largest magnitude over the codes.
+
+The limit is 2.0 % at every corner. One percent of fraction error is
+0.087 dB of gain, and the smallest gain step, between codes 14 and 15, is
+0.53 dB. Two adjacent codes with 2 % errors of opposite sign still leave a
+step of 0.18 dB, above the 0.1 dB of the gain_monotonic row.
+
+The errors measured by ``signoff run signoff/primitives.toml`` of
+2026-12-19 on the extracted netlist are given in the following table, in
+percent.
+
+=====  ==========  ==========  ==========
+code   tt          slow_hot    fast_cold
+=====  ==========  ==========  ==========
+0      -0.50       -0.36       -0.66
+1      -0.47       -0.36       -0.62
+3      -0.41       -0.32       -0.53
+7      -0.27       -0.23       -0.36
+8      -0.24       -0.20       -0.31
+14     -0.04       -0.04       -0.04
+15     -0.00       -0.01       -0.00
+=====  ==========  ==========  ==========
+
+The error comes from the 90 mV higher collector voltage of the dump
+devices. A standalone run of the same bench on the schematic with the
+outputs at 3.3 V gave 0.009 % at code 0, so the array itself divides
+exactly, and the remaining error is the Early effect and self-heating of
+the model. It vanishes at code 15, where no dump device is on.
