@@ -84,14 +84,15 @@ every covering run not built yet.
        from a standard-cell decoder leaves every switch on.
      - Only S0 to S3 are pins. The complement is made inside the block by
        3.3 V inverters. A level shifter comes with the standard-cell decoder.
-     - The op bench prints both base levels of every finger at every code
-       and checks that they are complementary, and LVS checks the port list.
-       Not built yet. LVS comes with the block's layout
-       (``unbuilt:cell:vga``), the switches and
-       inverters by ``unbuilt:cell:steering_switch`` and the level shifter
-       by ``unbuilt:cell:decoder_stdcell``. The base-level check has no
-       pending row of its own and comes with the op bench of
-       ``vga:spec:supply_current``.
+     - The steering_switch primitive (sg13rf/primitives/steering_switch.py)
+       has S0 to S3 as its only select pins and makes each complement with
+       its own inverter. benches/steering_switch_levels.sp prints both base
+       levels of every finger at every code, and the rows
+       switch_level_error and switch_level_sense of signoff/primitives.toml
+       hold them within 20 mV and in the right sense at every corner. The
+       block's op bench and its LVS of the port list come with the block
+       (``vga:spec:supply_current``, ``unbuilt:cell:vga``), and the level
+       shifter with ``unbuilt:cell:decoder_stdcell``.
    * - R5
      - medium
      - The supply current at ff, bcs rppd and 85 C is about 7.4 to 7.5 mA,

@@ -19,13 +19,14 @@ Every port is a pin shape and a text label on metal in the top cell.
 The primitives built so far are listed in the following table, with the
 area that signoff reports for the layout.
 
-=============  ==============================  ==========
-cell           parameter file                  area
-=============  ==============================  ==========
-guard_ring     designs/guard_ring.toml         253 um2
-diffpair       designs/diffpair.toml           1,260 um2
-steering_quad  designs/steering_quad.toml      3,202 um2
-=============  ==============================  ==========
+===============  ==============================  ==========
+cell             parameter file                  area
+===============  ==============================  ==========
+guard_ring       designs/guard_ring.toml         253 um2
+diffpair         designs/diffpair.toml           1,260 um2
+steering_quad    designs/steering_quad.toml      3,202 um2
+steering_switch  designs/steering_switch.toml    1,399 um2
+===============  ==============================  ==========
 
 The areas are from ``signoff run signoff/primitives.toml`` of 2026-12-19.
 The layouts and netlists of guard_ring and diffpair are written in 4.5 s
@@ -390,3 +391,224 @@ devices. A standalone run of the same bench on the schematic with the
 outputs at 3.3 V gave 0.009 % at code 0, so the array itself divides
 exactly, and the remaining error is the Early effect and self-heating of
 the model. It vanishes at code 15, where no dump device is on.
+
+5 Steering switch (steering_switch)
+-----------------------------------
+
+5.1 Design
+~~~~~~~~~~
+
+The steering switch moves the two base lines of every finger of the
+steering array between the high level VBH (2.77 V) and the low level VBL
+(2.47 V). Each base line has two sg13_hv_pmos pass devices, one to each
+level. A PMOS is used for both levels because an NMOS with its gate at
+3.3 V and its source near 2.5 V would not turn on. The select S_n of a
+steered finger is the only control pin of that finger, and its complement
+SB_n is made inside the cell by an inverter of one sg13_hv_nmos and one
+sg13_hv_pmos, so the two lines of a finger can never be driven to the same
+level from outside (finding R4 of the design review). Every PMOS bulk is at
+VDD and the NMOS bulk is at VSS.
+
+The gates of the four pass devices of a steered finger are given in the
+following table. A pass device is on when its gate is at 0 V.
+
+=============  ==========  =====  ======  ================
+device         line        level  gate    on when
+=============  ==========  =====  ======  ================
+output_VBH     BO_fn       VBH    SB_n    S_n high
+output_VBL     BO_fn       VBL    S_n     S_n low
+dump_VBH       BD_fn       VBH    S_n     S_n low
+dump_VBL       BD_fn       VBL    SB_n    S_n high
+=============  ==========  =====  ======  ================
+
+The base finger has no select. Its output line is tied to VBH and its dump
+line to VBL through one pass device each with the gate at VSS, so every
+unit device of the array sees the same switch in its base path. The two
+devices that would always be off are left out.
+
+The width of every pass device is the unit width times the finger weight,
+drawn as one finger of the unit width per unit of weight, so the switch
+resistance seen by every unit device is the same. The sizes are listed in
+the following table.
+
+========================  =============  =====  =======  ==
+device                    model          w      l        ng
+========================  =============  =====  =======  ==
+pass device, base and f1  sg13_hv_pmos   8 um   0.4 um   2
+pass device, f0           sg13_hv_pmos   4 um   0.4 um   1
+pass device, f2           sg13_hv_pmos   16 um  0.4 um   4
+pass device, f3           sg13_hv_pmos   32 um  0.4 um   8
+inverter pull-down        sg13_hv_nmos   1 um   0.45 um  1
+inverter pull-up          sg13_hv_pmos   1 um   0.4 um   1
+========================  =============  =====  =======  ==
+
+The unit width of 4 um was chosen from the switch drop. One unit of
+weight carries the base current of two npn13G2 unit devices of 176 uA. The
+kit model gives a beta of 106 to 203 at that current and a Vce of 1.3 V
+over the HBT corners and -40 C to 85 C, lowest at bcs and 85 C, so the
+design value is 1.76 uA per device (beta 100). At 3.52 uA the on-resistance
+of a 4 um switch is given in the following table.
+
+=========  =================  ======================  =====================
+corner     temperature        to VBH                  to VBL
+=========  =================  ======================  =====================
+tt         27 C               1.45 kohm               1.73 kohm
+ss         85 C               2.00 kohm               2.30 kohm
+ff         -40 C              1.06 kohm               1.29 kohm
+=========  =================  ======================  =====================
+
+The switch to VBL is the weaker one because its source sits 0.3 V lower.
+A 2 um unit would have dropped 16 mV at ss and 85 C, too close to the
+20 mV limit of section 5.4, and a wider unit only adds area and gate
+capacitance. The inverter drives static gates only, so it is kept at the
+smallest convenient size.
+
+5.2 Layout
+~~~~~~~~~~
+
+The cell has one row for each finger, from the bottom base, f0, f1, f2
+and f3. Each row has a gate zone at the bottom, the devices in the middle
+and a tie zone at the top. From the left a row holds the ptap and the
+inverter NMOS outside the NWell, a Metal3 jog that carries SB_n from the
+inverter drains down to its track, the inverter PMOS, then the Metal3
+straps of VDD, VBH and VBL, and then the pass devices in the order
+output_VBH, dump_VBL, dump_VBH, output_VBL. The VSS, VDD, VBH and VBL straps
+run over every row.
+
+Four Metal2 tracks run over the pass devices of a row (BO, BD, VBL and VBH
+from the bottom). Every source column reaches its level track and every
+drain column its line track through one Via1. Two neighbouring devices
+with the same gate net share a poly bar under the row, which carries one
+contact for each gate finger and a Metal1 strip down to the select or
+complement track on Metal2. An ntap1 strip, 1 um wide (NBL.a), runs over
+each row in the NWell and ties it to VDD, so every P+ region is well within
+the LU.a distance of a tie. The strip is raised so that its nBuLay keeps
+the NBL.f space from the pass devices. One NWell covers every PMOS and
+ntap, and one ThickGateOx rectangle covers every device. All spacings and
+enclosures are read from the kit's rule file by name.
+
+The cell is 34.15 um by 40.96 um, which is 1,399 um2. The rows are as long
+as their fingers, so the right part of the lower rows is empty NWell.
+
+5.3 Pins and parameters
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The pins are listed in the following table, in subcircuit order.
+
+==================  =====  ==================================================
+pin                 layer  description
+==================  =====  ==================================================
+S0, S1, S2, S3      M2     finger selects, 3.3 V logic, at the left end of
+                           each finger row
+VBH, VBL            M3     high and low base levels, at the top of the straps
+BO_base, BD_base    M2     output and dump base lines of the base finger
+BO_fn, BD_fn        M2     output and dump base lines of finger fn, in the
+                           order f0, f1, f2, f3, at the right end of each row
+VDD                 M3     3.3 V, PMOS bulks and inverter supply
+VSS                 M3     ground, substrate, base-finger gates
+==================  =====  ==================================================
+
+The parameters of designs/steering_switch.toml are listed in the following
+table. The finger table drives both the layout and the netlist. Its
+steered fingers must be named f0, f1, ... in order, and each one adds a
+select pin, an inverter and a row.
+
+=======================  ========  ==============================================
+key                      default   meaning
+=======================  ========  ==============================================
+unit_width_um            4.0       pass device width for one unit of weight
+pass_length_um           0.4       pass device length, at least Gat.a4
+inverter_nmos_width_um   1.0       inverter pull-down width
+inverter_nmos_length_um  0.45      inverter pull-down length, at least Gat.a3
+inverter_pmos_width_um   1.0       inverter pull-up width
+inverter_pmos_length_um  0.4       inverter pull-up length, at least Gat.a4
+track_width_um           0.4       width of the Metal2 tracks and the Metal3 jog
+strap_width_um           1.0       width of the Metal3 straps and of the pins
+fingers                  table     weight of each finger: base 2, f0 1, f1 2,
+                                   f2 4, f3 8
+=======================  ========  ==============================================
+
+5.4 Testbench and limits
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/steering_switch_levels.sp feeds VDD from the corner's supply and
+VBH and VBL from ideal sources. Each base line is loaded by an ideal sink of
+weight x 2 x 1.76 uA, the base current of the two unit devices of each unit
+of weight at beta 100. The bench steps S3 to S0 through the 16 codes with
+``alter`` and an operating point for each, prints the ten line levels of
+every code on a line of their own, and then prints the figures defined in
+the following table.
+
+=========================  ===========================================================
+figure                     definition
+=========================  ===========================================================
+level_err_max_mv           largest deviation of any base line from its intended level
+                           (VBH or VBL) over all codes and fingers
+level_complement_min_mv    smallest V(BO) - V(BD) of a steered finger over all codes,
+                           with the sign of the intended sense, so that a swapped
+                           sense gives about -300 mV
+level_spread_mv            largest difference between the lines meant to be at VBH
+                           at one code, over all codes
+=========================  ===========================================================
+
+The level error is held to at most 20 mV at every corner, for the
+following reasons.
+
+1. The lines at VBH feed the on devices, so their sag lowers the cascode
+   emitter node by the same amount and raises the cascode Vce. With 20 mV
+   the dump cascode reaches 1.44 V at -40 C, which keeps 0.16 V to the
+   1.6 V limit of the model.
+2. A line pair that has lost 20 mV still keeps its off device at least
+   280 mV below its on device. At 85 C the off device then carries about
+   1.1e-4 of the current of its partner, which is negligible against the
+   smallest gain step of 6.25 %.
+3. The row is pessimistic. The model's lowest beta is 106, not 100, and in
+   the VGA a line at VBL carries almost no base current, while the bench
+   loads it as fully as a line at VBH.
+
+The complement is held to at least 260 mV, which is 300 mV less 20 mV on
+each line of a pair. The row exists to catch a swapped sense.
+
+The spread has no row. Two lines at VBH that differ by 1 mV move 3.9 % of
+current between their unit devices at 27 C, but with weight-scaled switches
+every line at VBH drops by the same amount, and the figure shows what the
+wiring adds.
+
+The rows are listed in the following table.
+
+=================== ================================================ =========== =======================
+row                 figure                                           limit       corners
+=================== ================================================ =========== =======================
+switch_level_error  steering_switch_levels.level_err_max_mv          max 20 mV   tt, slow_hot, fast_cold
+switch_level_sense  steering_switch_levels.level_complement_min_mv   min 260 mV  tt, slow_hot, fast_cold
+=================== ================================================ =========== =======================
+
+5.5 Results
+~~~~~~~~~~~
+
+``signoff run signoff/primitives.toml`` of 2026-12-19 found no DRC error
+in the cell, matched its layout to its netlist and extracted 130 fF of
+wiring capacitance. The figures on the extracted netlist (with wiring
+resistance and capacitance) are given in the following table, together
+with a standalone ngspice-45 run of the same bench on the schematic
+netlist. level_spread_mv is from an earlier signoff run of the cell alone
+with the same layout.
+
+=========  ============================  ============================  ============================
+corner     level_err_max_mv              level_complement_min_mv       level_spread_mv
+=========  ============================  ============================  ============================
+tt         6.55 (schematic 6.10)         301.0 (schematic 301.0)       0.30 (schematic under 0.001)
+slow_hot   8.54 (schematic 8.09)         301.1 (schematic 301.1)       0.30 (schematic under 0.001)
+fast_cold  4.98 (schematic 4.54)         300.8 (schematic 300.8)       0.30 (schematic under 0.001)
+=========  ============================  ============================  ============================
+
+The largest error is always on the VBL lines of f3, whose switches are the
+weaker ones. The wiring adds about 0.45 mV to the error and all of the
+spread. The spread comes from the f3 row, whose output line is fed at the
+left end of the row and leaves at the right end, and whose Metal2 tracks
+carry eight times the current of the f0 row over a row five times longer.
+It is 1.1 % of the current of the f3 unit devices at 27 C and at the bench
+load. Tracks of 0.7 um were tried and gave 0.22 mV for 7 % more area, so
+they were not kept. A test of the bench with the gates of one finger
+swapped gave a complement of -301 mV and an error of 306 mV on the
+schematic.

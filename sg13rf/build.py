@@ -8,12 +8,13 @@ import time
 from pathlib import Path
 
 from . import params
-from .primitives import diffpair, guard_ring, steering_quad
+from .primitives import diffpair, guard_ring, steering_quad, steering_switch
 
 PRIMITIVES = {
     "guard_ring": guard_ring,
     "diffpair":   diffpair,
     "steering_quad": steering_quad,
+    "steering_switch": steering_switch,
 }
 
 

@@ -36,11 +36,16 @@ class Device:
     outline: draw.Box
 
 
+# one cell a device file, so a layout that places a device twice holds one cell of its name
+LOADED = {}
+
+
 def load_device(name, params):
     path = devices.fetch_one(name, params)
-    library = gdstk.read_gds(str(path))
-    cell = library.top_level()[0]
-    return Device(cell, pin_shapes(cell), draw.bounding_box(cell))
+    if path not in LOADED:
+        cell = gdstk.read_gds(str(path)).top_level()[0]
+        LOADED[path] = Device(cell, pin_shapes(cell), draw.bounding_box(cell))
+    return LOADED[path]
 
 
 def pin_shapes(cell):

@@ -1,0 +1,485 @@
+# ----------------------------------------------------------------------
+# steering_switch.py  base-line level switches with select inverters
+# ----------------------------------------------------------------------
+
+import gdstk
+
+from .. import devices, draw, params, tech
+from ..netlist import Subckt
+from .common import Built, load_device
+
+PASS = "sg13_hv_pmos"
+PULL_DOWN = "sg13_hv_nmos"
+MAX_WEIGHT = 16
+MAX_LENGTH = 2.0
+
+# The kit's PCells lose their contacts on widths off a 10 nm step.
+WIDTH_STEP = 0.01
+
+
+class LayoutError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- parameters
+
+def rule_between(name, high):
+    def test(value):
+        low = tech.rule(name)
+        if low - 1e-9 <= value <= high:
+            return None
+        return f"must lie from {low:g} ({name}) to {high}, not {value}"
+    return test
+
+
+def on_step(value):
+    units = value / WIDTH_STEP
+    return None if abs(units - round(units)) < 1e-6 else f"must be a multiple of {WIDTH_STEP} um, not {value}"
+
+
+def finger_table(table):
+    if "base" not in table:
+        return "must hold the base finger 'base'"
+    steered = [name for name in table if name != "base"]
+    expected = [f"f{index}" for index in range(len(steered))]
+    if not steered:
+        return "must hold at least one steered finger 'f0'"
+    if steered != expected:
+        return f"must name the steered fingers {', '.join(expected)} in order, not {', '.join(steered)}"
+    for name, weight in table.items():
+        if not isinstance(weight, int) or isinstance(weight, bool) or not 1 <= weight <= MAX_WEIGHT:
+            return f"finger '{name}' must have an integer weight from 1 to {MAX_WEIGHT}, not {weight!r}"
+    return None
+
+
+SCHEMA = {
+    "cell":                    (str, None),
+    "fingers":                 (dict, finger_table),
+    "unit_width_um":           (float, params.all_of(params.between(1.0, 10.0), on_step)),
+    "pass_length_um":          (float, rule_between("Gat.a4", MAX_LENGTH)),
+    "inverter_nmos_width_um":  (float, params.all_of(params.between(0.5, 4.0), on_step)),
+    "inverter_nmos_length_um": (float, rule_between("Gat.a3", MAX_LENGTH)),
+    "inverter_pmos_width_um":  (float, params.all_of(params.between(0.5, 4.0), on_step)),
+    "inverter_pmos_length_um": (float, rule_between("Gat.a4", MAX_LENGTH)),
+    "track_width_um":          (float, params.between(0.3, 1.0)),
+    "strap_width_um":          (float, params.between(0.5, 2.0)),
+}
+
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+# ---------------------------------------------------------------- circuit
+
+def fingers(values):
+    """Base finger first, then f0, f1, ..., each with its nets."""
+    table = values["fingers"]
+    names = ["base"] + sorted((name for name in table if name != "base"), key=lambda name: int(name[1:]))
+    result = []
+    for name in names:
+        steered = name != "base"
+        result.append({
+            "name":       name,
+            "weight":     table[name],
+            "select":     f"S{name[1:]}" if steered else None,
+            "complement": f"SB{name[1:]}" if steered else None,
+            "output":     f"BO_{name}",
+            "dump":       f"BD_{name}",
+        })
+    return result
+
+
+def switches(finger):
+    """Pass devices of a finger as (line, level, gate), in layout order."""
+    if finger["select"] is None:
+        return [("output", "VBH", "VSS"), ("dump", "VBL", "VSS")]
+    select, complement = finger["select"], finger["complement"]
+    return [("output", "VBH", complement), ("dump", "VBL", complement),
+            ("dump", "VBH", select), ("output", "VBL", select)]
+
+
+def ports(values):
+    table = fingers(values)
+    selects = [finger["select"] for finger in table if finger["select"]]
+    lines = [net for finger in table for net in (finger["output"], finger["dump"])]
+    return selects + ["VBH", "VBL"] + lines + ["VDD", "VSS"]
+
+
+def netlist(values):
+    subckt = Subckt(values["cell"], ports(values))
+    unit, length = values["unit_width_um"], values["pass_length_um"]
+    for finger in fingers(values):
+        weight, name = finger["weight"], finger["name"]
+        for line, level, gate in switches(finger):
+            subckt.add(f"X{line}_{level}_{name}", [finger[line], gate, level, "VDD"], PASS,
+                       w=um(unit * weight), l=um(length), ng=weight, m=1)
+        if finger["select"] is None:
+            continue
+        select, complement = finger["select"], finger["complement"]
+        subckt.add(f"Xinverter_nmos_{name}", [complement, select, "VSS", "VSS"], PULL_DOWN,
+                   w=um(values["inverter_nmos_width_um"]), l=um(values["inverter_nmos_length_um"]),
+                   ng=1, m=1)
+        subckt.add(f"Xinverter_pmos_{name}", [complement, select, "VDD", "VDD"], PASS,
+                   w=um(values["inverter_pmos_width_um"]), l=um(values["inverter_pmos_length_um"]),
+                   ng=1, m=1)
+    return subckt
+
+
+# ---------------------------------------------------------------- kit devices
+
+def pass_settings(values, weight):
+    """One finger per unit, so the width follows the weight exactly."""
+    return {"w": um(values["unit_width_um"] * weight), "l": um(values["pass_length_um"]), "ng": str(weight)}
+
+
+def inverter_settings(values, kind):
+    return {"w": um(values[f"inverter_{kind}_width_um"]), "l": um(values[f"inverter_{kind}_length_um"]),
+            "ng": "1"}
+
+
+def tie_settings(length):
+    return {"w": um(length), "l": um(tech.rule("NBL.a"))}
+
+
+def boxes(cell, layer_name):
+    layer, datatype = tech.layer(layer_name)
+    found = []
+    for polygon in cell.get_polygons(layer=layer, datatype=datatype):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append(draw.Box(x0, y0, x1, y1))
+    return found
+
+
+def union(found):
+    return draw.Box(min(box.x0 for box in found), min(box.y0 for box in found),
+                    max(box.x1 for box in found), max(box.y1 for box in found))
+
+
+class Part:
+    """A kit device and the shapes that the wiring needs, in its own frame."""
+
+    def __init__(self, name, settings):
+        device = load_device(name, settings)
+        self.cell = device.cell
+        self.activ = max(boxes(self.cell, "Activ.drawing"), key=lambda box: box.width * box.height)
+        self.metal = sorted(boxes(self.cell, "Metal1.drawing"), key=lambda box: box.x0)
+        self.gates = sorted(boxes(self.cell, "GatPoly.drawing"), key=lambda box: box.x0)
+        self.implant = boxes(self.cell, "pSD.drawing")
+        self.buried = boxes(self.cell, "nBuLay.drawing")
+
+
+class Parts:
+    """Each kit device is read once, so equal PCells share one cell."""
+
+    def __init__(self):
+        self.loaded = {}
+
+    def get(self, name, settings):
+        key = (name, tuple(sorted(settings.items())))
+        if key not in self.loaded:
+            self.loaded[key] = Part(name, settings)
+        return self.loaded[key]
+
+
+class Placed:
+    """A part placed with its Activ lower-left corner at (x, y)."""
+
+    def __init__(self, cell, part, x, y):
+        self.part = part
+        self.dx = tech.snap(x - part.activ.x0)
+        self.dy = tech.snap(y - part.activ.y0)
+        draw.place(cell, part.cell, (self.dx, self.dy))
+
+    def box(self, box):
+        return box.moved(self.dx, self.dy)
+
+    @property
+    def activ(self):
+        return self.box(self.part.activ)
+
+    def columns(self):
+        return [self.box(box) for box in self.part.metal]
+
+    def gates(self):
+        return [self.box(box) for box in self.part.gates]
+
+
+# ---------------------------------------------------------------- wiring helpers
+
+def square(x, y, half):
+    return draw.Box(x - half, y - half, x + half, y + half)
+
+
+def via1_landing(cell, x, y):
+    """Via1 on a Metal1 landing that encloses it by the endcap on every side."""
+    size = tech.rule("V1.a")
+    landing = draw.rect(cell, "Metal1", square(x, y, size / 2 + tech.rule("V1.c1")))
+    draw.rect(cell, "Via1", square(x, y, size / 2))
+    return landing
+
+
+def cuts(cell, cut, box):
+    draw.cut_array(cell, cut, box.grow(-draw.enclosure(cut)))
+
+
+def overlap(first, second):
+    return draw.Box(max(first.x0, second.x0), max(first.y0, second.y0),
+                    min(first.x1, second.x1), min(first.y1, second.y1))
+
+
+def span(x_range, y_range):
+    return draw.Box(x_range[0], y_range[0], x_range[1], y_range[1])
+
+
+# ---------------------------------------------------------------- floor plan
+
+class Plan:
+    """Row heights and left-part columns, all from the rules.
+
+    One row per finger. Bottom up: gate zone (poly bars, select and
+    complement tracks), device zone (four tracks over the pass devices), tie
+    zone (ptap, ntap strip). Left to right: ptap and inverter nmos,
+    complement jog, inverter pmos, VDD, VBH and VBL straps, pass devices.
+    """
+
+    def __init__(self, values, parts):
+        unit = values["unit_width_um"]
+        track = self.track = values["track_width_um"]
+        strap = self.strap = values["strap_width_um"]
+        space = tech.rule("Mn.e")
+        self.ptap = parts.get("ptap1", tie_settings(tech.rule("NBL.a")))
+        self.nmos = parts.get("nmosHV", inverter_settings(values, "nmos"))
+        self.pmos = parts.get("pmosHV", inverter_settings(values, "pmos"))
+        if max(self.nmos.activ.height, self.pmos.activ.height) > unit:
+            raise LayoutError("the inverter devices must not be wider than the pass unit")
+
+        # device zone, four tracks from the bottom
+        pitch = unit / 4
+        landing = tech.rule("V1.a") / 2 + tech.rule("V1.c1")
+        if pitch < track + space or pitch / 2 < landing:
+            raise LayoutError(f"four tracks of {track} um do not fit on a unit of {unit} um")
+        self.tracks = {}
+        for index, net in enumerate(["output", "dump", "VBL", "VBH"]):
+            center = tech.snap(pitch * (index + 0.5))
+            self.tracks[net] = (center - track / 2, center + track / 2)
+
+        # gate zone: contacts clear of Activ and of the column ends, tracks below them
+        poly_end = min(box.y0 for part in (self.nmos, self.pmos) for box in part.gates)
+        self.contact_top = tech.snap(min(poly_end - tech.rule("Cnt.d"), -tech.rule("Cnt.e"),
+                                         -(tech.rule("M1.e") + tech.rule("M1.c1"))))
+        self.contact_bottom = tech.snap(self.contact_top - tech.rule("Cnt.a"))
+        self.bar_bottom = tech.snap(self.contact_bottom - tech.rule("Cnt.d"))
+        self.strip_top = tech.snap(self.contact_top + tech.rule("M1.c1"))
+        self.complement_track = (self.contact_bottom - track, self.contact_bottom)
+        select_top = tech.snap(self.complement_track[0] - space)
+        self.select_track = (select_top - track, select_top)
+        self.zone_bottom = self.select_track[0]
+
+        # tie zone, with the ntap's nBuLay clear of the pass P+ (NBL.f)
+        probe = parts.get("ntap1", tie_settings(tech.rule("NBL.a")))
+        overhang = probe.activ.y0 - union(probe.buried).y0
+        implant_top = max(box.y1 for box in self.pmos.implant) - self.pmos.activ.y0
+        self.tie_bottom = tech.snap_up(max(unit + tech.rule("NBL.f") + overhang,
+                                           unit + implant_top + tech.rule("pSD.d1")))
+        self.tie_top = self.tie_bottom + tech.rule("NBL.a")
+        tie_metal_top = self.tie_bottom + max(box.y1 for box in self.ptap.metal) - self.ptap.activ.y0
+        self.pitch = tech.snap_up(tie_metal_top + max(tech.rule("M1.e"), space) - self.zone_bottom)
+
+        # left part, the jog clear of the VSS and VDD straps
+        nmos_right = self.nmos.activ.width
+        nearest = tech.snap_up(nmos_right + tech.rule("NW.d1")) + tech.rule("NW.c1")
+        jog_left = tech.snap_up(max((nmos_right + nearest - track) / 2, strap + space))
+        self.jog = (jog_left, jog_left + track)
+        self.pmos_x = max(nearest, tech.snap_up(self.jog[1] + space))
+        self.well_left = self.pmos_x - tech.rule("NW.c1")
+        self.straps = {"VSS": (0.0, strap), "VDD": (self.pmos_x, self.pmos_x + strap)}
+        self.straps["VBH"] = tuple(x + strap + space for x in self.straps["VDD"])
+        self.straps["VBL"] = tuple(x + strap + space for x in self.straps["VBH"])
+        pmos_right = self.pmos_x + self.pmos.activ.width
+        implant_gap = 2 * tech.rule("pSD.c") + tech.rule("pSD.b")
+        self.pass_x = tech.snap_up(max(self.straps["VBL"][1] + space, pmos_right + implant_gap))
+
+        # pass devices side by side: Activ space, and the landings on their edge columns
+        column = self.pmos.metal[0]
+        inset = column.center[0] - self.pmos.activ.x0
+        self.device_space = tech.snap_up(max(tech.rule("Act.b"),
+                                             tech.rule("M1.e") + 2 * max(0.0, landing - inset)))
+
+
+# ---------------------------------------------------------------- layout
+
+def build(values):
+    name = values["cell"]
+    table = fingers(values)
+    parts = Parts()
+    tie = tech.rule("NBL.a")
+    devices.fetch([("ptap1", tie_settings(tie)), ("ntap1", tie_settings(tie)),
+                   ("nmosHV", inverter_settings(values, "nmos")), ("pmosHV", inverter_settings(values, "pmos"))]
+                  + [("pmosHV", pass_settings(values, finger["weight"])) for finger in table])
+    plan = Plan(values, parts)
+    cell = gdstk.Cell(name)
+    placed, pins, rows = [], [], []
+
+    # pass devices
+    for row, finger in enumerate(table):
+        part = parts.get("pmosHV", pass_settings(values, finger["weight"]))
+        x, oy = plan.pass_x, row * plan.pitch
+        entries = []
+        for line, level, gate in switches(finger):
+            device = Placed(cell, part, x, oy)
+            entries.append({"device": device, "line": line, "level": level, "gate": gate})
+            placed.append({"finger": finger["name"], "weight": finger["weight"], "line": line,
+                           "net": finger[line], "level": level, "gate": gate, "cell": part.cell.name,
+                           "activ": device.activ})
+            x = device.activ.x1 + plan.device_space
+        rows.append({"finger": finger, "oy": oy, "entries": entries, "part": part,
+                     "end": entries[-1]["device"].activ.x1})
+
+    # ntap strips reach the longest row, so they are drawn in one more run
+    end = max(row["end"] for row in rows)
+    strip = tie_settings(tech.snap_up(end - plan.pmos_x))
+    devices.fetch([("ntap1", strip)])
+    ntap_part = parts.get("ntap1", strip)
+    actives = [entry["device"].activ for row in rows for entry in row["entries"]]
+
+    for row in rows:
+        finger, oy = row["finger"], row["oy"]
+        entries = row["entries"]
+        implant = union([entry["device"].box(box) for entry in entries for box in row["part"].implant])
+        draw.rect(cell, "pSD", implant)
+        wire_channels(cell, plan, finger, oy, entries, row["end"], pins)
+        groups = wire_gates(cell, plan, finger, oy, entries)
+
+        # ties
+        tie_y = oy + plan.tie_bottom
+        ptap = Placed(cell, plan.ptap, 0.0, tie_y)
+        ptap_metal = ptap.box(union(plan.ptap.metal))
+        draw.via_stack(cell, ptap_metal, "Metal1", "Metal3")
+        ntap = Placed(cell, ntap_part, plan.pmos_x, tie_y)
+        ntap_metal = ntap.box(union(ntap_part.metal))
+        draw.via_stack(cell, span(plan.straps["VDD"], (ntap_metal.y0, ntap_metal.y1)), "Metal1", "Metal3")
+        actives += [ptap.activ, ntap.activ]
+
+        if finger["select"] is None:
+            # base finger: both gates to VSS
+            band = span(plan.straps["VSS"], shifted(plan.complement_track, oy))
+            draw.rect(cell, "Metal2", draw.Box(band.x0, band.y0, groups[0]["strip"].x1, band.y1))
+            cuts(cell, "Via2", band)
+        else:
+            nmos, pmos = draw_inverter(cell, plan, finger, oy, groups, pins)
+            actives += [nmos.activ, pmos.activ]
+            tie_sources(cell, nmos, pmos, ptap_metal, ntap_metal)
+
+    # straps over every row
+    top = (len(table) - 1) * plan.pitch + plan.tie_top
+    for net, x_range in plan.straps.items():
+        bar = draw.rect(cell, "Metal3", span(x_range, (plan.zone_bottom, top)))
+        pins.append(("Metal3", draw.Box(bar.x0, bar.y1 - plan.strap, bar.x1, bar.y1), net))
+
+    # one NWell over every pmos and ntap, thick oxide over every device
+    margin = tech.rule("NW.c1")
+    right = max(end + margin, plan.pmos_x + ntap_part.activ.width + tech.rule("NW.e1"))
+    draw.rect(cell, "NWell", draw.Box(plan.well_left, -margin, right, top + tech.rule("NW.e1")))
+    draw.rect(cell, "ThickGateOx", union(actives).grow(margin))
+
+    for metal, box, net in pins:
+        draw.pin(cell, metal, box, net)
+
+    outline = draw.bounding_box(cell)
+    info = {"devices": placed, "plan": plan, "outline": outline,
+            "area_um2": outline.width * outline.height,
+            "inverters": [finger["name"] for finger in table if finger["select"]]}
+    return Built(cell, netlist(values), info=info)
+
+
+def shifted(y_range, oy):
+    return (y_range[0] + oy, y_range[1] + oy)
+
+
+def wire_channels(cell, plan, finger, oy, entries, end, pins):
+    """Sources to the level tracks, drains to the line tracks; lines end in pins."""
+    reach = {}
+    for entry in entries:
+        for index, column in enumerate(entry["device"].columns()):
+            net = entry["level"] if index % 2 == 0 else entry["line"]
+            low, high = shifted(plan.tracks[net], oy)
+            landing = via1_landing(cell, column.center[0], tech.snap((low + high) / 2))
+            left, right = reach.get(net, (landing.x0, landing.x1))
+            reach[net] = (min(left, landing.x0), max(right, landing.x1))
+    for net, (left, right) in reach.items():
+        band = shifted(plan.tracks[net], oy)
+        if net in plan.straps:
+            joint = span(plan.straps[net], band)
+            cuts(cell, "Via2", joint)
+            draw.rect(cell, "Metal2", span((joint.x0, right), band))
+            continue
+        track = draw.rect(cell, "Metal2", span((left, max(right, end)), band))
+        pins.append(("Metal2", draw.Box(track.x1 - plan.strap, track.y0, track.x1, track.y1), finger[net]))
+
+
+def gate_strip(cell, plan, gates, oy):
+    """Poly bar under the fingers, a contact on each, Metal1 down over both gate tracks."""
+    size = tech.rule("Cnt.a")
+    draw.rect(cell, "GatPoly", draw.Box(gates[0].x0, oy + plan.bar_bottom,
+                                        gates[-1].x1, min(box.y0 for box in gates)))
+    for gate in gates:
+        x = gate.center[0]
+        draw.rect(cell, "Cont", draw.Box(x - size / 2, oy + plan.contact_bottom,
+                                         x + size / 2, oy + plan.contact_top))
+    edge = size / 2 + tech.rule("M1.c1")
+    return draw.rect(cell, "Metal1", draw.Box(gates[0].center[0] - edge, oy + plan.zone_bottom,
+                                              gates[-1].center[0] + edge, oy + plan.strip_top))
+
+
+def wire_gates(cell, plan, finger, oy, entries):
+    """Neighbours with one gate net share a strip, dropped onto its track."""
+    groups = []
+    for entry in entries:
+        if groups and groups[-1]["gate"] == entry["gate"]:
+            groups[-1]["gates"] += entry["device"].gates()
+        else:
+            groups.append({"gate": entry["gate"], "gates": entry["device"].gates()})
+    for group in groups:
+        group["strip"] = gate_strip(cell, plan, group["gates"], oy)
+        track = plan.select_track if group["gate"] == finger["select"] else plan.complement_track
+        cuts(cell, "Via1", span((group["strip"].x0, group["strip"].x1), shifted(track, oy)))
+    return groups
+
+
+def draw_inverter(cell, plan, finger, oy, groups, pins):
+    """Inverter of one finger: drains joined on Metal2, complement down a Metal3 jog."""
+    nmos = Placed(cell, plan.nmos, 0.0, oy)
+    pmos = Placed(cell, plan.pmos, plan.pmos_x, oy)
+    select = next(group for group in groups if group["gate"] == finger["select"])
+    complement = next(group for group in groups if group["gate"] == finger["complement"])
+
+    # gates onto the select track, which runs from the left edge
+    size = tech.rule("V1.a")
+    select_band = shifted(plan.select_track, oy)
+    for device in (nmos, pmos):
+        strip = gate_strip(cell, plan, device.gates(), oy)
+        draw.rect(cell, "Via1", square(strip.center[0], sum(select_band) / 2, size / 2))
+    left = -tech.rule("NW.c1")
+    draw.rect(cell, "Metal2", span((left, select["strip"].x1), select_band))
+    pins.append(("Metal2", span((left, 0.0), select_band), finger["select"]))
+
+    # drains, jog and complement track
+    y = tech.snap(oy + min(nmos.activ.height, pmos.activ.height) / 2)
+    first = via1_landing(cell, nmos.columns()[-1].center[0], y)
+    last = via1_landing(cell, pmos.columns()[0].center[0], y)
+    link = draw.rect(cell, "Metal2", draw.Box(first.x0, y - plan.track / 2, last.x1, y + plan.track / 2))
+    band = shifted(plan.complement_track, oy)
+    track = draw.rect(cell, "Metal2", span((plan.jog[0], complement["strip"].x1), band))
+    jog = draw.rect(cell, "Metal3", span(plan.jog, (band[0], link.y1)))
+    cuts(cell, "Via2", overlap(jog, link))
+    cuts(cell, "Via2", overlap(jog, track))
+    return nmos, pmos
+
+
+def tie_sources(cell, nmos, pmos, ptap_metal, ntap_metal):
+    """Inverter sources straight up to the ties on Metal1."""
+    overlap_length = tech.rule("M1.a")
+    for source, tie in ((nmos.columns()[0], ptap_metal), (pmos.columns()[-1], ntap_metal)):
+        draw.rect(cell, "Metal1", draw.Box(source.x0, source.y1 - overlap_length,
+                                           source.x1, tie.y0 + overlap_length))

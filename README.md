@@ -8,6 +8,8 @@ The primitives built so far are listed in the following table.
 |------|---------|--------|
 | guard_ring | ptap ring | closed ring of Activ, pSD, contacts and Metal1 around a region, tied to VSS |
 | diffpair | npn13G2 | 8 devices of Nx = 2 per side in ABBA and BAAB rows around one centroid, dummies at both row ends, guard ring |
+| steering_quad | npn13G2 | 68 unit devices of the cascode steering fingers (weights 2, 1, 2, 4, 8) in point-mirrored unit columns, dummies at both row ends, guard ring |
+| steering_switch | sg13_hv_pmos, sg13_hv_nmos | two pass devices for each base line, widths scaled by finger weight, and an inverter for each select |
 
 The sizes, benches and limits of each primitive are in doc/primitives.rst, and the review findings of the plan with the test that covers each are in doc/design_review.rst. Every open item is a row of signoff/pending.
 
@@ -18,9 +20,9 @@ The two commands are the following. Both install what they need on first use (a 
 | command | does |
 |---------|------|
 | `make` | builds every layout and netlist into build/ and signs off the primitives |
-| `make test` | builds every layout and netlist, runs pytest, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
+| `make test` | builds every layout and netlist, runs pytest and the ring check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
 
-CI runs .ci/run, which checks the tools and calls `make test`.
+`make check-rings` checks that every npn13G2 device of every built cell lies inside a closed substrate ring. CI runs .ci/run, which checks the tools and calls `make test`.
 
 ## Tools
 
