@@ -113,7 +113,12 @@ every covering run not built yet.
      - The input-network loss printed by the compression bench, compared
        with the hand value. Not built yet. It has no row of its own and comes
        with the compression bench, tracked by ``vga:spec:p1db/schematic``
-       and ``vga:spec:p1db``.
+       and ``vga:spec:p1db``. The cap_array primitive (doc/primitives.rst,
+       section 8) found that the fix holds for the source-to-pin loss only
+       (0.08 dB from the 5 kohm resistors). The 2 pF capacitor against the
+       60 fF at the base is a divider of 0.26 dB more, and 0.37 dB with the
+       array's own 27 fF of top-plate shunt, so the bench must print the
+       pin-to-base loss as well.
    * - R7
      - medium
      - The CI budget is 56 of the 60 minutes allowed on two cores, 30 of

@@ -26,13 +26,16 @@ guard_ring       designs/guard_ring.toml         253 um2
 diffpair         designs/diffpair.toml           1,260 um2
 steering_quad    designs/steering_quad.toml      3,202 um2
 steering_switch  designs/steering_switch.toml    1,399 um2
+resistor_pair    designs/resistor_pair.toml      960 um2
+tail_mirror      designs/tail_mirror.toml        4,977 um2
+cap_array        designs/cap_array.toml          5,634 um2
 ===============  ==============================  ==========
 
 The areas are from ``signoff run signoff/primitives.toml`` of 2026-12-19.
-The layouts and netlists of guard_ring and diffpair are written in 4.5 s
-from an empty device cache and in 0.3 s from a filled one
-(``python -m sg13rf.build``, same date, 8-core machine). The steering array
-adds one klayout run for its Nx = 1 device (5.3 s) and 0.1 s from the cache.
+``python -m sg13rf.build`` writes the layouts and netlists of all seven cells
+in 37 s from an empty device cache, most of it one klayout start of about
+5 s for each cell that needs new PCells, and in 1.0 s from a filled cache
+(same date, 8-core machine).
 
 Every cell that holds npn13G2 devices is checked by ``make check-rings``
 (sg13rf/checks/rings.py). It finds each device by the TRANS shape that the
@@ -612,3 +615,786 @@ load. Tracks of 0.7 um were tried and gave 0.22 mV for 7 % more area, so
 they were not kept. A test of the bench with the gates of one finger
 swapped gave a complement of -301 mV and an error of 306 mV on the
 schematic.
+
+6 Resistor pair (resistor_pair)
+-------------------------------
+
+6.1 Design
+~~~~~~~~~~
+
+The resistor pair is the generator of the VGA's matched rppd resistors,
+the emitter degeneration pair (about 14 ohm per side), the load pair (about
+30 ohm) and the 5 kohm input bias resistors. Two resistors A and B are
+built from equal unit segments. Each segment is a straight rppd PCell of
+its own with b = 0, so LVS reads the drawn length (the kit's LVS deck
+reports a bent resistor longer than drawn). The segments of one resistor
+are joined either in parallel, for low values, or in series, for high
+ones. The ratio A:B is a pair of whole segment counts per unit, so 1:1,
+1:2 and 2:1 pairs use the same segment.
+
+The default file designs/resistor_pair.toml is the degeneration pair. It
+has 6 segments per resistor, each 3 um wide and 0.65 um long, joined in
+parallel. The body area is 11.7 um2 per resistor, above the 10 um2 that the
+plan's mismatch budget assumes.
+
+The value of one segment follows from the kit's rppd model, and is given
+by the following expression.
+
+  R_seg = Rsh x l / (w + 2 dw) + 2 x Rz / w
+
+Here Rsh is the sheet resistance of the body, dw = 0.006 um is the width
+offset that the model adds twice (once in the rppd subcircuit and once as
+xw of the r3_cmc model), and Rz = 35 ohm um is the head resistance of each
+end (rzspec). The terms are given in the following table for the default
+segment at tt and 27 C.
+
+=====================  ======================================  ===========
+term                   expression                              value
+=====================  ======================================  ===========
+body                   260 ohm x 0.65 um / 3.012 um            56.11 ohm
+two heads              2 x 35 ohm um / 3 um                    23.33 ohm
+segment                sum                                     79.44 ohm
+resistor, 6 parallel   79.44 ohm / 6                           13.24 ohm
+=====================  ======================================  ===========
+
+A resistor of n segments in series is n x R_seg. The PCell's own label
+reads 79.55 ohm for this segment, because its formula leaves out the
+model's second width offset.
+
+The heads make 29 % of the value, and only the body follows the kit's
+sheet corners (234 ohm at bcs and 286 ohm at wcs). The body has a
+temperature coefficient of +170 ppm/K and the heads of -950 ppm/K, so the
+schematic value moves by -5.8 % at fast_cold and by +6.3 % at slow_hot.
+
+The VGA counts the extracted emitter wiring as part of Re, so the segment
+length is set for 14 ohm on the extracted netlist, and the schematic value
+is 13.24 ohm. Magic's netlist gives every segment postsim = 1, which lowers
+each head by 4.5 ohm um / w (1.5 ohm here), because the extraction adds the
+contact resistance itself. The heads' contact bars, the pads, the vias and
+the tracks then add about 0.6 ohm at each end of a resistor, so the
+extracted value at tt is 13.95 ohm. A 10 nm step of the segment length
+moves the value by 1 %.
+
+Each resistor carries 3 mA in the VGA, which is 0.5 mA in each 3 um
+segment or 0.17 mA/um. The kit's limit for rppd (the PCell's Imax,
+ipspec) is 1.2 mA/um, and the generator refuses a design whose segment
+current at current_ma exceeds it.
+
+6.2 Layout
+~~~~~~~~~~
+
+The segments stand side by side in one row, in the order D ABBA ABBA ABBA
+D, so the centroids of A and B coincide. D is a dummy segment with both
+heads tied to the guard ring on Metal1. For other ratios the generator
+repeats a group of the reduced ratio, either one that reads the same both
+ways (BAB for 1:2) or a group followed by its mirror image (AB BA for 1:1).
+Two odd segment counts have no common centroid in one row, and such a
+design is refused with an error.
+
+The body space is 0.9 um. The least space at which neighbouring PCells
+keep their own layer rules is 0.82 um (Sal.b plus twice Sal.c), and the
+generator reads it from the PCell's shapes and the kit's rule values. A
+trial at 0.80 um with that check bypassed failed Sal.b in 13 places, and
+one at 0.82 um passed. Every segment, dummies included, sees the same
+neighbours.
+
+Each head is extended into a Metal1 pad of 2 um, with a Via1 array onto a
+Metal2 riser of the same width. The risers run to Metal3 tracks of 2 um
+below and above the row, with a Metal4 copy of each track on a Via3 array.
+Below the row the B1 track lies nearer to the segments and the A1 track
+farther, and above the row the order is reversed, so each resistor has one
+near and one far end. In parallel both tracks of a side span the same
+columns. In series each link between two segments of a resistor has its
+own short track, the links alternate between the bottom and the top, and
+overlapping tracks are placed on separate rows. A guard ring of 0.8 um
+encloses the row 0.6 um outside the PCells and the tracks, and ties the
+substrate, which is the rppd bulk, to VSS.
+
+The cell is 56.90 um by 16.79 um, which signoff gives as 960 um2 with the
+ring's implant. The layout and netlist are written in 4.5 s from an empty
+device cache and in 0.1 s from a filled one (same 8-core machine as
+section 1).
+
+6.3 Pins and parameters
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The pins are listed in the following table, in subcircuit order.
+
+=====  =====  ====================================================
+pin    layer  description
+=====  =====  ====================================================
+A1     M4     first end of A, middle of the far bottom track
+A2     M4     second end of A, middle of the near top track
+B1     M4     first end of B, middle of the near bottom track
+B2     M4     second end of B, middle of the far top track
+VSS    M1     substrate, guard ring and dummies, top of the ring
+=====  =====  ====================================================
+
+In series the pins sit on the end segments' own tracks. The parameters of
+designs/resistor_pair.toml are listed in the following table.
+
+==================  ========  ====================================================
+key                 default   meaning
+==================  ========  ====================================================
+ratio               [1, 1]    segments of A and B per unit, each 1 to 16
+segments_per_unit   6         segments in one unit of the ratio
+join                parallel  parallel or series
+segment_width_um    3.0       segment width, at least Rppd.a, on a 10 nm step
+segment_length_um   0.65      segment length, at least Rppd.e, on a 10 nm step
+segment_space_um    0.9       space between segment bodies, at least 0.82 um
+dummies_per_end     1         dummy segments at each end of the row
+pad_length_um       2.0       Metal1 pad beyond each head, holds the Via1 array
+track_width_um      2.0       width of the Metal3 and Metal4 tracks
+ring_width_um       0.8       width of the guard ring
+ring_gap_um         0.6       space from the PCells and tracks to the ring
+current_ma          3.0       design current of each resistor
+==================  ========  ====================================================
+
+6.4 Testbench and limits
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/resistor_pair_value.sp holds A2 and B2 at 0.6 V, the tail level
+of the VGA, and drives 3 mA into each of A1 and B1 from ideal sources. The
+figures are defined in the following table.
+
+=============  ===========================================================
+figure         definition
+=============  ===========================================================
+ra_ohm         (V(A1) - V(A2)) / 3 mA
+rb_ohm         (V(B1) - V(B2)) / 3 mA
+ratio          ra_ohm / rb_ohm
+ratio_err_pct  100 (ratio / 1 - 1), against the design ratio of 1:1
+=============  ===========================================================
+
+6.4.1 Values
+^^^^^^^^^^^^
+
+The design value is 14 ohm at tt on the extracted netlist. The limits
+apply the model's corner spread of this segment (-5.8 % and +6.3 %) and a
+further 2 % on either side for the setting of the design value, which gives
+at least 14 x 0.942 x 0.98 = 12.92 ohm and at most 14 x 1.063 x 1.02 =
+15.18 ohm at every corner. A value outside them means a wrong segment
+size, join or count.
+
+6.4.2 Ratio
+^^^^^^^^^^^
+
+Without mismatch the ratio is held from 0.995 to 1.005 at every corner. A
+0.5 % difference is 0.07 ohm at 14 ohm, under a third of the 0.23 ohm
+emitter difference at which the pair's split row fails (section 3.4.2),
+and under one sigma of the random ratio error.
+
+6.4.3 Ratio mismatch
+^^^^^^^^^^^^^^^^^^^^
+
+The gain of a VGA instance is 2 RL / (RT1 + RT2), where RT = Re + 1.8 ohm +
+VT / 3 mA = 24.4 ohm (section 3.4.1). A relative error d of both
+degeneration resistors moves the gain by s x d with s = 14 / 24.4 = 0.574,
+and the sum of the two resistors has half the sigma of their ratio error
+when the two are independent. The 3 sigma gain difference between two
+instances that one pair causes is therefore given by the following
+expression, where M is the 3 sigma ratio error in percent.
+
+  dG = 8.69 dB x s x M / (100 x sqrt(2))
+
+The gain-mismatch budget is 0.5 dB, and the diffpair takes 0.10 dB of it
+(section 3.4.1), which leaves 0.49 dB in quadrature. The degeneration and
+load pairs share that equally, so each may cause 0.35 dB. With s = 0.574
+this is a ratio mismatch of at most 9.8 %, at tt with 30 samples and
+3 sigma about the mean. The load pair has s = 1 and will need 5.6 %.
+
+The kit's mismatch model varies each segment's sheet resistance by
+1.5 % / sqrt(w l), and its width and length by 0.01 um / sqrt(l) and
+0.01 um / sqrt(w) (w and l in um). For the default segment the body varies
+by 1.45 %, which is 1.03 % of the schematic segment value and 0.97 % of the
+extracted one. Six segments in parallel and two resistors give an expected
+3 sigma ratio error of 1.78 % on the schematic and 1.69 % on the extracted
+netlist, which is 0.06 dB of gain difference.
+
+The rows are listed in the following table.
+
+=======================  ========================================  ===================  ===================
+row                      figure                                    statistic            limit
+=======================  ========================================  ===================  ===================
+resistor_value_a         resistor_pair_value.ra_ohm                every corner         12.92 to 15.18 ohm
+resistor_value_b         resistor_pair_value.rb_ohm                every corner         12.92 to 15.18 ohm
+resistor_ratio           resistor_pair_value.ratio                 every corner         0.995 to 1.005
+resistor_ratio_mismatch  resistor_pair_value.ratio_err_pct         3 sigma, 30 samples  max 9.8 %
+=======================  ========================================  ===================  ===================
+
+6.5 Results
+~~~~~~~~~~~
+
+``signoff run signoff/primitives.toml`` of 2026-12-19 found no DRC
+error, matched 14 devices and 5 ports in LVS and extracted 88 fF of wiring
+capacitance and 236 wiring resistors. The figures on the extracted netlist
+are given in the following table, with a standalone ngspice-45 run of the
+same bench on the schematic netlist.
+
+=========  ===========================  =======  =======  ==========
+corner     ra_ohm (schematic)           rb_ohm   ratio    limit met
+=========  ===========================  =======  =======  ==========
+tt         13.949 (13.240)              13.938   1.00081  yes
+slow_hot   14.813 (14.077)              14.802   1.00076  yes
+fast_cold  13.149 (12.472)              13.138   1.00086  yes
+=========  ===========================  =======  =======  ==========
+
+The ratio mismatch with signoff's seeds 1 to 30 is 1.68 % (mean 0.013 %,
+sigma 0.555 %), against the limit of 9.8 %. The same extracted netlist run
+standalone for the seeds 101 to 400 gave a sigma of 0.574 % and a 3 sigma
+error of 1.72 %, and the ten 30-seed blocks of that run ranged from 1.31 %
+to 2.15 %. The hand value of 1.69 % lies inside that spread. On the
+schematic, ``signoff sim --schematic`` gave a sigma of 0.561 % over 30
+seeds (3 sigma 1.68 %) against 1.78 % by hand.
+
+The 0.08 % systematic ratio error comes from the wiring. Magic's
+resistance network has a far-minus-near end difference of 0.018 ohm below
+the row and 0.005 ohm above it, so the mirrored track order does not
+cancel it exactly.
+
+The hand value of section 6.1 is checked by tests/test_resistor_pair.py,
+which runs the bench standalone at tt on the schematic netlist and reads
+the sheet resistance, the width offsets and rzspec from the kit's model
+files. The bench gave 13.2404 ohm against 13.2404 ohm by hand in parallel,
+and 476.681 ohm against 476.653 ohm in series (6 segments), and the test
+allows 0.05 %. Trial layouts with a 1:2 ratio, with two dummies at each
+end, with a 4-segment series pair of 1 um by 4.6 um segments (about
+5 kohm) and with 2:1 series segments of the least size 0.5 um by 0.5 um
+all passed DRC, LVS and extraction. They are not kept as design files.
+
+7 Tail mirror (tail_mirror)
+---------------------------
+
+7.1 Design
+~~~~~~~~~~
+
+The tail mirror sets the 6 mA tail current of the VGA from a 0.2 mA
+reference. It is built from identical sg13_hv_nmos unit devices, each
+4 fingers of 10 um by 2 um (w = 40 um). The reference leg has ref_units
+units and is diode-connected inside the cell. The output legs have the
+binary weights 1, 2, 4, 8 and 16 units. The generator joins the legs that
+make up the requested ratio, which is the joined unit count over
+ref_units, and ties every other leg off with its gate and drain on VSS.
+The default ratio of 30 joins the legs of 2, 4, 8 and 16, so the leg of 1
+is tied off.
+
+Any whole ratio from 1 to 31 can be made with the default legs. A ratio
+that no set of legs makes, a ratio of zero or less, and a ratio times
+ref_units that is not a whole number fail with an error that names the
+range the legs can make. Where several sets of legs give the same sum, the
+set with the fewest legs is taken, and then the one with the heavier legs.
+
+The source and the bulk share one pin, VSS. The bulk of sg13_hv_nmos is the
+p substrate, which is the ground of the VGA, so a separate source pin would
+only be joined to it outside the cell. With the source on the bulk there is
+no body effect.
+
+The unit size is set by the output's headroom. The tail node sits at
+0.53 V at -40 C, and the output must stay in saturation there with margin
+while each unit carries 0.2 mA. The candidate units are compared in the
+following table, on the schematic with the output bench of section 7.4.
+Vdsat is the model's saturation voltage of an output unit at 0.5 V.
+
+==============  ================  ================  =====================  =========
+unit            Vdsat, ss 85 C    Vdsat, ff -40 C   worst error at 0.5 V   gate area
+==============  ================  ================  =====================  =========
+20 um / 2 um    0.52 V            0.41 V            -5.55 % (ss)           40 um2
+40 um / 1 um    0.29 V            0.23 V            -4.04 % (ss)           40 um2
+40 um / 1.5 um  0.35 V            0.28 V            -3.17 % (ss)           60 um2
+40 um / 2 um    0.40 V            0.32 V            -2.86 % (ss)           80 um2
+80 um / 2 um    0.30 V            0.24 V            -2.09 % (ss, ff)       160 um2
+==============  ================  ================  =====================  =========
+
+The 40 um by 2 um unit was chosen. It leaves 0.21 V between Vdsat and the
+0.53 V of the tail node at -40 C. A shorter unit loses more current to the
+output conductance at low drain voltage, and the 80 um unit gains only
+0.8 % for twice the area. The error at 0.5 V is mostly the output
+conductance between the reference drain at about 1.05 V and the output
+drain, so it does not fall much with more width.
+
+7.2 Layout
+~~~~~~~~~~
+
+The units are placed in rows of equal length. The unit labels form a
+mirror-symmetric sequence that is folded row by row, so every unit and its
+mirror about the array centre belong to the same leg. The odd unit of the
+reference (ref_units odd) takes the centre. The odd unit of any further
+leg of odd weight sits beside the centre, k columns to the right for the
+k-th such leg, with a filler unit at its mirror position. Filler units
+also complete the last positions when the unit count does not fill the
+rows. Within half of the sequence the pairs of each leg are spread evenly.
+
+The arrangement gives the following centroid properties, which
+tests/test_tail_mirror.py checks on the placed devices for every ratio
+from 1 to 31.
+
+1. The reference leg and every leg of even weight have their centroid at
+   the array centre, in both axes.
+2. A leg of odd weight w other than the one at the centre has its
+   centroid k column pitches over w to the right of the centre, and on
+   the centre row.
+3. The joined legs therefore share the reference centroid exactly for
+   every even ratio of the default legs. An odd ratio joins the leg of 1,
+   whose unit is one column right of the centre, and its centroid is off
+   by 10.04 um over the ratio (0.32 um at ratio 31).
+
+The default grid is 3 rows of 11 units. The rows read as follows, from the
+bottom row up, where leg0 to leg4 are the legs of 1 to 16 units.
+
+=====  ==================================================================
+row    units, left to right
+=====  ==================================================================
+2      leg4 leg3 leg4 leg1 leg4 leg3 leg4 leg2 leg4 leg3 leg4
+1      leg2 leg4 leg3 leg4 filler ref leg0 leg4 leg3 leg4 leg2
+0      leg4 leg3 leg4 leg2 leg4 leg3 leg4 leg1 leg4 leg3 leg4
+=====  ==================================================================
+
+Every row ends in a dummy device of 2 fingers of the unit's finger width
+and length at both ends, with all its terminals on VSS. The placement does
+not depend on the ratio. Only the wiring of each unit follows its role.
+
+Each row has a gate zone below the devices and four Metal2 tracks over
+them, VSS, OUT, REF and VSS from the bottom. Every source column lands on
+both VSS tracks through Via1. The drain columns land on OUT for a joined
+unit, on REF for a reference unit and on both VSS tracks for a tied-off
+unit, a filler or a dummy. The gates of each unit are joined by a poly bar
+with contacts on every finger and a Metal1 strip, which reaches the REF
+gate track for the reference and joined units and the VSS band below it
+for the others. A ptap strip runs between each pair of rows inside the
+thick oxide, and a ptap guard ring of 0.8 um encloses the array. The ring's
+bottom bar serves as the tie of the first row, and the VSS band on Metal2
+between two rows covers the upper VSS track of the lower row, the ptap
+strip and the edge of the next gate zone.
+
+The 6.2 mA of source current is collected on a mesh. A Metal3 VSS strap
+runs over every boundary between two devices, with Via2 onto every VSS
+track and band, and a 10 um Metal4 bar over each row is joined to every
+strap through Via3. The VSS pin sits on the middle bar at the array
+centre, above the reference unit, so the drop from the outer units to the
+pin is shared alike by units on both sides of the centre. A 3 um Metal3
+strap over the left dummies joins the OUT tracks, and a 1 um strap over
+the right dummies joins the REF drain and gate tracks. All spacings and
+enclosures are read from the kit's rule file by name. The pSD of each
+ptap strip keeps the pSD.j1 space of 0.40 um from the gates of the row
+below, and the top ring bar keeps the TGO.b space from the thick oxide.
+
+The cell is 123.64 um by 40.25 um, which is 4,976 um2. The gate area is
+2,640 um2 in the 33 units and 240 um2 in the 6 dummies.
+
+7.3 Pins and parameters
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The pins are listed in the following table, in subcircuit order.
+
+=====  =====  ==========================================================
+pin    layer  description
+=====  =====  ==========================================================
+REF    M3     reference drain and gate, diode-connected inside the cell,
+              at the top of the right strap
+OUT    M3     drains of the joined legs, at the top of the left strap
+VSS    M4     sources, bulk, substrate, guard ring, tied-off legs,
+              fillers and dummies, at the array centre
+=====  =====  ==========================================================
+
+The parameters of designs/tail_mirror.toml are listed in the following
+table.
+
+==================  ===============  ================================================
+key                 default          meaning
+==================  ===============  ================================================
+finger_width_um     10.0             width of one finger, on a 10 nm step
+length_um           2.0              gate length, at least Gat.a3 (0.45 um)
+unit_fingers        4                fingers of one unit device
+ref_units           1                units of the reference leg
+legs                1, 2, 4, 8, 16   units of each output leg, at most 8 legs
+ratio               30               joined units over ref_units
+rows                3                rows of units, odd
+dummy_fingers       2                fingers of the dummy at each row end
+ring_width_um       0.8              width of the guard ring and the ptap strips
+ring_gap_um         0.6              least space from the devices to the ring sides
+bus_width_um        2.0              width of the OUT tracks
+track_width_um      0.6              width of the REF drain and gate tracks
+strap_width_um      1.0              width of the VSS and REF straps
+out_strap_width_um  3.0              width of the OUT strap
+==================  ===============  ================================================
+
+7.4 Testbenches and limits
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/tail_mirror_output.sp drives 0.2 mA into REF from an ideal source
+and holds OUT with a voltage source. It prints the gate voltage, sets OUT
+to that voltage for the ratio at equal drain voltages, and then sweeps OUT
+from 0.3 V to 1.0 V in 71 points. benches/tail_mirror_match.sp runs the
+mismatch models and holds OUT at the gate voltage, so that the systematic
+error of the output conductance drops out and only the random part is
+left. The figures are defined in the following table, where the error is
+100 (I(OUT) / (30 x 0.2 mA) - 1).
+
+===============  ====================  =================================================
+figure           testbench             definition
+===============  ====================  =================================================
+vgate_v          tail_mirror_output    V(REF), the gate voltage of every joined unit
+ratio_equal_vds  tail_mirror_output    I(OUT) / I(REF) with V(OUT) = V(REF)
+err_050_pct      tail_mirror_output    error at V(OUT) = 0.5 V, signed
+err_060_pct      tail_mirror_output    error at V(OUT) = 0.6 V, signed
+err_080_pct      tail_mirror_output    error at V(OUT) = 0.8 V, signed
+err_max_abs_pct  tail_mirror_output    largest magnitude of the three errors
+ratio_err_pct    tail_mirror_match     error with V(OUT) = V(REF), one mismatch sample
+===============  ====================  =================================================
+
+The limits follow from the tail current's part in two rows of the VGA.
+The gain of the degenerated pair is RL over the total emitter resistance
+RT = Re + 1.8 ohm + VT / I, which is 24.4 ohm at 3 mA per side (section
+3.4.1). Only the VT / I part follows the current, so a change of the tail
+current by a fraction e changes the gain by 0.35 e, which is 0.031 dB per
+percent. The input compression point moves with the current itself, by
+0.087 dB per percent. The supply current is about 7.4 mA at ff, bcs and
+85 C against the 8 mA limit of supply_current, so a tail current of about
+7.1 mA there has 0.6 mA (8 %) of headroom.
+
+The output error is held to at most 4.0 % at 0.5 V, 0.6 V and 0.8 V at
+every corner. A tail current 4 % high at the fast corner and 85 C adds
+0.28 mA and still leaves 0.3 mA of the headroom for mismatch. A tail 4 %
+low lowers the gain by 0.12 dB and the compression point by 0.35 dB, which
+is a fifth of the 1.8 dB margin of p1db at fast_cold. In the window the
+error is negative and comes from the output conductance, and at the tail
+node's own levels it is about -1.7 % (0.60 V at 27 C), a value that the
+reference resistor of the VGA can absorb.
+
+The mismatch row takes the same share of the 0.5 dB gain_mismatch budget
+as the pair (section 3.4.1), 0.10 dB. Each VGA instance has its own mirror,
+so the gain difference of two instances from their mirrors has
+sqrt(2) x 0.031 dB per percent of the 3 sigma ratio error, which is
+0.043 dB/%. The limit is therefore a 3 sigma ratio error of 2.3 %, taken
+as mean plus and minus 3 sigma within -2.3 % and +2.3 % over 30 samples at
+tt. On the supply side 2.3 % is 0.16 mA at the fast corner, inside the
+headroom left by the output error.
+
+The gate voltage has no row. It sets the reference resistor of the VGA,
+whose current is (VDD - vgate_v) / R, and its spread over the corners
+reaches the supply_current row of the VGA directly.
+
+The rows are listed in the following table.
+
+===============  ===================================  ============================  ================  =======================
+row              figure                               statistic                     limit             corners
+===============  ===================================  ============================  ================  =======================
+mirror_error     tail_mirror_output.err_max_abs_pct   every run                     max 4.0 %         tt, slow_hot, fast_cold
+mirror_mismatch  tail_mirror_match.ratio_err_pct      mean and 3 sigma, 30 samples  -2.3 % to 2.3 %   tt
+===============  ===================================  ============================  ================  =======================
+
+7.5 Results
+~~~~~~~~~~~
+
+``signoff run signoff/primitives.toml`` of 2026-12-19 found no DRC
+error, matched 39 devices and 3 ports in LVS, and extracted 978 fF and
+5,376 resistors of wiring. Magic extracts each finger as a device of its
+own, 144 in all. The figures on the extracted netlist (with wiring
+resistance and capacitance) are given in the following table, with a
+standalone ngspice-45 run of the same bench on the schematic netlist in
+parentheses.
+
+=========  ================  ================  ================  ================  ================  ===================
+corner     err_050_pct       err_060_pct       err_080_pct       err_max_abs_pct   vgate_v           ratio_equal_vds
+=========  ================  ================  ================  ================  ================  ===================
+tt         -2.53 (-2.43)     -1.79 (-1.71)     -0.87 (-0.80)     2.53 (2.43)       1.053 (1.052)     29.982 (30.000)
+slow_hot   -2.99 (-2.86)     -1.99 (-1.91)     -0.97 (-0.90)     2.99 (2.86)       1.105 (1.104)     29.985 (30.000)
+fast_cold  -2.29 (-2.19)     -1.68 (-1.60)     -0.78 (-0.71)     2.29 (2.19)       1.002 (1.002)     29.980 (30.000)
+=========  ================  ================  ================  ================  ================  ===================
+
+The wiring lowers the output by about 0.06 % at equal drain voltages and
+by 0.1 % at 0.5 V. That is the sign expected from the VSS mesh, on which
+the outer units sit slightly above the reference at the centre, next to
+the pin.
+
+The mismatch results at tt are given in the following table. signoff uses
+the seeds 1 to 30, and the schematic run used the same seeds.
+
+=========================================  =========  =========  =========
+run                                        mean       sigma      3 sigma
+=========================================  =========  =========  =========
+extracted, signoff, 30 samples             -0.009 %   0.345 %    1.04 %
+schematic, standalone, seeds 1 to 30       -0.049 %   0.393 %    1.18 %
+hand value for the schematic               0          0.394 %    1.18 %
+=========================================  =========  =========  =========
+
+The hand value takes the kit's mismatch parameters from
+sg13g2_moshv_mismatch.lib. Each unit draws a threshold shift of
+7 mV / sqrt(W L), a mobility factor of 0.5 % / sqrt(W L) and absolute
+deviations of 3 nm in w and l. With gm / I = 4.51 /V from the operating
+point the unit current has a sigma of 0.388 %, of which 0.353 % is the
+threshold and 0.150 % the length, and the ratio of one reference unit to
+30 output units has sqrt(1 + 1/30) of it. The extracted netlist shows less
+because Magic's per-finger devices draw their length deviation once per
+finger, which halves the length term of a unit (hand value 1.12 %).
+
+tests/test_tail_mirror.py runs both benches standalone on the schematic at
+tt. The ratio at equal drain voltages is compared with the joined unit
+count within 0.1 % (30.000 against 30, and 31.000 against 31 with the leg
+of 1 joined), where one leg more or less moves it by at least 3.2 %. The
+3 sigma mismatch of seeds 1 to 30 is compared with the hand value within
+40 %, three standard errors of a 30-sample sigma, so a factor of 2 fails.
+The measurement code of both benches is checked on a stand-in cell of a
+5 kohm resistor and a behavioural output current, with the worst error at
+each of the three voltages and with both signs. The test file runs in
+about 7 s with a filled device cache. The layout and netlist are written
+in 4.1 s from an empty cache (one klayout run for the unit and the dummy)
+and in 0.3 s from a filled one.
+
+8 Capacitor array (cap_array)
+-----------------------------
+
+8.1 Design
+~~~~~~~~~~
+
+The capacitor array holds the two input coupling capacitors of the VGA.
+It is built from unit cap_cmim capacitors, each drawn by the kit's cmim
+PCell as a MIM plate between a Metal5 bottom plate and a TopMetal1 top
+plate. The units are placed in rows and columns, and the rows are joined
+into groups. Group g joins its top plates to pin Tg and its bottom plates
+to pin Bg. Every unit is a device of its own in the netlist, written with
+the top plate first (cap_cmim PLUS MINUS).
+
+The kit's model gives a unit the following capacitance.
+
+  C = CJ w l + CJSW 2 (w + l)
+
+CJ is cap_carea of the corner library (1.5 fF/um2 at typ, 10 % lower at
+bcs and 10 % higher at wcs) and CJSW is 40 aF/um at every corner. The
+temperature coefficient of 3.6 ppm/K moves C by 0.02 % between 27 C and
+either end of the temperature range. The unit is 13 um by 13 um, which is
+253.5 fF of area term and 2.08 fF of perimeter term (0.81 %). The kit's
+default unit of 7 um would carry 1.5 % in the perimeter term, and the size
+of 13 um gives 8 units per group for about 2 pF. A group is
+8 x 255.58 fF = 2.0446 pF at typ.
+
+The MIM rules of section 6.11 are read from the kit's rule file by name.
+The unit side lies from MIM.a (1.14 um) to the square root of MIM.g
+(75 um), so a unit never exceeds the largest MIM device of 5,625 um2, and
+the 169 um2 unit is well above MIM.f (1.3 um2). The PCell itself keeps
+MIM.c (0.6 um of Metal5 around the MIM) and MIM.d (0.36 um of MIM around
+each via). The kit's density rules are global or use 800 um windows, so
+they are judged on the chip and not on this cell. Plates over MIM need no
+slits (Slt.e1), and no metal plate of the cell outside the MIM is larger
+than 35 um in both directions.
+
+The rows are dealt to the groups in mirrored blocks. For 2 groups and 4
+rows the order from the bottom is 1 2 2 1, so both groups have 8 units and
+share one centroid. Any group count that divides the row count is
+accepted, and one that does not is refused with an error that names both.
+
+In the VGA the top plate is meant to face the base of the input device and
+the bottom plate the input pin. The top plates of the two groups see
+equal shunt capacitance (section 8.5), while the bottom plates carry about
+30 fF to VSS that differs by 2.7 fF between the groups. On the input pin
+that capacitance is driven by the 50 ohm source, where it is harmless.
+
+8.2 Layout
+~~~~~~~~~~
+
+The units are placed at a pitch of 14.8 um along a row and 17.52 um
+between rows. The bottom plates of a row are merged into one Metal5 plate,
+and a TopMetal1 strap of 4 um runs along the centre of the row over all
+top plates. Group 1 has its buses at the right of the array and group 2 at
+the left. Each side carries a TopMetal2 bus for the top plates over a
+Metal4 bus for the bottom plates, both 3 um wide. A row reaches only the
+buses of its own group, with TopVia2 from its strap and Via4 from its
+Metal5 plate, so no row crosses a wire of the other group.
+
+A grounded TopMetal1 shield of 1.64 um (TM1.a) runs between every two rows
+and outside the outer rows, 1.64 um (TM1.b) from the top plates. Each
+shield is dropped to Metal1 at both ends, beyond the buses, through
+TopVia1 and a via stack to the substrate ring. The shields are there
+because the order 1 2 2 1 puts both outer rows in group 1, while the two
+rows of group 2 face each other. The extracted top-plate capacitances of
+three variants are compared in the following table (Magic, same units and
+buses).
+
+=======================  ==========  ==================  =========  ==========
+variant                  area        T to VSS            T1 to T2   centroids
+=======================  ==========  ==================  =========  ==========
+1 2 2 1, no shields      4,491 um2   10.4 fF and 6.9 fF  7.5 fF     shared
+1 2 1 2, no shields      4,491 um2   8.6 fF each         10.7 fF    one row apart
+1 2 2 1, shields         5,625 um2   25.1 fF each        1.1 fF     shared
+=======================  ==========  ==================  =========  ==========
+
+With the shields every row has a shield on each side, so both groups see
+the same neighbours and keep their common centroid. The capacitance
+between T1 and T2 counts twice for a differential signal, so the shunt
+that one base sees in differential mode is 27.3 fF with the shields, 30.1
+fF for the interleaved rows and 25.4 fF against 21.9 fF for the plain
+mirrored rows. Wider shield spaces were tried and gave 19.4 fF to VSS at
+3 um (6,437 um2) and 17.4 fF at 5 um (7,632 um2).
+
+A ptap ring of 0.8 um encloses the cell 1 um outside the shields and
+carries VSS. The cell is 74.68 um by 75.32 um. Signoff reports
+5,634 um2, of which 2,704 um2 is MIM, so the 1.5 fF/um2 of the plan holds
+for the MIM area and the cell as a whole gives 0.73 fF/um2.
+
+8.3 Pins and parameters
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The pins are listed in the following table, in subcircuit order.
+
+======  ==========  =======================================================
+pin     layer       description
+======  ==========  =======================================================
+T1      TopMetal2   top plates of group 1, at the upper end of its bus
+B1      Metal4      bottom plates of group 1, at the lower end of its bus
+T2      TopMetal2   top plates of group 2, at the upper end of its bus
+B2      Metal4      bottom plates of group 2, at the lower end of its bus
+VSS     Metal1      substrate ring and shields
+======  ==========  =======================================================
+
+More groups add the pins T3, B3 and so on before VSS. The parameters of
+designs/cap_array.toml are listed in the following table.
+
+===============  =======  ======================================================
+key              default  meaning
+===============  =======  ======================================================
+unit_width_um    13.0     MIM width of a unit (w), from MIM.a to 75 um
+unit_length_um   13.0     MIM length of a unit (l), from MIM.a to 75 um
+rows             4        rows of units
+columns          4        units in a row
+groups           2        groups of rows, must divide rows
+unit_space_um    1.8      space between the MIM plates of a row, at least TM1.b
+shield_space_um  1.64     space from the top plates to a shield, at least TM1.b
+strap_width_um   4.0      width of the TopMetal1 strap of a row
+bus_width_um     3.0      width of the TopMetal2 and Metal4 buses
+ring_width_um    0.8      width of the substrate ring
+ring_gap_um      1.0      space from the outer shields to the ring
+===============  =======  ======================================================
+
+8.4 Testbench and limits
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/cap_array_value.sp holds every pin at 0 V through its own source
+and runs two AC analyses at 1 GHz. In the first, the source on T1 carries
+1 V, and in the second the source on T2. The current that leaves the
+array through the bottom plate of the driven group gives the group
+capacitance, and the rest of the current into the top plate is the shunt
+of that top plate to every other pin. The figures are defined in the
+following table.
+
+================  ============================================================
+figure            definition
+================  ============================================================
+cap_1_pf          Im(I(B1)) / (2 pi f) with T1 driven, the capacitance from
+                  T1 to B1
+cap_2_pf          the same for group 2
+cap_min_pf        the smaller of cap_1_pf and cap_2_pf
+cap_max_pf        the larger of cap_1_pf and cap_2_pf
+cap_diff_pct      200 (cap_1 - cap_2) / (cap_1 + cap_2), signed
+cap_diff_abs_pct  absolute value of cap_diff_pct
+shunt_1_ff        capacitance of T1 to every pin but B1, from the current into
+                  T1 less the current out of B1
+shunt_2_ff        the same for T2
+shunt_max_ff      the larger of shunt_1_ff and shunt_2_ff
+shunt_diff_ff     absolute difference of shunt_1_ff and shunt_2_ff
+================  ============================================================
+
+In the VGA the coupling capacitor C feeds a base that is biased through
+R = 5 kohm and carries its own capacitance Cp of about 60 fF (finding R6
+of the design review). The base then sees the pin voltage times
+H = 1 / (1 + X), with X = Cp / C + 1 / (j 2 pi f R C). The figures that
+follow are listed in the following table, at 1 GHz.
+
+======================================  =========  =========  =========
+quantity                                1.8 pF     2.0 pF     2.5 pF
+======================================  =========  =========  =========
+high-pass corner 1 / (2 pi R C)         17.7 MHz   15.9 MHz   12.7 MHz
+high-pass loss                          0.001 dB   0.001 dB   0.001 dB
+pin-to-base loss, Cp = 60 fF            0.29 dB    0.26 dB    0.21 dB
+pin-to-base loss, Cp = 87 fF            0.41 dB    0.37 dB    0.30 dB
+source-to-pin loss, Cp = 60 fF          0.082 dB   0.083 dB   0.084 dB
+======================================  =========  =========  =========
+
+The 87 fF case adds the array's own top-plate shunt in differential mode.
+Note that the loss of under 0.1 dB quoted in R6 is the source-to-pin loss,
+which the 5 kohm resistors set. The corner frequency is far below 1 GHz at
+any of these values, and the loss that the capacitor controls is that of
+the divider it forms with the base. The rows are set for the following
+reasons.
+
+1. The group capacitance must be at least 1.8 pF at every corner. Down to
+   this value the pin-to-base loss stays within 0.03 dB of its value at
+   the planned 2 pF, and the corner stays under 18 MHz.
+2. The group capacitance must be at most 2.5 pF at every corner. This is
+   above the 2.26 pF of a correct group at slow_hot, and below the 3.1 pF
+   that a group would read with a row of the other group joined to it.
+3. A common-mode input reaches the bases as a differential error of
+   S dC / C from a capacitor difference dC and about dCp / C from a shunt
+   difference dCp. S is the magnitude of X / (1 + X), which is 0.04 at
+   1 GHz and 0.69 at the corner. The array is given a conversion of at
+   most -60 dB at 1 GHz and about -49 dB at the corner. This allows 0.15 % of systematic and
+   0.3 % of 3 sigma random capacitor difference, and 1.5 fF of shunt
+   difference.
+4. The top-plate shunt must be at most 30 fF, half the base's own
+   capacitance, because it adds to Cp.
+
+The rows are listed in the following table.
+
+================  ============================================  ==========  =========================
+row               figure                                        limit       corners
+================  ============================================  ==========  =========================
+cap_value_min     cap_array_value.cap_min_pf                    min 1.8 pF  tt, slow_hot, fast_cold
+cap_value_max     cap_array_value.cap_max_pf                    max 2.5 pF  tt, slow_hot, fast_cold
+cap_match         cap_array_value.cap_diff_abs_pct              max 0.15 %  tt, slow_hot, fast_cold
+cap_mismatch      cap_array_value.cap_diff_pct, 30 samples,     max 0.3 %   tt
+                  3 sigma about the mean
+top_shunt         cap_array_value.shunt_max_ff                  max 30 fF   tt, slow_hot, fast_cold
+top_shunt_match   cap_array_value.shunt_diff_ff                 max 1.5 fF  tt, slow_hot, fast_cold
+================  ============================================  ==========  =========================
+
+8.5 Results
+~~~~~~~~~~~
+
+``signoff run signoff/primitives.toml`` of 2026-12-19 found no DRC error
+in the cell, matched 16 devices and 5 ports
+in LVS, and extracted 146.4 fF and 38 resistors of wiring. The figures on
+the extracted netlist (with wiring resistance and capacitance) are given in
+the following table.
+
+=========  ========  ========  ============  ==========  ==========  =============
+corner     cap_1     cap_2     cap_diff      shunt_1     shunt_2     shunt_diff
+=========  ========  ========  ============  ==========  ==========  =============
+tt         2.0592    2.0590    0.0097 %      26.64 fF    26.64 fF    0.009 fF
+slow_hot   2.2623    2.2620    0.0120 %      26.65 fF    26.64 fF    0.009 fF
+fast_cold  1.8561    1.8559    0.0077 %      26.64 fF    26.63 fF    0.009 fF
+=========  ========  ========  ============  ==========  ==========  =============
+
+The group capacitances are in pF. The mismatch row gave a mean difference
+of 0.017 % and a sigma of 0.039 % over the seeds 1 to 30, so the worst end
+of the 3 sigma band is 0.133 %.
+
+The hand values against the testbench are given in the following table.
+The hand capacitance is 8 x (CJ w l + CJSW 2 (w + l)) with the temperature
+coefficients of the model. The hand sigma of the difference comes from the
+kit's mismatch model, which scales every cap_cmim instance by
+1 + (agauss(1, 0.01) - 1) / sqrt(w l) with w l in um2, so that a unit of
+169 um2 has a sigma of 0.077 % and the difference of two groups of 8 units
+a sigma of 0.077 % x sqrt(2 / 8) = 0.0385 %.
+
+========================  ==========  ==========  ==========
+figure                    hand        schematic   extracted
+========================  ==========  ==========  ==========
+group, tt                 2.0446 pF   2.0446 pF   2.0591 pF
+group, slow_hot           2.2479 pF   2.2479 pF   2.2622 pF
+group, fast_cold          1.8414 pF   1.8414 pF   1.8560 pF
+sigma of the difference   0.0385 %    0.042 %     0.039 %
+========================  ==========  ==========  ==========
+
+The schematic figures are from ``signoff sim --schematic``, with 30
+samples for the sigma. The extracted
+groups are 14.5 fF (0.71 %) above the model. Magic reports 15.0 fF of
+wiring capacitance from each top plate to its own bottom plate, from the
+straps and buses and from the edges of the top plates over the Metal5
+border. Whether part of it repeats the model's perimeter term was not
+checked.
+
+tests/test_cap_array.py runs the bench with ngspice on the schematic at tt
+and compares each group with the hand value within 0.1 %, which is eight
+times tighter than the perimeter term. It also shortens one unit of one
+group and then of the other, to check the sign of cap_diff_pct and the
+choice of cap_min_pf and cap_max_pf, adds 10 fF from one top plate to
+ground to check the shunt figures, and runs one seeded mismatch sample.

@@ -8,13 +8,17 @@ import time
 from pathlib import Path
 
 from . import params
-from .primitives import diffpair, guard_ring, steering_quad, steering_switch
+from .primitives import (cap_array, diffpair, guard_ring, resistor_pair, steering_quad, steering_switch,
+                         tail_mirror)
 
 PRIMITIVES = {
-    "guard_ring": guard_ring,
-    "diffpair":   diffpair,
-    "steering_quad": steering_quad,
+    "guard_ring":      guard_ring,
+    "diffpair":        diffpair,
+    "steering_quad":   steering_quad,
     "steering_switch": steering_switch,
+    "resistor_pair":   resistor_pair,
+    "tail_mirror":     tail_mirror,
+    "cap_array":       cap_array,
 }
 
 

@@ -1,0 +1,463 @@
+# ----------------------------------------------------------------------
+# test_tail_mirror.py  mirror legs, arrangement, netlist and benches
+# ----------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import statistics
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from sg13rf import params, tech
+from sg13rf.primitives import tail_mirror
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+LEGS = [1, 2, 4, 8, 16]
+
+
+@pytest.fixture(scope="module")
+def values(designs):
+    return params.load(designs / "tail_mirror.toml", tail_mirror.SCHEMA)
+
+
+@pytest.fixture(scope="module")
+def built(values):
+    return tail_mirror.build(values)
+
+
+def instances(subckt):
+    """Netlist lines as (name, drain, gate, source, bulk, sizes)."""
+    found = []
+    for line in subckt.lines:
+        words = line.split()
+        sizes = dict(word.split("=") for word in words[6:])
+        found.append((words[0], *words[1:5], sizes))
+    return found
+
+
+def weights_of(legs, chosen):
+    return sorted(legs[index] for index in chosen)
+
+
+# ---------------------------------------------------------------- legs joined
+
+def test_default_joins_legs_2_4_8_16(values):
+    assert values["legs"] == LEGS and values["ratio"] == 30 and values["ref_units"] == 1
+    assert weights_of(LEGS, tail_mirror.joined_legs(LEGS, 1, 30)) == [2, 4, 8, 16]
+
+
+@pytest.mark.parametrize("ratio", range(1, 32))
+def test_every_ratio_the_legs_make(ratio):
+    chosen = tail_mirror.joined_legs(LEGS, 1, ratio)
+    expected = [weight for bit, weight in enumerate(LEGS) if ratio >> bit & 1]
+    assert weights_of(LEGS, chosen) == expected
+
+
+def test_ratio_over_two_reference_units():
+    assert weights_of(LEGS, tail_mirror.joined_legs(LEGS, 2, 7.5)) == [1, 2, 4, 8]
+    assert weights_of(LEGS, tail_mirror.joined_legs(LEGS, 2, 0.5)) == [1]
+
+
+def test_fewest_legs_win():
+    assert weights_of([1, 2, 3], tail_mirror.joined_legs([1, 2, 3], 1, 3)) == [3]
+    assert weights_of([3, 1, 2], tail_mirror.joined_legs([3, 1, 2], 1, 3)) == [3]
+
+
+@pytest.mark.parametrize("ratio, message", [
+    (32, "no set of legs"),
+    (31.5, "not a whole number"),
+    (0.5, "not a whole number"),
+    (0, "must be positive"),
+    (-1, "must be positive"),
+    (-30, "must be positive"),
+    ("30", "must be a number"),
+])
+def test_ratio_the_legs_cannot_make(ratio, message):
+    with pytest.raises(tail_mirror.RatioError, match=message):
+        tail_mirror.joined_legs(LEGS, 1, ratio)
+
+
+def test_unmade_ratio_names_the_range():
+    with pytest.raises(tail_mirror.RatioError, match="from 1 to 31"):
+        tail_mirror.joined_legs(LEGS, 1, 32)
+
+
+def test_build_refuses_unmade_ratio(values):
+    with pytest.raises(tail_mirror.RatioError):
+        tail_mirror.build(dict(values, ratio=33))
+
+
+# ---------------------------------------------------------------- netlist
+
+def test_ports(built):
+    assert built.subckt.ports == ["REF", "OUT", "VSS"]
+    assert built.subckt.text().splitlines()[0] == ".subckt tail_mirror REF OUT VSS"
+
+
+@pytest.mark.parametrize("ratio", [1, 30, 31])
+def test_unused_legs_tied_off(values, ratio):
+    subckt = tail_mirror.netlist(dict(values, ratio=ratio))
+    joined = {f"leg{index}" for index in tail_mirror.joined_legs(LEGS, 1, ratio)}
+    counts = {}
+    for name, drain, gate, source, bulk, sizes in instances(subckt):
+        label = name[1:].rsplit("_", 1)[0]
+        counts[label] = counts.get(label, 0) + 1
+        if label == "ref":
+            assert (drain, gate, source, bulk) == ("REF", "REF", "VSS", "VSS")
+        elif label in joined:
+            assert (drain, gate, source, bulk) == ("OUT", "REF", "VSS", "VSS")
+        else:
+            assert (drain, gate, source, bulk) == ("VSS", "VSS", "VSS", "VSS"), name
+    assert counts["ref"] == 1
+    for index, weight in enumerate(LEGS):
+        assert counts[f"leg{index}"] == weight
+    output = sum(1 for line in subckt.lines if line.split()[1] == "OUT")
+    assert output == ratio
+
+
+def test_unit_sizes(built, values):
+    for name, *_, sizes in instances(built.subckt):
+        fingers = values["dummy_fingers"] if name.startswith("Xdummy") else values["unit_fingers"]
+        assert sizes["w"] == tail_mirror.um(values["finger_width_um"] * fingers)
+        assert sizes["l"] == tail_mirror.um(values["length_um"])
+        assert int(sizes["ng"]) == fingers and sizes["m"] == "1"
+
+
+# ---------------------------------------------------------------- arrangement
+
+def test_arrangement_default():
+    grid = tail_mirror.arrangement(1, LEGS, 3)
+    assert [len(row) for row in grid] == [11, 11, 11]
+    assert grid[1][5] == "ref" and grid[1][6] == "leg0" and grid[1][4] == "filler"
+
+
+@pytest.mark.parametrize("ref_units, legs, rows", [
+    (1, LEGS, 3), (1, LEGS, 1), (2, LEGS, 3), (1, [1, 2, 4, 8], 5), (3, [1, 3, 4], 3)])
+def test_arrangement_point_symmetric(ref_units, legs, rows):
+    grid = tail_mirror.arrangement(ref_units, legs, rows)
+    flat = [label for row in grid for label in row]
+    odd = [label for label, count in [("ref", ref_units)] + [(f"leg{i}", w) for i, w in enumerate(legs)]
+           if count % 2][1:]
+    for index, label in enumerate(flat):
+        mirror = flat[-1 - index]
+        if label in odd or mirror in odd:
+            assert {label, mirror} <= set(odd) | {"filler"}
+        else:
+            assert label == mirror
+    assert flat.count("ref") == ref_units
+    for index, weight in enumerate(legs):
+        assert flat.count(f"leg{index}") == weight
+
+
+def offset(placements, first, second):
+    (ax, ay), (bx, by) = (tail_mirror.centroid(placements, labels) for labels in (first, second))
+    return ax - bx, ay - by
+
+
+def test_reference_at_array_centre(built):
+    x, y = tail_mirror.centroid(built.info["placements"], {"ref"})
+    cx, cy = built.info["center"]
+    assert abs(x - cx) <= tech.grid() and abs(y - cy) <= tech.grid()
+
+
+# Promise: the reference and every even leg share the centre exactly; leg 1
+# (odd) has its unit one column right of the centre, so a ratio that joins
+# it is off by one column pitch over the joined units, in x only.
+@pytest.mark.parametrize("ratio", range(1, 32))
+def test_joined_centroid_as_promised(built, ratio):
+    joined = tail_mirror.joined_legs(LEGS, 1, ratio)
+    labels = {f"leg{index}" for index in joined}
+    dx, dy = offset(built.info["placements"], labels, {"ref"})
+    promised = tail_mirror.promised_offsets(1, LEGS)
+    expected = sum(promised[f"leg{index}"] * LEGS[index] for index in joined) / ratio
+    assert dx == pytest.approx(expected * built.info["pitch_x"], abs=tech.grid())
+    assert abs(dy) <= tech.grid()
+    if 0 not in joined:
+        assert abs(dx) <= tech.grid()
+
+
+def test_centroid_check_sees_a_moved_unit(built):
+    placements = [dict(placement) for placement in built.info["placements"]]
+    unit = next(p for p in placements if p["label"] == "leg4")
+    filler = next(p for p in placements if p["label"] == "filler")
+    unit["label"], filler["label"] = "filler", "leg4"
+    dx, dy = offset(placements, {"leg1", "leg2", "leg3", "leg4"}, {"ref"})
+    assert max(abs(dx), abs(dy)) > tech.grid()
+
+
+def test_dummies_at_both_ends(built, values):
+    rows = {}
+    for placement in built.info["placements"]:
+        rows.setdefault(placement["row"], []).append(placement)
+    assert sorted(rows) == list(range(values["rows"]))
+    for row in rows.values():
+        row.sort(key=lambda placement: placement["column"])
+        assert row[0]["dummy"] and row[-1]["dummy"]
+        assert not any(placement["dummy"] for placement in row[1:-1])
+    dummies = [reference for reference in built.cell.references
+               if reference.cell.name == tail_mirror.devices.cell_name("nmosHV", tail_mirror.dummy_settings(values))]
+    assert len(dummies) == 2 * values["rows"]
+
+
+def test_units_inside_ring(built, values):
+    inner = built.info["ring"].grow(-values["ring_width_um"])
+    for reference in built.cell.references:
+        (x0, y0), (x1, y1) = reference.bounding_box()
+        assert inner.x0 < x0 and x1 < inner.x1 and inner.y0 < y0 and y1 < inner.y1
+
+
+def via_centers(cell):
+    layer, datatype = tech.layer("Via1.drawing")
+    return [((x0 + x1) / 2, (y0 + y1) / 2)
+            for (x0, y0), (x1, y1) in (polygon.bounding_box()
+                                       for polygon in cell.get_polygons(depth=0, layer=layer, datatype=datatype))]
+
+
+@pytest.mark.parametrize("ratio", [1, 30, 31])
+def test_layout_wires_each_unit_by_role(values, ratio):
+    built = tail_mirror.build(dict(values, ratio=ratio))
+    plan = built.info["plan"]
+    unit = tail_mirror.Part(tail_mirror.unit_settings(values))
+    drains = [column.center[0] - unit.activ.x0 for column in unit.columns[1::2]]
+    vias = via_centers(built.cell)
+    expected_drain = {"ref": {"REF"}, "joined": {"OUT"}}
+    for placement in built.info["placements"]:
+        if placement["dummy"]:
+            continue
+        activ, role = placement["activ"], placement["role"]
+        oy = activ.y0
+
+        def count(x_range, y_range):
+            return sum(1 for x, y in vias if x_range[0] < x < x_range[1] and oy + y_range[0] < y < oy + y_range[1])
+
+        gate = count((activ.x0, activ.x1), plan.gate_track)
+        tied = count((activ.x0, activ.x1), (plan.strip_bottom, plan.band_top))
+        assert (gate > 0, tied > 0) == ((True, False) if role in ("ref", "joined") else (False, True)), placement
+        for x in drains:
+            near = (activ.x0 + x - 0.2, activ.x0 + x + 0.2)
+            landed = {net for net, y_range in plan.tracks.items() if count(near, y_range)}
+            assert landed == expected_drain.get(role, {"VSS_low", "VSS_high"}), (placement, landed)
+
+
+def test_placement_does_not_follow_ratio(built, values):
+    other = tail_mirror.build(dict(values, ratio=1))
+    assert [(p["label"], p["center"]) for p in other.info["placements"]] == \
+           [(p["label"], p["center"]) for p in built.info["placements"]]
+
+
+# ---------------------------------------------------------------- parameter file
+
+def edit(designs, folder, pattern, text):
+    source = (designs / "tail_mirror.toml").read_text()
+    assert re.search(pattern, source, re.MULTILINE), pattern
+    path = folder / "tail_mirror.toml"
+    path.write_text(re.sub(pattern, text, source, flags=re.MULTILINE))
+    return path
+
+
+@pytest.mark.parametrize("key", list(tail_mirror.SCHEMA))
+def test_missing_key(designs, tmp_path, key):
+    path = edit(designs, tmp_path, rf"^{key}\s*=.*\n", "")
+    with pytest.raises(params.ParamError, match="missing key") as caught:
+        params.load(path, tail_mirror.SCHEMA)
+    assert f"'{key}'" in str(caught.value) and str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("key, text", [
+    ("finger_width_um", "10.005"),
+    ("finger_width_um", "0.99"),
+    ("length_um", "0.44"),
+    ("length_um", '"2u"'),
+    ("unit_fingers", "0"),
+    ("unit_fingers", "4.0"),
+    ("ref_units", "0"),
+    ("rows", "2"),
+    ("rows", "11"),
+    ("dummy_fingers", "0"),
+    ("ratio", "0"),
+    ("ratio", "-30"),
+    ("ratio", '"30"'),
+    ("legs", "[]"),
+    ("legs", "[1, 2, 0]"),
+    ("legs", "[1, 2.5]"),
+    ("legs", "[1, 2, 4, 8, 16, 32, 64, 1, 1]"),
+    ("legs", "[1, 65]"),
+    ("bus_width_um", "0.49"),
+])
+def test_bad_value_names_key(designs, tmp_path, key, text):
+    path = edit(designs, tmp_path, rf"^{key}\s*=.*$", f"{key} = {text}")
+    with pytest.raises(params.ParamError, match="must") as caught:
+        params.load(path, tail_mirror.SCHEMA)
+    assert f"'{key}'" in str(caught.value) and str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("key, text", [
+    ("length_um", "0.45"), ("rows", "1"), ("rows", "9"), ("ratio", "0.5"),
+    ("legs", "[1, 2, 4, 8, 16, 32, 64, 1]"), ("finger_width_um", "1.01")])
+def test_value_at_limit(designs, tmp_path, key, text):
+    params.load(edit(designs, tmp_path, rf"^{key}\s*=.*$", f"{key} = {text}"), tail_mirror.SCHEMA)
+
+
+def test_garbled_file(designs, tmp_path):
+    path = edit(designs, tmp_path, r"^legs\s*=.*$", "legs = [1, 2, 4")
+    with pytest.raises(params.ParamError, match="cannot be read") as caught:
+        params.load(path, tail_mirror.SCHEMA)
+    assert str(path) in str(caught.value)
+
+
+def test_narrow_fingers_fail_clearly(values):
+    with pytest.raises(tail_mirror.LayoutError, match="VSS track"):
+        tail_mirror.build(dict(values, finger_width_um=3.0))
+
+
+# ---------------------------------------------------------------- benches
+
+def run_bench(folder, bench, netlist_text, corner=None, seed=None):
+    """Run a bench standalone on the given netlist; returns its printed figures."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    kit = tech.kit_root()
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "tail_mirror.spice").write_text(netlist_text)
+    deck = (BENCHES / f"{bench}.sp").read_text()
+    deck = deck.replace(".include ../build/spice/tail_mirror.spice", ".include tail_mirror.spice")
+    if corner:
+        deck = re.sub(r"^\.lib cornerMOShv\.lib \S+", f".lib cornerMOShv.lib {corner}", deck, flags=re.MULTILINE)
+    if seed is not None:
+        deck = deck.replace(".include tail_mirror.spice", f".include tail_mirror.spice\n.option seed={seed}")
+    (folder / "bench.sp").write_text(deck)
+    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name)
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.MULTILINE)}
+    return result, figures
+
+
+def schematic(values, **changes):
+    return tail_mirror.netlist(dict(values, **changes)).text()
+
+
+def bench_param(bench, name):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    return float(re.search(rf"^\.param {name}\s*=\s*(\S+)", text, re.MULTILINE).group(1).replace("m", "e-3"))
+
+
+@pytest.mark.parametrize("bench", ["tail_mirror_output", "tail_mirror_match"])
+def test_bench_ratio_is_design_ratio(values, bench):
+    assert bench_param(bench, "ratio") == values["ratio"]
+    assert bench_param(bench, "iref") == pytest.approx(0.2e-3)
+
+
+# Hand check: at equal drain voltages identical units divide the current by
+# their count, so the ratio is joined units over reference units. One leg
+# more or less moves it by at least 1/31 (3.2 %); 0.1 % leaves room for
+# solver tolerance only.
+@pytest.mark.parametrize("ratio", [30, 31])
+def test_hand_ratio_from_leg_count(values, tmp_path, ratio):
+    result, figures = run_bench(tmp_path, "tail_mirror_output", schematic(values, ratio=ratio), "mos_tt")
+    assert result.returncode == 0, result.stderr[-2000:]
+    joined = sum(LEGS[index] for index in tail_mirror.joined_legs(LEGS, 1, ratio))
+    assert figures["ratio_equal_vds"] == pytest.approx(joined / values["ref_units"], rel=1e-3)
+
+
+def mismatch_parameters():
+    text = (tech.kit_root() / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_mismatch.lib").read_text()
+    found = dict(re.findall(r"^\.param\s+sg13g2_hv_nmos_(\w+)_mm\s*=\s*(\S+)", text, re.MULTILINE))
+    return {key: float(value) for key, value in found.items()}
+
+
+# Hand check of the mismatch figure. Each unit gets a threshold shift of
+# delvto_mm / sqrt(W L), a mobility factor of factuo_mm / sqrt(W L) and
+# absolute w and l deviations (kit model), so with gm/I from the operating
+# point sigma(I)/I = sqrt((gm/I sigma_vt)^2 + sigma_u^2 + (dl/L)^2 + (dw/W)^2)
+# per unit and the ratio has sqrt(1/ref + 1/joined) of it. Tolerance 40 %:
+# three standard errors of a 30-sample sigma, and a factor of 2 fails.
+def test_hand_mismatch_sigma(values, tmp_path):
+    netlist_text = schematic(values)
+    probe = tmp_path / "probe"
+    result, _ = run_bench(probe, "tail_mirror_output", netlist_text, "mos_tt")
+    assert result.returncode == 0
+    deck = (probe / "bench.sp").read_text().replace(
+        "print ratio_equal_vds",
+        "print ratio_equal_vds\nprint @n.xdut.xref_0.nsg13_hv_nmos[gm] @n.xdut.xref_0.nsg13_hv_nmos[ids]")
+    (probe / "bench.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=probe, capture_output=True, text=True,
+                            env=dict(os.environ, PDK_ROOT=str(tech.kit_root().parent), PDK="ihp-sg13g2")).stdout
+    gm = float(re.search(r"\[gm\] = (\S+)", output).group(1))
+    ids = float(re.search(r"\[ids\] = (\S+)", output).group(1))
+
+    model = mismatch_parameters()
+    width = values["finger_width_um"] * values["unit_fingers"] * 1e-6
+    length = values["length_um"] * 1e-6
+    area = width * length * 1e12
+    unit = math.sqrt((gm / ids * model["delvto"] / math.sqrt(area)) ** 2 + (model["factuo"] / math.sqrt(area)) ** 2
+                     + (model["dl"] / length) ** 2 + (model["dw"] / width) ** 2)
+    joined = values["ratio"] * values["ref_units"]
+    hand = 3 * 100 * unit * math.sqrt(1 / values["ref_units"] + 1 / joined)
+
+    def sample(seed):
+        return run_bench(tmp_path / f"seed{seed}", "tail_mirror_match", netlist_text, seed=seed)[1]["ratio_err_pct"]
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        samples = list(pool.map(sample, range(1, 31)))
+    measured = 3 * statistics.stdev(samples)
+    assert measured == pytest.approx(hand, rel=0.4), (measured, hand)
+    assert abs(statistics.mean(samples)) < measured / 3
+
+
+# ---------------------------------------------------------------- bench measurements on stand-ins
+
+# Stand-in cell: 5 kohm from REF gives 1.0 V at 0.2 mA, and OUT sinks
+# scale x 0.2 mA x (1 + slope (V(OUT) - V(REF)) + bow (V(OUT) - 0.6)^2).
+def stand_in(scale, slope=0.0, bow=0.0, name="tail_mirror"):
+    return (f".subckt {name} REF OUT VSS\n"
+            "Rref REF VSS 5k\n"
+            f"Bout OUT VSS I = {scale} * V(REF, VSS) / 5k * (1 + {slope} * (V(OUT, VSS) - V(REF, VSS))"
+            f" + {bow} * (V(OUT, VSS) - 0.6) ^ 2)\n"
+            f".ends {name}\n")
+
+
+def expected_error(scale, slope, bow, volts, ratio=30):
+    return 100 * (scale / ratio * (1 + slope * (volts - 1.0) + bow * (volts - 0.6) ** 2) - 1)
+
+
+# Worst at 0.5 V, at 0.8 V and at 0.6 V, with both signs. The figures at
+# the three points differ by at least 0.5 %, and 0.02 % covers the solver
+# tolerance on the curved stand-in.
+@pytest.mark.parametrize("scale, slope, bow, worst", [
+    (30.0, 0.05, 0.0, 0.5),
+    (30.9, 0.05, 0.0, 0.8),
+    (29.1, 0.0, 1.0, 0.6),
+    (30.0, -0.05, 0.0, 0.5),
+])
+def test_output_bench_measures(tmp_path, scale, slope, bow, worst):
+    result, figures = run_bench(tmp_path, "tail_mirror_output", stand_in(scale, slope, bow))
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert figures["vgate_v"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["ratio_equal_vds"] == pytest.approx(scale * (1 + bow * 0.16), rel=1e-6)
+    errors = {volts: expected_error(scale, slope, bow, volts) for volts in (0.5, 0.6, 0.8)}
+    for volts, error in errors.items():
+        assert figures[f"err_{round(volts * 100):03d}_pct"] == pytest.approx(error, abs=0.02)
+    assert figures["err_max_abs_pct"] == pytest.approx(abs(errors[worst]), abs=0.02)
+    assert abs(errors[worst]) == max(abs(error) for error in errors.values())
+
+
+@pytest.mark.parametrize("scale, error", [(30.3, 1.0), (29.7, -1.0), (30.0, 0.0)])
+def test_match_bench_measures_with_sign(tmp_path, scale, error):
+    result, figures = run_bench(tmp_path, "tail_mirror_match", stand_in(scale, slope=0.05))
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert figures["ratio_err_pct"] == pytest.approx(error, abs=1e-4)
+
+
+@pytest.mark.parametrize("bench", ["tail_mirror_output", "tail_mirror_match"])
+def test_bench_fails_without_the_cell(tmp_path, bench):
+    result, figures = run_bench(tmp_path, bench, stand_in(30.0, name="other_cell"))
+    assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
+    assert not any(name.endswith("_pct") for name in figures)

@@ -10,6 +10,9 @@ The primitives built so far are listed in the following table.
 | diffpair | npn13G2 | 8 devices of Nx = 2 per side in ABBA and BAAB rows around one centroid, dummies at both row ends, guard ring |
 | steering_quad | npn13G2 | 68 unit devices of the cascode steering fingers (weights 2, 1, 2, 4, 8) in point-mirrored unit columns, dummies at both row ends, guard ring |
 | steering_switch | sg13_hv_pmos, sg13_hv_nmos | two pass devices for each base line, widths scaled by finger weight, and an inverter for each select |
+| resistor_pair | rppd | two resistors of equal straight segments in ABBA order, joined in series or parallel, dummy segments at both ends, guard ring |
+| tail_mirror | sg13_hv_nmos | reference leg and binary-weighted output legs point-symmetric about the centre, legs joined for the ratio and the rest tied off, dummies at both ends |
+| cap_array | cap_cmim | rows of unit capacitors joined into groups in mirrored row order, grounded shields between rows, guard ring |
 
 The sizes, benches and limits of each primitive are in doc/primitives.rst, and the review findings of the plan with the test that covers each are in doc/design_review.rst. Every open item is a row of signoff/pending.
 
