@@ -5,6 +5,11 @@
 import tomllib
 from pathlib import Path
 
+from . import tech
+
+# The kit's PCells lose their contacts on sizes off a 10 nm step.
+PCELL_STEP = 0.01
+
 
 class ParamError(ValueError):
     pass
@@ -64,4 +69,19 @@ def all_of(*tests):
             if problem:
                 return problem
         return None
+    return test
+
+
+def on_step(value):
+    units = value / PCELL_STEP
+    return None if abs(units - round(units)) < 1e-6 else f"must be a multiple of {PCELL_STEP} um, not {value}"
+
+
+def rule_between(name, high):
+    """From the kit's minimum rule value to high."""
+    def test(value):
+        low = tech.rule(name)
+        if low - 1e-9 <= value <= high:
+            return None
+        return f"must lie from {low:g} ({name}) to {high}, not {value}"
     return test

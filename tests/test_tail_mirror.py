@@ -222,7 +222,7 @@ def via_centers(cell):
 def test_layout_wires_each_unit_by_role(values, ratio):
     built = tail_mirror.build(dict(values, ratio=ratio))
     plan = built.info["plan"]
-    unit = tail_mirror.Part(tail_mirror.unit_settings(values))
+    unit = tail_mirror.unit_part(tail_mirror.unit_settings(values))
     drains = [column.center[0] - unit.activ.x0 for column in unit.columns[1::2]]
     vias = via_centers(built.cell)
     expected_drain = {"ref": {"REF"}, "joined": {"OUT"}}

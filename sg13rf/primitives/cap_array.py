@@ -8,14 +8,12 @@ import gdstk
 
 from .. import draw, params, tech
 from ..netlist import Subckt
-from .common import Built, load_device
+from ..params import on_step
+from .common import Built, load_device, um
 from .guard_ring import draw_ring
 
 DEVICE = "cmim"
 MODEL = "cap_cmim"
-
-# sizes on a 10 nm step keep the PCell's plates and vias on the grid
-SIZE_STEP = 0.01
 
 
 class LayoutError(ValueError):
@@ -23,11 +21,6 @@ class LayoutError(ValueError):
 
 
 # ---------------------------------------------------------------- parameters
-
-def on_step(value):
-    units = value / SIZE_STEP
-    return None if abs(units - round(units)) < 1e-6 else f"must be a multiple of {SIZE_STEP} um, not {value}"
-
 
 def unit_side(value):
     """From MIM.a up to the side of a square of MIM.g."""
@@ -73,10 +66,6 @@ SCHEMA = {
     "ring_width_um":   (float, params.between(0.3, 5.0)),
     "ring_gap_um":     (float, params.between(0.3, 5.0)),
 }
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
 
 
 # ---------------------------------------------------------------- grouping

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-from .. import devices, draw
+from .. import devices, draw, tech
 from ..netlist import Subckt
 
 
@@ -72,3 +72,36 @@ def region_box(cell, layer_name):
     xs = [x for polygon in polygons for x, _ in polygon.points]
     ys = [y for polygon in polygons for _, y in polygon.points]
     return draw.Box(min(xs), min(ys), max(xs), max(ys))
+
+
+# ---------------------------------------------------------------- boxes
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+def boxes(cell, layer_name):
+    layer, datatype = tech.layer(layer_name)
+    found = []
+    for polygon in cell.get_polygons(layer=layer, datatype=datatype):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append(draw.Box(x0, y0, x1, y1))
+    return found
+
+
+def union(found):
+    return draw.Box(min(box.x0 for box in found), min(box.y0 for box in found),
+                    max(box.x1 for box in found), max(box.y1 for box in found))
+
+
+def span(x_range, y_range):
+    return draw.Box(x_range[0], y_range[0], x_range[1], y_range[1])
+
+
+def overlap(first, second):
+    return draw.Box(max(first.x0, second.x0), max(first.y0, second.y0),
+                    min(first.x1, second.x1), min(first.y1, second.y1))
+
+
+def cuts(cell, cut, box):
+    draw.cut_array(cell, cut, box.grow(-draw.enclosure(cut)))

@@ -8,7 +8,7 @@ from .. import draw, params, tech
 from ..netlist import Subckt
 from .common import Built
 from .guard_ring import draw_ring
-from .hbt import LayoutError, connect, emitter_via, load, straps, straps_span, tie_dummies_to_ring
+from .hbt import LayoutError, connect, emitter_via, load, outline, ring_pin_and_ties, straps, straps_span
 from .hbt import centroid as hbt_centroid
 from .hbt import tie_dummy, track_space
 
@@ -125,13 +125,10 @@ def build(values):
         straps(cell, strap_x[end_column], nets, strap, bottom, top, joints, labels=end_column == 0)
 
     # guard ring around every device
-    array = draw.Box(hbt.activ.x0, hbt.activ.y0 - (rows - 1) * pitch_y,
-                     hbt.activ.x1 + (columns - 1) * pitch_x, hbt.activ.y1)
+    array = outline(hbt, rows, columns)
     region = array.grow(values["ring_gap_um"])
-    width = values["ring_width_um"]
-    outer = draw_ring(cell, region, width)
-    draw.pin(cell, "Metal1", draw.Box(outer.x0 + width, outer.y1 - width, outer.x1 - width, outer.y1), "VSS")
-    tie_dummies_to_ring(cell, hbt, placements, region, outer)
+    outer = draw_ring(cell, region, values["ring_width_um"])
+    ring_pin_and_ties(cell, hbt, placements, region, outer)
 
     info = {"placements": placements, "ring": outer, "region": region, "array": array,
             "pitch": (pitch_x, pitch_y), "area_um2": outer.width * outer.height,

@@ -119,6 +119,19 @@ def tie_dummy(cell, hbt, ox, oy):
                        .grow(-draw.enclosure("Via1"), -inset))
 
 
+def outline(hbt, rows, columns):
+    """Outer edge of the device rings of an array."""
+    return draw.Box(hbt.activ.x0, hbt.activ.y0 - (rows - 1) * hbt.pitch_y,
+                    hbt.activ.x1 + (columns - 1) * hbt.pitch_x, hbt.activ.y1)
+
+
+def ring_pin_and_ties(cell, hbt, placements, region, outer):
+    """VSS pin on the top bar of the guard ring, and every dummy tied to it."""
+    width = region.x0 - outer.x0
+    draw.pin(cell, "Metal1", draw.Box(outer.x0 + width, outer.y1 - width, outer.x1 - width, outer.y1), "VSS")
+    tie_dummies_to_ring(cell, hbt, placements, region, outer)
+
+
 def tie_dummies_to_ring(cell, hbt, placements, region, outer):
     """Metal2 from each end dummy to the side of the ring, Via1 down onto it."""
     for placement in placements:

@@ -10,15 +10,13 @@ import gdstk
 
 from .. import draw, params, tech
 from ..netlist import Subckt
-from .common import Built, load_device, region_box
+from ..params import on_step, rule_between
+from .common import Built, boxes, load_device, region_box, um
 from .guard_ring import draw_ring
 
 PORTS = ["A1", "A2", "B1", "B2", "VSS"]
 DEVICE = "rppd"
 JOINS = ("parallel", "series")
-
-# The PCells lose their contacts off a 10 nm step.
-SIZE_STEP = 0.01
 
 
 class LayoutError(ValueError):
@@ -26,20 +24,6 @@ class LayoutError(ValueError):
 
 
 # ---------------------------------------------------------------- parameters
-
-def on_step(value):
-    units = value / SIZE_STEP
-    return None if abs(units - round(units)) < 1e-6 else f"must be a multiple of {SIZE_STEP} um, not {value}"
-
-
-def rule_between(name, high):
-    def test(value):
-        low = tech.rule(name)
-        if low - 1e-9 <= value <= high:
-            return None
-        return f"must lie from {low:g} ({name}) to {high}, not {value}"
-    return test
-
 
 def ratio_pair(value):
     if len(value) != 2:
@@ -69,10 +53,6 @@ SCHEMA = {
     "ring_gap_um":       (float, params.between(0.3, 5.0)),
     "current_ma":        (float, params.between(0.001, 20.0)),
 }
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
 
 
 def segment_settings(values):
@@ -190,15 +170,6 @@ def check_current(values):
 
 
 # ---------------------------------------------------------------- floor plan
-
-def boxes(cell, layer_name):
-    layer, datatype = tech.layer(layer_name)
-    found = []
-    for polygon in cell.get_polygons(layer=layer, datatype=datatype):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append(draw.Box(x0, y0, x1, y1))
-    return found
-
 
 class Segment:
     """The rppd PCell and its shapes, with the body's lower-left corner at the origin."""

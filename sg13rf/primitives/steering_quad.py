@@ -10,8 +10,8 @@ from .. import draw, params, tech
 from ..netlist import Subckt
 from .common import Built
 from .guard_ring import draw_ring
-from .hbt import LayoutError, centroid, connect, emitter_via, load, straps, straps_span
-from .hbt import tie_dummies_to_ring, tie_dummy, track_space
+from .hbt import LayoutError, centroid, connect, emitter_via, load, outline, ring_pin_and_ties, straps
+from .hbt import straps_span, tie_dummy, track_space
 
 ROWS = 4
 NAME = re.compile(r"[a-z][a-z0-9]*")
@@ -219,13 +219,10 @@ def build(values):
         raise LayoutError("the base-line buses do not fit over the array")
 
     # guard ring around every device
-    array = draw.Box(hbt.activ.x0, hbt.activ.y0 - (ROWS - 1) * pitch_y,
-                     hbt.activ.x1 + (count - 1) * pitch_x, hbt.activ.y1)
+    array = outline(hbt, ROWS, count)
     region = array.grow(values["ring_gap_um"])
-    width = values["ring_width_um"]
-    outer = draw_ring(cell, region, width)
-    draw.pin(cell, "Metal1", draw.Box(outer.x0 + width, outer.y1 - width, outer.x1 - width, outer.y1), "VSS")
-    tie_dummies_to_ring(cell, hbt, placements, region, outer)
+    outer = draw_ring(cell, region, values["ring_width_um"])
+    ring_pin_and_ties(cell, hbt, placements, region, outer)
 
     info = {"placements": placements, "ring": outer, "region": region, "array": array,
             "pitch": (pitch_x, pitch_y), "area_um2": outer.width * outer.height}

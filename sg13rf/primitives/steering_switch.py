@@ -6,15 +6,14 @@ import gdstk
 
 from .. import devices, draw, params, tech
 from ..netlist import Subckt
-from .common import Built, load_device
+from ..params import on_step, rule_between
+from .common import Built, cuts, overlap, span, um, union
+from .mos import Part, Placed
 
 PASS = "sg13_hv_pmos"
 PULL_DOWN = "sg13_hv_nmos"
 MAX_WEIGHT = 16
 MAX_LENGTH = 2.0
-
-# The kit's PCells lose their contacts on widths off a 10 nm step.
-WIDTH_STEP = 0.01
 
 
 class LayoutError(ValueError):
@@ -22,20 +21,6 @@ class LayoutError(ValueError):
 
 
 # ---------------------------------------------------------------- parameters
-
-def rule_between(name, high):
-    def test(value):
-        low = tech.rule(name)
-        if low - 1e-9 <= value <= high:
-            return None
-        return f"must lie from {low:g} ({name}) to {high}, not {value}"
-    return test
-
-
-def on_step(value):
-    units = value / WIDTH_STEP
-    return None if abs(units - round(units)) < 1e-6 else f"must be a multiple of {WIDTH_STEP} um, not {value}"
-
 
 def finger_table(table):
     if "base" not in table:
@@ -64,10 +49,6 @@ SCHEMA = {
     "track_width_um":          (float, params.between(0.3, 1.0)),
     "strap_width_um":          (float, params.between(0.5, 2.0)),
 }
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
 
 
 # ---------------------------------------------------------------- circuit
@@ -142,33 +123,6 @@ def tie_settings(length):
     return {"w": um(length), "l": um(tech.rule("NBL.a"))}
 
 
-def boxes(cell, layer_name):
-    layer, datatype = tech.layer(layer_name)
-    found = []
-    for polygon in cell.get_polygons(layer=layer, datatype=datatype):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append(draw.Box(x0, y0, x1, y1))
-    return found
-
-
-def union(found):
-    return draw.Box(min(box.x0 for box in found), min(box.y0 for box in found),
-                    max(box.x1 for box in found), max(box.y1 for box in found))
-
-
-class Part:
-    """A kit device and the shapes that the wiring needs, in its own frame."""
-
-    def __init__(self, name, settings):
-        device = load_device(name, settings)
-        self.cell = device.cell
-        self.activ = max(boxes(self.cell, "Activ.drawing"), key=lambda box: box.width * box.height)
-        self.metal = sorted(boxes(self.cell, "Metal1.drawing"), key=lambda box: box.x0)
-        self.gates = sorted(boxes(self.cell, "GatPoly.drawing"), key=lambda box: box.x0)
-        self.implant = boxes(self.cell, "pSD.drawing")
-        self.buried = boxes(self.cell, "nBuLay.drawing")
-
-
 class Parts:
     """Each kit device is read once, so equal PCells share one cell."""
 
@@ -180,29 +134,6 @@ class Parts:
         if key not in self.loaded:
             self.loaded[key] = Part(name, settings)
         return self.loaded[key]
-
-
-class Placed:
-    """A part placed with its Activ lower-left corner at (x, y)."""
-
-    def __init__(self, cell, part, x, y):
-        self.part = part
-        self.dx = tech.snap(x - part.activ.x0)
-        self.dy = tech.snap(y - part.activ.y0)
-        draw.place(cell, part.cell, (self.dx, self.dy))
-
-    def box(self, box):
-        return box.moved(self.dx, self.dy)
-
-    @property
-    def activ(self):
-        return self.box(self.part.activ)
-
-    def columns(self):
-        return [self.box(box) for box in self.part.metal]
-
-    def gates(self):
-        return [self.box(box) for box in self.part.gates]
 
 
 # ---------------------------------------------------------------- wiring helpers
@@ -217,19 +148,6 @@ def via1_landing(cell, x, y):
     landing = draw.rect(cell, "Metal1", square(x, y, size / 2 + tech.rule("V1.c1")))
     draw.rect(cell, "Via1", square(x, y, size / 2))
     return landing
-
-
-def cuts(cell, cut, box):
-    draw.cut_array(cell, cut, box.grow(-draw.enclosure(cut)))
-
-
-def overlap(first, second):
-    return draw.Box(max(first.x0, second.x0), max(first.y0, second.y0),
-                    min(first.x1, second.x1), min(first.y1, second.y1))
-
-
-def span(x_range, y_range):
-    return draw.Box(x_range[0], y_range[0], x_range[1], y_range[1])
 
 
 # ---------------------------------------------------------------- floor plan
@@ -283,7 +201,7 @@ class Plan:
         self.tie_bottom = tech.snap_up(max(unit + tech.rule("NBL.f") + overhang,
                                            unit + implant_top + tech.rule("pSD.d1")))
         self.tie_top = self.tie_bottom + tech.rule("NBL.a")
-        tie_metal_top = self.tie_bottom + max(box.y1 for box in self.ptap.metal) - self.ptap.activ.y0
+        tie_metal_top = self.tie_bottom + max(box.y1 for box in self.ptap.columns) - self.ptap.activ.y0
         self.pitch = tech.snap_up(tie_metal_top + max(tech.rule("M1.e"), space) - self.zone_bottom)
 
         # left part, the jog clear of the VSS and VDD straps
@@ -301,7 +219,7 @@ class Plan:
         self.pass_x = tech.snap_up(max(self.straps["VBL"][1] + space, pmos_right + implant_gap))
 
         # pass devices side by side: Activ space, and the landings on their edge columns
-        column = self.pmos.metal[0]
+        column = self.pmos.columns[0]
         inset = column.center[0] - self.pmos.activ.x0
         self.device_space = tech.snap_up(max(tech.rule("Act.b"),
                                              tech.rule("M1.e") + 2 * max(0.0, landing - inset)))
@@ -354,10 +272,10 @@ def build(values):
         # ties
         tie_y = oy + plan.tie_bottom
         ptap = Placed(cell, plan.ptap, 0.0, tie_y)
-        ptap_metal = ptap.box(union(plan.ptap.metal))
+        ptap_metal = ptap.box(union(plan.ptap.columns))
         draw.via_stack(cell, ptap_metal, "Metal1", "Metal3")
         ntap = Placed(cell, ntap_part, plan.pmos_x, tie_y)
-        ntap_metal = ntap.box(union(ntap_part.metal))
+        ntap_metal = ntap.box(union(ntap_part.columns))
         draw.via_stack(cell, span(plan.straps["VDD"], (ntap_metal.y0, ntap_metal.y1)), "Metal1", "Metal3")
         actives += [ptap.activ, ntap.activ]
 

@@ -8,17 +8,16 @@ import gdstk
 
 from .. import devices, draw, params, tech
 from ..netlist import Subckt
-from .common import Built, load_device
+from ..params import on_step
+from .common import Built, cuts, overlap, span, um
 from .guard_ring import draw_ring
+from .mos import Part, Placed
 
 MODEL = "sg13_hv_nmos"
 PCELL = "nmosHV"
 PORTS = ["REF", "OUT", "VSS"]
 MAX_LEGS = 8
 MAX_WEIGHT = 64
-
-# The kit's PCells lose their contacts on widths off a 10 nm step.
-WIDTH_STEP = 0.01
 
 
 class LayoutError(ValueError):
@@ -30,11 +29,6 @@ class RatioError(ValueError):
 
 
 # ---------------------------------------------------------------- parameters
-
-def on_step(value):
-    units = value / WIDTH_STEP
-    return None if abs(units - round(units)) < 1e-6 else f"must be a multiple of {WIDTH_STEP} um, not {value}"
-
 
 def length_check(value):
     low = tech.rule("Gat.a3")
@@ -77,10 +71,6 @@ SCHEMA = {
     "strap_width_um":     (float, params.between(0.5, 3.0)),
     "out_strap_width_um": (float, params.between(0.5, 6.0)),
 }
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
 
 
 # ---------------------------------------------------------------- legs
@@ -222,64 +212,6 @@ def dummy_settings(values):
             "ng": str(values["dummy_fingers"])}
 
 
-def boxes(cell, layer_name):
-    layer, datatype = tech.layer(layer_name)
-    found = []
-    for polygon in cell.get_polygons(layer=layer, datatype=datatype):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append(draw.Box(x0, y0, x1, y1))
-    return found
-
-
-def span(x_range, y_range):
-    return draw.Box(x_range[0], y_range[0], x_range[1], y_range[1])
-
-
-def overlap(first, second):
-    return draw.Box(max(first.x0, second.x0), max(first.y0, second.y0),
-                    min(first.x1, second.x1), min(first.y1, second.y1))
-
-
-def cuts(cell, cut, box):
-    draw.cut_array(cell, cut, box.grow(-draw.enclosure(cut)))
-
-
-class Part:
-    """An nmosHV PCell and the shapes that the wiring lands on, in its own frame."""
-
-    def __init__(self, settings):
-        device = load_device(PCELL, settings)
-        self.cell = device.cell
-        self.activ = max(boxes(self.cell, "Activ.drawing"), key=lambda box: box.width * box.height)
-        self.columns = sorted(boxes(self.cell, "Metal1.drawing"), key=lambda box: box.x0)
-        self.gates = sorted(boxes(self.cell, "GatPoly.drawing"), key=lambda box: box.x0)
-        if len(self.columns) != len(self.gates) + 1:
-            raise LayoutError(f"{self.cell.name}: {len(self.gates)} gates but {len(self.columns)} Metal1 columns")
-
-
-class Placed:
-    """A part placed with its Activ lower-left corner at (x, y)."""
-
-    def __init__(self, cell, part, x, y):
-        self.part = part
-        self.dx = tech.snap(x - part.activ.x0)
-        self.dy = tech.snap(y - part.activ.y0)
-        draw.place(cell, part.cell, (self.dx, self.dy))
-
-    def box(self, box):
-        return box.moved(self.dx, self.dy)
-
-    @property
-    def activ(self):
-        return self.box(self.part.activ)
-
-    def columns(self):
-        return [self.box(box) for box in self.part.columns]
-
-    def gates(self):
-        return [self.box(box) for box in self.part.gates]
-
-
 # ---------------------------------------------------------------- floor plan
 
 class Plan:
@@ -340,12 +272,19 @@ class Plan:
 
 # ---------------------------------------------------------------- layout
 
+def unit_part(settings):
+    part = Part(PCELL, settings)
+    if len(part.columns) != len(part.gates) + 1:
+        raise LayoutError(f"{part.cell.name}: {len(part.gates)} gates but {len(part.columns)} Metal1 columns")
+    return part
+
+
 def build(values):
     name = values["cell"]
     table = roles(values)
     grid = arrangement(values["ref_units"], values["legs"], values["rows"])
     devices.fetch([(PCELL, unit_settings(values)), (PCELL, dummy_settings(values))])
-    unit, dummy = Part(unit_settings(values)), Part(dummy_settings(values))
+    unit, dummy = unit_part(unit_settings(values)), unit_part(dummy_settings(values))
     plan = Plan(values, unit)
     cell = gdstk.Cell(name)
 
