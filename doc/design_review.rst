@@ -67,7 +67,7 @@ every covering run not built yet.
        is 0.43 to 0.47 dB, and a 30-sample estimate lands above 0.5 dB for
        10 to 30 % of seeds. With one device per side it is about 0.6 dB.
      - 8 pair devices per side, which brings the 3 sigma gain difference to
-       about 0.2 dB by hand estimate.
+       about 0.2 dB by the plan's estimate.
      - The gain_mismatch row (30 samples, 3 sigma, at most 0.5 dB) and a
        300-sample run with a fresh seed. Not built yet. The row is tracked by
        ``vga:spec:gain_mismatch`` and ``vga:spec:gain_mismatch/schematic``,

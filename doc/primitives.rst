@@ -845,7 +845,7 @@ standalone for the seeds 101 to 400 gave a sigma of 0.574 % and a 3 sigma
 error of 1.72 %, and the ten 30-seed blocks of that run ranged from 1.31 %
 to 2.15 %. The hand value of 1.69 % lies inside that spread. On the
 schematic, ``signoff sim --schematic`` gave a sigma of 0.561 % over 30
-seeds (3 sigma 1.68 %) against 1.78 % by hand.
+seeds (3 sigma 1.68 %) against a hand value of 1.78 %.
 
 The 0.08 % systematic ratio error comes from the wiring. Magic's
 resistance network has a far-minus-near end difference of 0.018 ohm below
@@ -855,7 +855,7 @@ cancel it exactly.
 The hand value of section 6.1 is checked by tests/test_resistor_pair.py,
 which runs the bench standalone at tt on the schematic netlist and reads
 the sheet resistance, the width offsets and rzspec from the kit's model
-files. The bench gave 13.2404 ohm against 13.2404 ohm by hand in parallel,
+files. The bench gave 13.2404 ohm against a hand value of 13.2404 ohm in parallel,
 and 476.681 ohm against 476.653 ohm in series (6 segments), and the test
 allows 0.05 %. Trial layouts with a 1:2 ratio, with two dummies at each
 end, with a 4-segment series pair of 1 um by 4.6 um segments (about
