@@ -3,21 +3,16 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from sg13rf import draw, params, tech
 from sg13rf.primitives import cap_array
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "cap_array_value.sp"
+import benchrun
+
 PORTS = ["T1", "B1", "T2", "B2", "VSS"]
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 @pytest.fixture(scope="module")
@@ -234,25 +229,7 @@ def unit_capacitance(width, length):
 
 
 def run_bench(folder, netlist, library="cap_typ", seed=None):
-    """The bench deck as it stands, on a given netlist, in its own folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(models().parent / ".spiceinit", folder / ".spiceinit")
-    (folder / "cap_array.spice").write_text(netlist)
-    deck = BENCH.read_text()
-    deck = deck.replace(".include ../build/spice/cap_array.spice", f".include {folder / 'cap_array.spice'}")
-    deck = deck.replace(".lib cornerCAP.lib cap_typ\n", f".lib cornerCAP.lib {library}\n")
-    if seed is not None:
-        deck = deck.replace("\n.control\n", f"\n.option seed={seed}\n.control\n")
-    (folder / "bench.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return run, figures
+    return benchrun.run(folder, "cap_array_value", "cap_array", netlist, ("cornerCAP.lib", library), seed, timeout=60)
 
 
 @pytest.fixture(scope="module")

@@ -2,21 +2,16 @@
 # test_resistor_pair.py  rppd pair order, joins, parameters, hand value
 # ----------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from sg13rf import draw, params, tech
-from sg13rf.netlist import write
 from sg13rf.primitives import resistor_pair
 from sg13rf.primitives.resistor_pair import LayoutError
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "resistor_pair_value.sp"
+import benchrun
+
 
 
 @pytest.fixture(scope="module")
@@ -296,28 +291,11 @@ def hand_value(values):
     return segment / count if values["join"] == "parallel" else segment * count
 
 
-def run_bench(folder, subckt, library="res_typ", extra=""):
-    """The value bench, standalone on a written netlist; returns its printed figures."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    netlist = folder / "resistor_pair.spice"
-    if subckt is None:
-        netlist.write_text("* no cell\n")
-    else:
-        write(netlist, "resistor_pair.spice  test copy", [subckt])
-    deck = BENCH.read_text()
-    assert ".include ../build/spice/resistor_pair.spice" in deck
-    deck = deck.replace(".include ../build/spice/resistor_pair.spice", f".include {netlist}\n{extra}")
-    deck = deck.replace(".lib cornerRES.lib res_typ", f".lib cornerRES.lib {library}")
-    (folder / "bench.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        found = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
+def run_bench(folder, subckt, library="res_typ", seed=None):
+    """The value bench on a written netlist; returns its printed figures."""
+    netlist = "* no cell\n" if subckt is None else subckt.text()
+    _, figures = benchrun.run(folder, "resistor_pair_value", "resistor_pair", netlist,
+                              ("cornerRES.lib", library), seed, timeout=60)
     return figures
 
 
@@ -359,7 +337,7 @@ def test_ratio_sense(values, tmp_path, prefix, ratio):
 
 
 def test_mismatch_moves_ratio(values, tmp_path):
-    figures = run_bench(tmp_path, schematic(values), library="res_typ_mismatch", extra=".option seed=3")
+    figures = run_bench(tmp_path, schematic(values), library="res_typ_mismatch", seed=3)
     assert abs(figures["ratio_err_pct"]) > 0.01
     assert abs(figures["ratio_err_pct"]) < 3.0
 

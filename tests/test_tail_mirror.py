@@ -3,20 +3,17 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
 import re
-import shutil
 import statistics
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
 from sg13rf import params, tech
 from sg13rf.primitives import tail_mirror
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+import benchrun
+
 LEGS = [1, 2, 4, 8, 16]
 
 
@@ -317,27 +314,9 @@ def test_narrow_fingers_fail_clearly(values):
 
 # ---------------------------------------------------------------- benches
 
-def run_bench(folder, bench, netlist_text, corner=None, seed=None):
-    """Run a bench standalone on the given netlist; returns its printed figures."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    kit = tech.kit_root()
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "tail_mirror.spice").write_text(netlist_text)
-    deck = (BENCHES / f"{bench}.sp").read_text()
-    deck = deck.replace(".include ../build/spice/tail_mirror.spice", ".include tail_mirror.spice")
-    if corner:
-        deck = re.sub(r"^\.lib cornerMOShv\.lib \S+", f".lib cornerMOShv.lib {corner}", deck, flags=re.MULTILINE)
-    if seed is not None:
-        deck = deck.replace(".include tail_mirror.spice", f".include tail_mirror.spice\n.option seed={seed}")
-    (folder / "bench.sp").write_text(deck)
-    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.MULTILINE)}
-    return result, figures
+def run_bench(folder, bench, netlist_text, corner=None, seed=None, edits=()):
+    library = ("cornerMOShv.lib", corner) if corner else None
+    return benchrun.run(folder, bench, "tail_mirror", netlist_text, library, seed, edits)
 
 
 def schematic(values, **changes):
@@ -345,7 +324,7 @@ def schematic(values, **changes):
 
 
 def bench_param(bench, name):
-    text = (BENCHES / f"{bench}.sp").read_text()
+    text = (benchrun.BENCHES / f"{bench}.sp").read_text()
     return float(re.search(rf"^\.param {name}\s*=\s*(\S+)", text, re.MULTILINE).group(1).replace("m", "e-3"))
 
 
@@ -381,15 +360,11 @@ def mismatch_parameters():
 # three standard errors of a 30-sample sigma, and a factor of 2 fails.
 def test_hand_mismatch_sigma(values, tmp_path):
     netlist_text = schematic(values)
-    probe = tmp_path / "probe"
-    result, _ = run_bench(probe, "tail_mirror_output", netlist_text, "mos_tt")
+    probe = ("print ratio_equal_vds",
+             "print ratio_equal_vds\nprint @n.xdut.xref_0.nsg13_hv_nmos[gm] @n.xdut.xref_0.nsg13_hv_nmos[ids]")
+    result, _ = run_bench(tmp_path, "tail_mirror_output", netlist_text, "mos_tt", edits=[probe])
     assert result.returncode == 0
-    deck = (probe / "bench.sp").read_text().replace(
-        "print ratio_equal_vds",
-        "print ratio_equal_vds\nprint @n.xdut.xref_0.nsg13_hv_nmos[gm] @n.xdut.xref_0.nsg13_hv_nmos[ids]")
-    (probe / "bench.sp").write_text(deck)
-    output = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=probe, capture_output=True, text=True,
-                            env=dict(os.environ, PDK_ROOT=str(tech.kit_root().parent), PDK="ihp-sg13g2")).stdout
+    output = result.stdout
     gm = float(re.search(r"\[gm\] = (\S+)", output).group(1))
     ids = float(re.search(r"\[ids\] = (\S+)", output).group(1))
 

@@ -123,19 +123,6 @@ def tie_settings(length):
     return {"w": um(length), "l": um(tech.rule("NBL.a"))}
 
 
-class Parts:
-    """Each kit device is read once, so equal PCells share one cell."""
-
-    def __init__(self):
-        self.loaded = {}
-
-    def get(self, name, settings):
-        key = (name, tuple(sorted(settings.items())))
-        if key not in self.loaded:
-            self.loaded[key] = Part(name, settings)
-        return self.loaded[key]
-
-
 # ---------------------------------------------------------------- wiring helpers
 
 def square(x, y, half):
@@ -161,14 +148,14 @@ class Plan:
     complement jog, inverter pmos, VDD, VBH and VBL straps, pass devices.
     """
 
-    def __init__(self, values, parts):
+    def __init__(self, values):
         unit = values["unit_width_um"]
         track = self.track = values["track_width_um"]
         strap = self.strap = values["strap_width_um"]
         space = tech.rule("Mn.e")
-        self.ptap = parts.get("ptap1", tie_settings(tech.rule("NBL.a")))
-        self.nmos = parts.get("nmosHV", inverter_settings(values, "nmos"))
-        self.pmos = parts.get("pmosHV", inverter_settings(values, "pmos"))
+        self.ptap = Part("ptap1", tie_settings(tech.rule("NBL.a")))
+        self.nmos = Part("nmosHV", inverter_settings(values, "nmos"))
+        self.pmos = Part("pmosHV", inverter_settings(values, "pmos"))
         if max(self.nmos.activ.height, self.pmos.activ.height) > unit:
             raise LayoutError("the inverter devices must not be wider than the pass unit")
 
@@ -195,7 +182,7 @@ class Plan:
         self.zone_bottom = self.select_track[0]
 
         # tie zone, with the ntap's nBuLay clear of the pass P+ (NBL.f)
-        probe = parts.get("ntap1", tie_settings(tech.rule("NBL.a")))
+        probe = Part("ntap1", tie_settings(tech.rule("NBL.a")))
         overhang = probe.activ.y0 - union(probe.buried).y0
         implant_top = max(box.y1 for box in self.pmos.implant) - self.pmos.activ.y0
         self.tie_bottom = tech.snap_up(max(unit + tech.rule("NBL.f") + overhang,
@@ -230,18 +217,17 @@ class Plan:
 def build(values):
     name = values["cell"]
     table = fingers(values)
-    parts = Parts()
     tie = tech.rule("NBL.a")
     devices.fetch([("ptap1", tie_settings(tie)), ("ntap1", tie_settings(tie)),
                    ("nmosHV", inverter_settings(values, "nmos")), ("pmosHV", inverter_settings(values, "pmos"))]
                   + [("pmosHV", pass_settings(values, finger["weight"])) for finger in table])
-    plan = Plan(values, parts)
+    plan = Plan(values)
     cell = gdstk.Cell(name)
     placed, pins, rows = [], [], []
 
     # pass devices
     for row, finger in enumerate(table):
-        part = parts.get("pmosHV", pass_settings(values, finger["weight"]))
+        part = Part("pmosHV", pass_settings(values, finger["weight"]))
         x, oy = plan.pass_x, row * plan.pitch
         entries = []
         for line, level, gate in switches(finger):
@@ -258,7 +244,7 @@ def build(values):
     end = max(row["end"] for row in rows)
     strip = tie_settings(tech.snap_up(end - plan.pmos_x))
     devices.fetch([("ntap1", strip)])
-    ntap_part = parts.get("ntap1", strip)
+    ntap_part = Part("ntap1", strip)
     actives = [entry["device"].activ for row in rows for entry in row["entries"]]
 
     for row in rows:
