@@ -6,7 +6,7 @@ SHELL     := /bin/bash
 PYTHON311 ?= python3.11
 VENV      := .venv
 PYTHON    := $(VENV)/bin/python
-CELLS     := guard_ring diffpair steering_quad steering_switch resistor_pair tail_mirror cap_array
+CELLS     := $(basename $(notdir $(wildcard designs/*.toml)))
 
 export PYTHONPATH := $(CURDIR)
 
