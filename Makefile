@@ -6,14 +6,22 @@ SHELL     := /bin/bash
 PYTHON311 ?= python3.11
 VENV      := .venv
 PYTHON    := $(VENV)/bin/python
+PEX_VENV  := .venv-pex
 CELLS     := $(basename $(notdir $(wildcard designs/*.toml)))
+
+# klayout-pex installs on Python 3.12 only; under pyenv that version is
+# not the default, so it is looked up by number.
+PYTHON312 ?= $(shell command -v pyenv >/dev/null 2>&1 \
+                 && version=$$(pyenv versions --bare | grep '^3\.12' | tail -n 1) \
+                 && [ -n "$$version" ] && PYENV_VERSION=$$version pyenv which python3.12 \
+                 || command -v python3.12)
 
 export PYTHONPATH := $(CURDIR)
 
 # step name, command: runs it and prints its time
 timed = start=$$SECONDS; $(2); status=$$?; echo "==== $(1) took $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all cells signoff test pytest clean check-rings
+.PHONY: all cells pex $(CELLS:%=pex-%) signoff test pytest clean check-rings
 
 all: cells signoff
 
@@ -24,10 +32,26 @@ $(VENV)/stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+$(PEX_VENV)/stamp: requirements-pex.txt
+	@[ -n "$(PYTHON312)" ] || { echo "python3.12 is not found; klayout-pex needs it" >&2; exit 1; }
+	$(PYTHON312) -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements-pex.txt
+	touch $@
+
 # ---------------------------------------------------------------- layouts and netlists
 
 cells: $(VENV)/stamp
 	$(PYTHON) -m sg13rf.build $(CELLS)
+
+# ---------------------------------------------------------------- own extraction
+
+JOBS ?= 2
+
+pex: cells $(PEX_VENV)/stamp
+	@$(MAKE) --no-print-directory -j$(JOBS) $(CELLS:%=pex-%)
+
+$(CELLS:%=pex-%): pex-%: $(PEX_VENV)/stamp
+	$(PYTHON) -m sg13rf.pex $*
 
 # ---------------------------------------------------------------- own checks
 
@@ -36,7 +60,7 @@ check-rings: cells
 
 # ---------------------------------------------------------------- sign-off
 
-signoff: cells
+signoff: pex
 	signoff run signoff/primitives.toml
 
 # ---------------------------------------------------------------- tests
@@ -44,8 +68,9 @@ signoff: cells
 pytest: $(VENV)/stamp
 	$(PYTHON) -m pytest tests -q
 
-test: $(VENV)/stamp
+test: $(VENV)/stamp $(PEX_VENV)/stamp
 	@$(call timed,cells,$(MAKE) --no-print-directory cells)
+	@$(call timed,pex,$(MAKE) --no-print-directory pex)
 	@$(call timed,pytest,$(MAKE) --no-print-directory pytest)
 	@$(call timed,check-rings,$(MAKE) --no-print-directory check-rings)
 	@failed=0; \

@@ -1,0 +1,267 @@
+# ----------------------------------------------------------------------
+# network.py  resistor network of one net
+# ----------------------------------------------------------------------
+
+import math
+from collections import defaultdict
+from dataclasses import dataclass
+
+import klayout.db as kdb
+import klayout.pex as kpex
+
+from .errors import PexError
+
+# Below this an element is a short. Two named nodes are never merged, so a
+# short between them is written at this value.
+SHORT_OHM = 1e-4
+
+
+@dataclass(frozen=True)
+class Port:
+    layer: str
+    shape: object
+    node: str
+
+
+@dataclass(frozen=True)
+class Resistor:
+    a: str
+    b: str
+    ohm: float
+    layer: str
+
+
+# Cuts of one layer closer than this (um) are one array: one port on each
+# conductor over the array's outline, with the conductance of all its cuts.
+# Metal under an array is then one node, which a study of the pair and the
+# steering array with one port for every cut put at 3 to 4 % of the wiring.
+ARRAY_GAP_UM = 0.5
+
+# A polygon with up to this many ports is reduced to a full matrix of
+# resistors between them; above it the triangle mesh is kept.
+DENSE_PORTS = 12
+
+MESH_MIN_B = 0.3
+
+
+def extract(net_name, geometry, ports, stack, dbu, notes=None):
+    """Resistors of one net between its named port nodes.
+
+    geometry maps conductor and via names of the stack to regions, and every
+    port is a Port whose shape is a convex polygon inside its conductor.
+    Ports with one node name are the same node. Each conductor polygon is
+    meshed by klayout.pex's tesselation extractor with its ports and via
+    arrays as polygon ports, and each via array is one resistor.
+    """
+    for name in geometry:
+        if name not in stack.conductors and name not in stack.vias:
+            raise PexError(f"net {net_name}: no conductor or via {name} in the interconnect stack")
+    if not ports:
+        raise PexError(f"net {net_name} has no node")
+    for port in ports:
+        if not isinstance(port.shape, kdb.Polygon):
+            raise PexError(f"net {net_name}: port {port.node} on {port.layer} is not a polygon")
+        if port.layer not in stack.conductors:
+            raise PexError(f"net {net_name}: port {port.node} lies on {port.layer}, which is no conductor")
+
+    notes = [] if notes is None else notes
+    landing = defaultdict(list)
+    for port in ports:
+        landing[port.layer].append((port.shape, port.node))
+    elements = []
+    for name, via in stack.vias.items():
+        cuts = geometry.get(name)
+        if cuts is None or cuts.is_empty():
+            continue
+        for index, (pieces, conductance) in enumerate(via_arrays(cuts, via, dbu)):
+            bottom, top = ("via", name, index, "bottom"), ("via", name, index, "top")
+            elements.append((bottom, top, 1.0 / conductance, name))
+            for piece in pieces:
+                landing[via.bottom].append((piece, bottom))
+                landing[via.top].append((piece, top))
+
+    counter = [0]
+    touched = set()
+    for layer, conductor in stack.conductors.items():
+        region = geometry.get(layer)
+        if region is None or region.is_empty() or not landing.get(layer):
+            continue
+        for polygon in region.merged().each():
+            local = []
+            shape = kdb.Region(polygon)
+            for port_shape, node in landing[layer]:
+                inside = kdb.Region(port_shape) & shape
+                if inside.is_empty():
+                    continue
+                touched.add((layer, node))
+                local.append((inside, node))
+            local, shorts = join_overlaps(local)
+            elements += [(first, second, 0.0, layer) for first, second in shorts]
+            elements += mesh(polygon, local, conductor.sheet_ohm, layer, dbu, net_name, counter, notes)
+
+    for layer, entries in landing.items():
+        for _, node in entries:
+            if (layer, node) not in touched:
+                label = node if isinstance(node, str) else f"{node[1]} array"
+                raise PexError(f"net {net_name}: port nodes ['{label}'] do not touch the net's wiring on {layer}")
+    return reduce(elements, net_name)
+
+
+def via_arrays(cuts, via, dbu):
+    """Cut arrays as (convex pieces of the array outline, conductance of its cuts)."""
+    half = int(round(ARRAY_GAP_UM / 2 / dbu))
+    merged = cuts.merged()
+    found = []
+    for outline in merged.sized(half).sized(-half).merged().each():
+        inside = merged & kdb.Region(outline)
+        area = sum(cut.area() for cut in inside.each()) * dbu * dbu
+        if area <= 0:
+            continue
+        pieces = [outline] if outline.is_box() else [kdb.Polygon(part) for part in outline.decompose_convex()]
+        found.append((pieces, area / (via.cut_ohm * via.area_um2)))
+    return found
+
+
+def join_overlaps(local):
+    """Ports that overlap on one polygon become one port; their nodes are shorted.
+
+    Cut arrays stacked over each other meet their metal at one place, and
+    the metal between them is only its thickness.
+    """
+    parent = list(range(len(local)))
+
+    def find(item):
+        while parent[item] != item:
+            item = parent[item]
+        return item
+
+    for first in range(len(local)):
+        for second in range(first + 1, len(local)):
+            if find(first) != find(second) and not (local[first][0] & local[second][0]).is_empty():
+                parent[find(second)] = find(first)
+    groups = defaultdict(list)
+    for index in range(len(local)):
+        groups[find(index)].append(index)
+    joined, shorts = [], []
+    for members in groups.values():
+        nodes = sorted({local[index][1] for index in members}, key=sort_key)
+        region = kdb.Region()
+        for index in members:
+            region += local[index][0]
+        for other in nodes[1:]:
+            shorts.append((nodes[0], other))
+        for polygon in region.merged().each():
+            pieces = [polygon] if polygon.is_box() else [kdb.Polygon(part) for part in polygon.decompose_convex()]
+            joined += [(piece, nodes[0]) for piece in pieces]
+    return joined, shorts
+
+
+def mesh(polygon, local, sheet_ohm, layer, dbu, net_name, counter, notes):
+    """Resistors of one conductor polygon between its port nodes."""
+    nodes = sorted({node for _, node in local}, key=sort_key)
+    if len(nodes) < 2:
+        return []
+    dense = len(local) <= DENSE_PORTS
+    extractor = kpex.RExtractor.tesselation_extractor(dbu, MESH_MIN_B, 0.0, not dense)
+    shapes = [shape for shape, _ in local]
+    try:
+        network = extractor.extract(polygon, [], shapes)
+    except RuntimeError:
+        # KLayout's triangulation stops on some long port shapes; square
+        # counting then serves for this polygon, and the note says so.
+        network = kpex.RExtractor.square_counting_extractor(dbu).extract(polygon, [], shapes)
+        notes.append(f"{net_name}: {layer} polygon at {polygon.bbox()} by square counting, its mesh failed")
+    names = {}
+    for node in network.each_node():
+        if node.type() == kpex.RNodeType.PolygonPort:
+            names[node.object_id()] = local[node.port_index()][1]
+        else:
+            counter[0] += 1
+            names[node.object_id()] = (net_name, counter[0])
+    found = []
+    for element in network.each_element():
+        ohm = element.resistance() * sheet_ohm
+        found.append((names[element.a().object_id()], names[element.b().object_id()], ohm, layer))
+    return found
+
+
+# ---------------------------------------------------------------- reduction
+
+def reduce(elements, net_name):
+    """Join shorts, parallel and series elements of one layer; name inner nodes."""
+    elements = contract_shorts(elements)
+    changed = True
+    while changed:
+        changed = False
+        merged = defaultdict(float)
+        for a, b, ohm, layer in elements:
+            if a == b or not math.isfinite(ohm):
+                continue
+            key = (a, b, layer) if sort_key(a) <= sort_key(b) else (b, a, layer)
+            merged[key] += 1.0 / max(ohm, SHORT_OHM)
+        if len(merged) != len(elements):
+            changed = True
+        elements = [(a, b, 1.0 / conductance, layer) for (a, b, layer), conductance in merged.items()]
+
+        touching = defaultdict(list)
+        for index, (a, b, _, _) in enumerate(elements):
+            touching[a].append(index)
+            touching[b].append(index)
+        dropped = set()
+        for node, indices in touching.items():
+            if not isinstance(node, tuple):
+                continue
+            live = [i for i in indices if i not in dropped]
+            if len(live) == 1:
+                dropped.add(live[0])
+                changed = True
+            elif len(live) == 2:
+                first, second = (elements[i] for i in live)
+                if first[3] != second[3]:
+                    continue
+                far_first = first[1] if first[0] == node else first[0]
+                far_second = second[1] if second[0] == node else second[0]
+                if far_first in (node,) or far_second in (node,) or far_first == far_second:
+                    continue
+                if any(i in dropped for i in live):
+                    continue
+                dropped.update(live)
+                elements.append((far_first, far_second, first[2] + second[2], first[3]))
+                touching[far_first].append(len(elements) - 1)
+                touching[far_second].append(len(elements) - 1)
+                changed = True
+        elements = [element for index, element in enumerate(elements) if index not in dropped]
+
+    inner = {}
+    for a, b, _, _ in sorted(elements, key=lambda e: (sort_key(e[0]), sort_key(e[1]), e[3])):
+        for node in (a, b):
+            if isinstance(node, tuple) and node not in inner:
+                inner[node] = f"{net_name}__{len(inner) + 1}"
+    return [Resistor(inner.get(a, a), inner.get(b, b), max(ohm, SHORT_OHM), layer)
+            for a, b, ohm, layer in sorted(elements, key=lambda e: (sort_key(e[0]), sort_key(e[1]), e[3]))]
+
+
+def contract_shorts(elements):
+    """Merge inner nodes into their neighbours through elements under SHORT_OHM."""
+    parent = {}
+
+    def find(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    for a, b, ohm, _ in elements:
+        if ohm >= SHORT_OHM:
+            continue
+        root_a, root_b = find(a), find(b)
+        if root_a == root_b:
+            continue
+        if isinstance(root_a, tuple):
+            parent[root_a] = root_b
+        elif isinstance(root_b, tuple):
+            parent[root_b] = root_a
+    return [(find(a), find(b), ohm, layer) for a, b, ohm, layer in elements]
+
+
+def sort_key(node):
+    return (1, str(node)) if isinstance(node, tuple) else (0, node)
