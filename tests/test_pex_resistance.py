@@ -246,3 +246,53 @@ def test_scale_terms_give_the_three_values():
     linear, square = spread.scale_terms()
     for corner, value in ((-1, 5.0), (0, 9.0), (1, 20.0)):
         assert 9.0 * (1 + linear * corner + square * corner * corner) == pytest.approx(value)
+
+
+# ---------------------------------------------------------------- limits of the mesh
+
+def cuts_at(gap):
+    size = 190
+    step = size + round(gap * 1000)
+    return kdb.Region([kdb.Box(x, 0, x + size, size) for x in (0, step)])
+
+
+@pytest.mark.parametrize("gap,arrays", [(0.49, 1), (0.51, 2)])
+def test_cuts_within_the_gap_are_one_array(stack, gap, arrays):
+    found = network.via_arrays(cuts_at(gap), stack.vias["Via1"], 0.001)
+    assert len(found) == arrays
+    assert sum(conductance for _, conductance in found) == pytest.approx(2 / 9.0)
+
+
+def test_many_ports_on_a_line(stack):
+    wire = kdb.Region(kdb.Box(0, 0, 100000, 1000))
+    starts = range(0, 100000, 4000)
+    ports = [network.Port("Metal3", kdb.Polygon(kdb.Box(x, 0, x + 100, 1000)), f"T{number}")
+             for number, x in enumerate(starts)]
+    resistors = network.extract("W", {"Metal3": wire}, ports, stack, 0.001)
+    squares = (starts[-1] - 100 * (len(starts) - 1)) / 1000
+    assert resistance.between(resistors, "T0", ports[-1].node) == pytest.approx(0.088 * squares, rel=1e-3)
+
+
+@pytest.mark.parametrize("share,kept", [(0.5, False), (2.0, True)])
+def test_weak_mesh_element_is_pruned(share, kept):
+    weak = 1 / (share * network.PRUNE * 2.0)
+    elements = [("A", "B", 1.0, "Metal1"), ("A", "C", 1.0, "Metal1"), ("B", "C", weak, "Metal1")]
+    assert (("B", "C", weak, "Metal1") in network.prune(elements)) == kept
+
+
+@pytest.mark.parametrize("ohm,kept", [(0.5 * network.SHORT_OHM, False), (2 * network.SHORT_OHM, True)])
+def test_inner_node_behind_a_short_is_joined(ohm, kept):
+    elements = [("A", ("W", 1), ohm, "Metal1"), (("W", 1), "B", 1.0, "Metal1"), (("W", 1), "C", 1.0, "Metal2")]
+    resistors = network.reduce(elements, "W")
+    assert any(resistor.a == "A" and resistor.b == "W__1" for resistor in resistors) == kept
+
+
+@pytest.mark.parametrize("share,kept", [(0.5, False), (2.0, None)])
+def test_negative_mesh_element(share, kept):
+    weak = -1 / (share * network.NEGATIVE_SHARE * 2.0)
+    elements = [("A", "B", 1.0, "Metal1"), ("A", "C", 1.0, "Metal1"), ("B", "C", weak, "Metal1")]
+    if kept is None:
+        with pytest.raises(PexError, match="negative resistor"):
+            network.prune(elements)
+    else:
+        assert ("B", "C", weak, "Metal1") not in network.prune(elements)

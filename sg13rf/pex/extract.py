@@ -121,28 +121,18 @@ def attach_region(own, layer, region):
     return own.shapes[layer] & region
 
 
-def locate(cell, device, terminal, deck_net, region, layer, nets, joins, mapping):
-    """The own net of a terminal: by label where the deck names one, else by place."""
-    labelled = sorted(name for name in joins.members(deck_net) if name in nets and nets[name].labelled)
-    if len(labelled) > 1:
-        raise PexError(f"{cell}: taps join the labelled nets {labelled}")
-    if labelled:
-        return nets[labelled[0]]
-    group = joins.find(deck_net)
-    if group in mapping:
-        return mapping[group]
-    if layer == BULK:
-        raise PexError(f"{cell}: {BULK} terminal {terminal} of {device.kind} {device.name} is on net "
-                       f"{deck_net}, which no tap joins to a labelled net")
-    found = [own for own in nets.values() if not own.labelled and not attach_region(own, layer, region).is_empty()]
-    if len(found) != 1:
-        names = sorted(own.name for own in found)
-        raise PexError(f"{cell}: terminal {terminal} of {device.kind} {device.name} (net {deck_net}) meets "
-                       f"{len(found)} unlabelled nets {names} on {layer}")
-    if found[0] in mapping.values():
-        raise PexError(f"{cell}: unlabelled net {found[0].name} meets two nets of the LVS deck")
-    mapping[group] = found[0]
-    return found[0]
+def locate(cell, device, terminal, deck_net, nets, joins):
+    """The own net of a terminal, by the name the deck gives its net or the net its taps reach.
+
+    The deck runs on the annotated copy, so every net of the wiring has a
+    label there and the two extractions name it alike.
+    """
+    named = sorted(name for name in joins.members(deck_net) if name in nets)
+    if len(named) != 1:
+        reached = f"reaches the nets {named}" if named else "is no net of the wiring"
+        raise PexError(f"{cell}: terminal {terminal} of {device.kind} {device.name} is on net {deck_net}, "
+                       f"which {reached}")
+    return nets[named[0]]
 
 
 def convex_pieces(region):
@@ -175,7 +165,6 @@ def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KP
     report = lvs.run_deck(annotated, cell, schematic, work_dir / "lvs")
     found = lvs.read_devices(report, cell)
     joins = Joins(found)
-    mapping = {}
 
     claims = defaultdict(list)
     bulk = []
@@ -193,7 +182,7 @@ def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KP
             if (device.kind, terminal) in WHOLE_DEVICE:
                 region = body
             layer = ATTACH[device.kind][terminal]
-            own = locate(cell, device, terminal, deck_net, region, layer, nets, joins, mapping)
+            own = locate(cell, device, terminal, deck_net, nets, joins)
             if (device.kind, terminal) in HEADS:
                 region = own.shapes["GatPoly"].interacting(region)
             if layer == BULK:
@@ -204,6 +193,11 @@ def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KP
                 raise PexError(f"{cell}: terminal {terminal} of {device.kind} {device.name} meets no {layer} "
                                f"of net {own.name}")
             claims[own.name].append((index, terminal, layer, place))
+
+    tied = set(claims) | {net_name for _, _, net_name in bulk}
+    for name, net in drawn.items():
+        if not net.labelled and name not in tied:
+            raise PexError(f"{cell}: net {name} has no node (no label and no device terminal)")
 
     result = Extracted(cell, ports)
     terminal_nodes = {}

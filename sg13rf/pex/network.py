@@ -37,11 +37,13 @@ class Resistor:
 # steering array with one port for every cut put at 3 to 4 % of the wiring.
 ARRAY_GAP_UM = 0.5
 
-# A polygon with up to this many ports is reduced to a full matrix of
-# resistors between them; above it the triangle mesh is kept.
-DENSE_PORTS = 12
+# Share of a node's total conductance under which a mesh element is left out.
+# A coarse mesh also gives a few small negative elements, which are left out
+# below NEGATIVE_SHARE and stop the extraction above it.
+PRUNE = 1e-4
+NEGATIVE_SHARE = 0.01
 
-MESH_MIN_B = 0.3
+MESH_MIN_B = 1.0
 
 
 def extract(net_name, geometry, ports, stack, dbu, notes=None):
@@ -157,15 +159,18 @@ def join_overlaps(local):
 
 
 def mesh(polygon, local, sheet_ohm, layer, dbu, net_name, counter, notes):
-    """Resistors of one conductor polygon between its port nodes."""
+    """Resistors of one conductor polygon between its port nodes.
+
+    The tesselation extractor reduces its triangle mesh to a resistor between
+    every pair of ports; a pair whose conductance is under PRUNE of the
+    smaller total at its two ends is left out.
+    """
     nodes = sorted({node for _, node in local}, key=sort_key)
     if len(nodes) < 2:
         return []
-    dense = len(local) <= DENSE_PORTS
-    extractor = kpex.RExtractor.tesselation_extractor(dbu, MESH_MIN_B, 0.0, not dense)
     shapes = [shape for shape, _ in local]
     try:
-        network = extractor.extract(polygon, [], shapes)
+        network = kpex.RExtractor.tesselation_extractor(dbu, MESH_MIN_B, 0.0, False).extract(polygon, [], shapes)
     except RuntimeError:
         # KLayout's triangulation stops on some long port shapes; square
         # counting then serves for this polygon, and the note says so.
@@ -182,7 +187,31 @@ def mesh(polygon, local, sheet_ohm, layer, dbu, net_name, counter, notes):
     for element in network.each_element():
         ohm = element.resistance() * sheet_ohm
         found.append((names[element.a().object_id()], names[element.b().object_id()], ohm, layer))
-    return found
+    try:
+        return prune(found)
+    except PexError as error:
+        raise PexError(f"net {net_name}: {error} in the polygon at {polygon.bbox()}") from None
+
+
+def prune(elements):
+    total = defaultdict(float)
+    for a, b, ohm, _ in elements:
+        if a != b and math.isfinite(ohm) and ohm != 0:
+            total[a] += abs(1 / ohm)
+            total[b] += abs(1 / ohm)
+    kept = []
+    for a, b, ohm, layer in elements:
+        if a == b or not math.isfinite(ohm):
+            continue
+        share = abs(1 / ohm) / min(total[a], total[b]) if ohm else 1.0
+        if ohm < 0:
+            if share >= NEGATIVE_SHARE:
+                raise PexError(f"the {layer} mesh gives a negative resistor of {ohm:.4g} ohm between {a} and {b}, "
+                               f"{100 * share:.2g} % of their conductance")
+            continue
+        if share >= PRUNE:
+            kept.append((a, b, ohm, layer))
+    return kept
 
 
 # ---------------------------------------------------------------- reduction
@@ -198,10 +227,11 @@ def reduce(elements, net_name):
             if a == b or not math.isfinite(ohm):
                 continue
             key = (a, b, layer) if sort_key(a) <= sort_key(b) else (b, a, layer)
-            merged[key] += 1.0 / max(ohm, SHORT_OHM)
+            merged[key] += 1.0 / (ohm if ohm < 0 or ohm >= SHORT_OHM else SHORT_OHM)
         if len(merged) != len(elements):
             changed = True
-        elements = [(a, b, 1.0 / conductance, layer) for (a, b, layer), conductance in merged.items()]
+        elements = [(a, b, 1.0 / conductance, layer) for (a, b, layer), conductance in merged.items()
+                    if conductance != 0]
 
         touching = defaultdict(list)
         for index, (a, b, _, _) in enumerate(elements):
@@ -237,7 +267,7 @@ def reduce(elements, net_name):
         for node in (a, b):
             if isinstance(node, tuple) and node not in inner:
                 inner[node] = f"{net_name}__{len(inner) + 1}"
-    return [Resistor(inner.get(a, a), inner.get(b, b), max(ohm, SHORT_OHM), layer)
+    return [Resistor(inner.get(a, a), inner.get(b, b), ohm if ohm < 0 or ohm >= SHORT_OHM else SHORT_OHM, layer)
             for a, b, ohm, layer in sorted(elements, key=lambda e: (sort_key(e[0]), sort_key(e[1]), e[3]))]
 
 
@@ -251,7 +281,7 @@ def contract_shorts(elements):
         return node
 
     for a, b, ohm, _ in elements:
-        if ohm >= SHORT_OHM:
+        if ohm < 0 or ohm >= SHORT_OHM:
             continue
         root_a, root_b = find(a), find(b)
         if root_a == root_b:

@@ -14,18 +14,20 @@ The primitives built so far are listed in the following table.
 | tail_mirror | sg13_hv_nmos | reference leg and binary-weighted output legs point-symmetric about the centre, legs joined for the ratio and the rest tied off, dummies at both ends |
 | cap_array | cap_cmim | rows of unit capacitors joined into groups in mirrored row order, grounded shields between rows, guard ring |
 
+Every cell is signed off on the project's own extraction (sg13rf/pex), which gives every net its wire resistance and is written to build/pex/CELL.spice. The devices come from the kit's KLayout LVS deck, the wire and via resistance of every net from klayout.pex with the values of the kit's interconnect file moved to each corner's wiring extreme, and the capacitance from klayout-pex. Magic's extraction, which gives no resistance on npn13G2 nets, is kept as the comparison.
+
 The sizes, benches and limits of each primitive are in doc/primitives.rst, and the review findings of the plan with the test that covers each are in doc/design_review.rst. Every open item is a row of signoff/pending.
 
 ## Commands
 
-The two commands are the following. Both install what they need on first use (a Python 3.11 virtual environment in .venv with the pinned packages of requirements.txt).
+The two commands are the following. Both install what they need on first use: a Python 3.11 virtual environment in .venv with the pinned packages of requirements.txt, and a Python 3.12 one in .venv-pex with the pinned klayout-pex of requirements-pex.txt.
 
 | command | does |
 |---------|------|
-| `make` | builds every layout and netlist into build/ and signs off the primitives |
-| `make test` | builds every layout and netlist, runs pytest and the ring check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
+| `make` | builds every layout and netlist into build/, extracts them and signs off the primitives |
+| `make test` | builds and extracts every cell, runs pytest and the ring check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
 
-`make check-rings` checks that every npn13G2 device of every built cell lies inside a closed substrate ring. CI runs .ci/run, which checks the tools and calls `make test`.
+`make pex` writes the own extraction of every built cell, two cells at a time (`JOBS=N` sets the count). `make check-rings` checks that every npn13G2 device of every built cell lies inside a closed substrate ring. CI runs .ci/run, which checks the tools and calls `make test`.
 
 ## Tools
 
@@ -34,7 +36,8 @@ The following tools must be on PATH, with PDK_ROOT naming the folder that holds 
 | tool | used for |
 |------|----------|
 | python3.11 | the library and its tests |
-| klayout | the kit's device PCells |
+| python3.12 | klayout-pex, in its own environment (found through pyenv where it is not the default) |
+| klayout | the kit's device PCells and LVS deck |
 | ngspice | benches |
 | magic, netgen | extraction and LVS, run by signoff |
 | signoff | sign-off of DRC, LVS, extraction and the specification rows |
