@@ -9,12 +9,12 @@ PYTHON    := $(VENV)/bin/python
 PEX_VENV  := .venv-pex
 CELLS     := $(basename $(notdir $(wildcard designs/*.toml)))
 
-# klayout-pex installs on Python 3.12 only; under pyenv that version is
-# not the default, so it is looked up by number.
-PYTHON312 ?= $(shell command -v pyenv >/dev/null 2>&1 \
-                 && version=$$(pyenv versions --bare | grep '^3\.12' | tail -n 1) \
-                 && [ -n "$$version" ] && PYENV_VERSION=$$version pyenv which python3.12 \
-                 || command -v python3.12)
+# klayout-pex installs on Python 3.12 only. Under pyenv that version is
+# not the default, so the interpreters of pyenv's 3.12 versions are tried too.
+PYENV_HOME = $(or $(PYENV_ROOT),$(shell command -v pyenv >/dev/null 2>&1 && dirname $$(dirname $$(readlink -f $$(command -v pyenv)))))
+PYTHON312 ?= $(shell for candidate in python3.12 $(wildcard $(PYENV_HOME)/versions/3.12*/bin/python3.12); do \
+                 "$$candidate" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null \
+                 && { command -v "$$candidate"; break; }; done)
 
 export PYTHONPATH := $(CURDIR)
 

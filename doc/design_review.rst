@@ -1,15 +1,21 @@
 .. ----------------------------------------------------------------------
-.. design_review.rst  review findings R1 to R7 and their covering runs
+.. design_review.rst  review findings R1 to R16 and their covering runs
 .. ----------------------------------------------------------------------
 
 Design Review Findings
 ======================
 
-This is the project's table of the findings R1 to R7 of *Design Review of
-the Architecture*, section 1, against *SG13G2 RF Primitives and
-Current-Steering VGA: Architecture*. The findings are listed in the following
-table, most severe first, with the pending rows of signoff/pending that track
-every covering run not built yet.
+This is the project's table of the findings of *Design Review of the
+Architecture* against *SG13G2 RF Primitives and Current-Steering VGA:
+Architecture*. Section 1 holds R1 to R7 (review section 1) and section 2
+holds R8 to R16 (review section 2, the findings on the landed primitives).
+Each table is listed most severe first, with the pending rows of
+signoff/pending that track every covering run not built yet.
+
+1 Findings on the plan
+----------------------
+
+The findings R1 to R7 are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +137,133 @@ every covering run not built yet.
      - CI step times printed by .ci/run and recorded with each landing. Not
        built yet, and no pending row tracks it. The first extracted run time
        waits on the block's layout and extraction (``unbuilt:cell:vga``).
+
+2 Findings on the landed primitives
+-----------------------------------
+
+The findings R8 to R16 are listed in the following table. The figures of
+the own extraction are from ``make pex`` and ``signoff run
+signoff/primitives.toml`` of 2026-12-20, and the emitter and X-bus figures
+are the resistance from the pin to the device terminals of the net with
+equal currents drawn at every terminal, at the typical wiring corner
+(doc/primitives.rst, section 1.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - id
+     - severity
+     - failing case
+     - fix in the design
+     - covering test or run
+   * - R8
+     - high
+     - Wires carry more current than the *SG13G2 Process Specification*,
+       section 2.15, allows. In the pair each 0.5 um Metal3 row bus carries
+       1.5 mA, each 0.8 um Metal4 strap a side's 3 mA, and each bus joins its
+       strap through two Via3 cuts (0.75 mA a cut). The steering array's
+       0.8 um VDD strap carries 5.3 mA of dump current at code 0.
+     - Each generator sizes every DC wire and via array from the design
+       current of its net, and a current-density check fails a cell over a
+       limit.
+     - The current-density check of every primitive. Not built yet, tracked
+       by ``unbuilt:check:current_density``.
+   * - R9
+     - high
+     - Magic extracts no wire resistance on npn13G2 nets, so sign-off could
+       not see the pair's emitter wiring, about 5 ohm per side by the
+       review's own network of the drawn buses.
+     - Every primitive is signed off on the own extraction (sg13rf/pex),
+       which gives every net its wire and via resistance. The emitters are
+       to be fed from the centre on wide straps.
+     - signoff/primitives.toml names build/pex/{cell}.spice in its
+       ``extracted`` key, and signoff's pex check accepts the own netlist of
+       all seven cells. The own extraction gives 4.80 and 4.68 ohm from E1
+       and E2 to the emitters of their side. Its hand checks are
+       tests/test_pex_resistance.py (one wire on Metal3 and Metal1, a via
+       array, end and centre feed, branch order) and the plate capacitance
+       in tests/test_pex_extract.py, and the net-by-net comparison with
+       Magic is doc/primitives.rst, section 1.2. The centre feed is not built
+       yet, tracked by ``primitives:spec:pair_emitter_wiring``.
+   * - R10
+     - high
+     - The steering array's X buses (0.5 um by 109 um of Metal3, fed from
+       one end) gave 2.24, 1.80 and 2.95 % of output fraction error in the
+       review's network against the 2.0 % limit.
+     - X fed at the centre or from both ends on a bus of at least 2 um.
+     - The steering_fraction row on the own extraction gives 1.73, 1.76 and
+       1.71 % at tt, slow_hot and fast_cold, so it holds without the repair,
+       by 0.24 % at slow_hot. The own extraction gives 5.5 and 6.8 ohm from
+       X1 and X2 to the emitters. The review's failing figures were not
+       reproduced. The feed is not repaired yet, and no pending row tracks
+       it, because the row holds.
+   * - R11
+     - medium
+     - The steering array alone puts 93 and 90 fF on its output nets in
+       Magic's extraction, 42 and 52 fF of it to VDD, where the plan allowed
+       about 40 fF for all output wiring.
+     - Output straps spaced or shielded from VDD, in the same order on both
+       sides, with rows for the output capacitance and its match.
+     - The rows steering_out_cap and steering_out_match are written in
+       signoff/primitives.toml and wait for their bench, tracked by
+       ``primitives:spec:steering_out_cap`` and
+       ``primitives:spec:steering_out_match``. klayout-pex gives 61.4 and
+       58.3 fF on OUT1 and OUT2 (section 1.2 of doc/primitives.rst).
+   * - R12
+     - low
+     - The switch bench loads each base line with beta-100 currents, while
+       the kit's model gives 316 at wcs and 85 C, 815 at tt and 3150 at bcs
+       and -40 C for Nx = 1 at 176 uA, and the datasheet names the worst
+       corner backwards.
+     - The base current is taken from the model at each corner.
+     - Not built yet, and no pending row tracks it.
+   * - R13
+     - high
+     - With about 5 ohm of emitter wiring per side and Re trimmed to a 2 dB
+       compression margin, halving the resistor moves the compression point
+       by too little, so halved_degeneration is caught by 0.3 dB or not at
+       all.
+     - The emitter wiring is held to about 1 ohm per side, a row of its own
+       on the own extraction.
+     - The pair_emitter_wiring row (at most 1.0 ohm per side) is written in
+       signoff/primitives.toml and waits for its bench and the centre feed,
+       tracked by ``primitives:spec:pair_emitter_wiring``. The own extraction
+       of the present pair gives 4.80 and 4.68 ohm at tt, so the row will
+       fail until the feed is repaired. The block's fault waits on the
+       block (``unbuilt:fault:halved_degeneration``).
+   * - R14
+     - medium
+     - The interconnect file gives typical values with no temperature
+       coefficient, so every corner would see the same wiring.
+     - Every wire and via resistor carries the TC1 of its layer and moves to
+       the minimum or maximum of the *SG13G2 Process Specification*,
+       sections 2.7, 2.13 and 2.14, through the locked corner parameter
+       wire_corner.
+     - sg13rf/pex/wire_corners.toml holds the values, and the extraction
+       stops when its typical value differs from the interconnect file's.
+       tests/test_pex_resistance.py runs one wire and one via array in
+       ngspice at the three corners and at -40, 27 and 85 C against the hand
+       values, and every row of signoff/primitives.toml runs at three
+       corners on the own extraction.
+   * - R15
+     - medium
+     - A fault whose build step regenerates only the layout and the
+       schematic leaves the clean own netlist in place, so signoff cannot
+       run the fault.
+     - Every fault's build step reruns the own extraction.
+     - The faults of the block are not built yet, tracked by
+       ``unbuilt:fault:halved_degeneration``, ``unbuilt:fault:dropped_finger``,
+       ``unbuilt:fault:dropped_unit`` and ``unbuilt:fault:removed_guard_ring``.
+       The primitives' fault removed_guard_ring is judged by the ring check,
+       which reads the layout only.
+   * - R16
+     - medium
+     - The CI budget had no line for the own extraction of 7 primitives, the
+       block and 3 fault rebuilds, or for running benches on both netlists.
+     - The comparison with Magic runs the .op and .ac benches only, at tt,
+       and the own extraction gets lines of its own in the budget.
+     - ``make test`` prints the time of its pex step, and the CI times of
+       this landing are in its closing note. The comparison with Magic
+       (section 1.2 of doc/primitives.rst) is a run made once, outside CI.
+
