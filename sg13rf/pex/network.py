@@ -33,8 +33,9 @@ class Resistor:
 
 # Cuts of one layer closer than this (um) are one array: one port on each
 # conductor over the array's outline, with the conductance of all its cuts.
-# Metal under an array is then one node, which a study of the pair and the
-# steering array with one port for every cut put at 3 to 4 % of the wiring.
+# Metal under an array is then one node. With one port for every cut, the
+# pair's emitter wiring came out 4.5 % higher, and the netlists of the larger
+# cells grew past what ngspice runs in the time that CI allows.
 ARRAY_GAP_UM = 0.5
 
 # Share of a node's total conductance under which a mesh element is left out.
