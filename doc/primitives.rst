@@ -26,12 +26,14 @@ guard_ring       designs/guard_ring.toml         253 um2
 diffpair         designs/diffpair.toml           1,260 um2
 steering_quad    designs/steering_quad.toml      3,202 um2
 steering_switch  designs/steering_switch.toml    1,399 um2
-resistor_pair    designs/resistor_pair.toml      960 um2
+resistor_pair    designs/resistor_pair.toml      1,132 um2
 tail_mirror      designs/tail_mirror.toml        4,977 um2
 cap_array        designs/cap_array.toml          5,634 um2
 ===============  ==============================  ==========
 
-The areas are from ``signoff run signoff/primitives.toml`` of 2026-12-19.
+The areas are from ``signoff run signoff/primitives.toml`` of 2026-12-19,
+and that of resistor_pair from the run of 2026-12-20, after its pads and
+tracks were widened (section 6.2).
 ``python -m sg13rf.build`` writes the layouts and netlists of all seven cells
 in 37 s from an empty device cache, most of it one klayout start of about
 5 s for each cell that needs new PCells, and in 1.0 s from a filled cache
@@ -45,6 +47,503 @@ merged region where Activ, pSD and Metal1 overlap. The PCell's own
 substrate ring carries no Metal1, so it does not count. The fault
 removed_guard_ring in signoff/primitives.toml removes the pair's ring and
 must fail this check.
+
+1.1 Own extraction
+~~~~~~~~~~~~~~~~~~
+
+Every cell is signed off on its own extraction, which ``python -m sg13rf.pex
+CELL`` writes to build/pex/CELL.spice and signoff/primitives.toml names in its
+``extracted`` key. ``make pex`` runs it for every cell, two at a time. Magic
+extracts no wire resistance on a net that touches an npn13G2 terminal, so the
+own extraction gives every net its wire and via resistance instead. The
+netlist has the schematic's subcircuit name, port order and net names, so the
+benches and their probes run on it unchanged. A run that fails for any reason
+leaves no netlist.
+
+The extraction takes its steps in the following order.
+
+1. The wiring nets are extracted from the drawn GatPoly (less the rppd
+   bodies), Cont, Metal1 to TopMetal2 and the vias between them, and are
+   named by the text labels of the top cell. A copy of the layout gets a
+   label on every unlabelled net and on every n-well, so that the kit's deck
+   and klayout-pex name each net as the wiring extraction does.
+2. The devices come from the kit's KLayout LVS deck (sg13g2.lvs, run flat
+   and without device merging) on that copy. ptap1 and ntap1 are wires that
+   join a well or the substrate to its metal net. A device of any other kind
+   than those in the table below stops the extraction, and so does a net
+   without a label and without a device terminal.
+3. Every device terminal becomes a port of its net, on the conductor given
+   in the table below. Terminals whose ports overlap share one node.
+4. Each conductor polygon is meshed by klayout.pex's tesselation extractor
+   (minimum b of 1.0), with every terminal, pin shape and via array on it as
+   a polygon port, and is reduced to a resistor between every pair of
+   ports. Cuts of one layer closer than 0.5 um are one array, written as one
+   resistor of the parallel value of its cuts. The metal under an array is
+   then one node, which makes the wiring read low. With a port for every
+   cut, the resistance from E1 and E2 to the pair's emitters came out 5.03
+   and 4.90 ohm against 4.80 and 4.68 ohm, 4.5 % higher, but the larger
+   cells then gave netlists that ngspice ran about 20 times slower. An element under 1e-4 of the
+   conductance at its ends is left out, and so is a negative element under
+   1 % of it, which the mesh gives now and then. A larger negative element
+   stops the extraction. Where KLayout's triangulation stops on a polygon,
+   square counting serves for that polygon, and a note line in the netlist
+   and the command's output says so. The guard rings of diffpair and
+   steering_quad are such polygons.
+5. Every wire and via resistor is written with the TC1 of its layer and a
+   scale parameter that moves it to the minimum, typical or maximum value at
+   wire_corner = -1, 0 or 1 (see below).
+6. The capacitance comes from klayout-pex 0.6.12 in CC mode with its 2.5D
+   engine, installed in .venv-pex, on the labelled copy. Every capacitor is
+   placed between the pin nodes of its two nets. Capacitance to the
+   substrate goes to VSS, and capacitance to a well goes to the net that its
+   taps reach. klayout-pex does not recognise the cap_cmim devices of the
+   deck and counts their plates as wiring, so the plate capacitance of each
+   cap_cmim (w x l x 1.50 fF/um2, the area term of klayout-pex's own MIM
+   dielectric) is taken out of the coupling between its two nets.
+
+KLayout's network extractor (RNetExtractor) is not used whole, because it
+joins a via to its metal at a single point, whose spreading resistance
+depends on the mesh, and its square counting takes a wide, short piece such
+as a pad between two via arrays as a wire along its long side, which gives
+0 ohm between the two arrays.
+
+The ports of the device terminals are given in the following table.
+
+==============  ============================  =====================================================
+device          terminal                      port
+==============  ============================  =====================================================
+npn13G2         C, B, E                       Metal1 over the terminal's contacts inside the device
+npn13G2         S                             pin node of the substrate's net, no resistance
+MOS             S, D                          the diffusion, which joins the contacts as one node
+MOS             G                             the gate on GatPoly, with the poly to its contacts
+MOS             B                             pin node of the well's or substrate's net
+rppd            1, 2                          Metal1 over the contacts of the head
+rppd            bulk                          pin node of the substrate's net
+cap_cmim        top, bottom                   TopMetal1 and Metal5 over the whole plate
+==============  ============================  =====================================================
+
+The npn13G2 model holds the resistance of the device down to its contacts,
+and the rppd netlist line has postsim = 0, so that the kit's model carries
+the heads and their contacts. Substrate and well resistance is not
+extracted.
+
+The resistance of every layer is read from the kit's interconnect file
+(libs.tech/parasitics/itf/sg13g2_typ.itf). sg13rf/pex/wire_corners.toml holds
+the minimum, typical and maximum values and the TC1 of each layer from the
+*SG13G2 Open Source Process Specification*, Rev. 1.2, sections 2.7, 2.13 and
+2.14, and the extraction stops when a typical value there differs by more
+than 1 % from the interconnect file's. The specification gives no salicided
+Activ sheet resistance, and Activ carries no resistance in the extraction
+(it lies only under MOS source and drain ports), so Activ has no spread.
+Each layer's scale is 1 + a c + b c^2 with c = wire_corner, which gives the
+three values exactly. A missing or garbled interconnect file, a conductor or
+via that the file lacks, and a via that joins an undefined conductor stop
+the extraction.
+
+The hand checks of tests/test_pex_resistance.py and tests/test_pex_extract.py
+are given in the following table. Each case is drawn by the library
+(tests/cases/pex/make_cases.py), and the figures are from a run of the tests'
+code of 2026-12-20.
+
+=============================================  ===========  ===========  =========
+case                                           extracted    hand         tolerance
+=============================================  ===========  ===========  =========
+Metal3 wire, 1 um by 99.8 um                   8.7824 ohm   8.7824 ohm   1 %
+Metal1 wire, 0.5 um by 99.8 um                 21.956 ohm   21.956 ohm   1 %
+Via1 array of 36 cuts, the cuts alone          0.2500 ohm   0.2500 ohm   1 %
+Metal3 wire fed from the centre                2.1934 ohm   2.1956 ohm   1 %
+Metal2 trunk to the short branch               1.499 ohm    1.522 ohm    5 %
+Metal2 trunk to the long branch                2.609 ohm    2.666 ohm    5 %
+Metal1 plate of 50 um by 50 um to substrate    95.5 fF      81.2 fF      30 %
+=============================================  ===========  ===========  =========
+
+The centre-fed wire is compared with a quarter of the same wire fed from one
+end, in both orders of its two end taps. The hand value of a branch counts
+the squares of the trunk and the branch and the corner square as half. The
+plate's hand value is a parallel plate through the interconnect file's
+dielectrics below Metal1 (1.24 um) plus a fringe on each edge of half the
+side term of Sakurai's line formula. klayout-pex places Metal1 at 1.04 um,
+which gives most of its 18 % over the hand value. The wire and via scaling
+is run in ngspice at the three corners and at -40, 27 and 85 C against the
+hand values (within 0.01 %).
+
+The extraction of each cell is given in the following table, from ``make pex
+JOBS=7`` of 2026-12-20 on an 8-core machine (seven cells at once). Most of
+the time is klayout-pex's run and the deck's.
+
+===============  =======  =========  ==========  ====
+cell             devices  resistors  capacitors  time
+===============  =======  =========  ==========  ====
+guard_ring       0        0          0           20 s
+diffpair         16       229        27          28 s
+steering_quad    68       1,043      135         62 s
+steering_switch  72       947        151         44 s
+resistor_pair    12       110        13          22 s
+tail_mirror      124      1,792      5           62 s
+cap_array        16       146        14          22 s
+===============  =======  =========  ==========  ====
+
+The deck leaves out the shorted dummy devices, which carry no current.
+
+The wiring of the main nets on the own extraction is given in the following
+table. Each figure is the resistance from the pin to the device terminals of
+the net, with 1 A drawn equally at every terminal, at each corner, and the
+largest resistance from the pin to a single terminal at tt. The figures were
+computed with sg13rf/pex/resistance.py from the netlists of the run above,
+with each resistor scaled at each corner as ngspice scales it.
+
+===============  ====  =========  ==========  ==========  ===========  ===========
+cell             net   terminals  tt          slow_hot    fast_cold    largest, tt
+===============  ====  =========  ==========  ==========  ===========  ===========
+diffpair         E1    8          4.80 ohm    8.84 ohm    2.85 ohm     11.4 ohm
+diffpair         E2    8          4.68 ohm    8.66 ohm    2.77 ohm     11.6 ohm
+diffpair         C1    8          5.86 ohm    11.00 ohm   3.46 ohm     18.8 ohm
+diffpair         C2    8          5.78 ohm    10.88 ohm   3.40 ohm     19.0 ohm
+steering_quad    X1    34         5.52 ohm    9.70 ohm    3.32 ohm     16.1 ohm
+steering_quad    X2    34         6.79 ohm    11.49 ohm   4.12 ohm     17.4 ohm
+steering_quad    OUT1  17         5.99 ohm    10.73 ohm   3.58 ohm     22.1 ohm
+steering_quad    OUT2  17         7.29 ohm    12.56 ohm   4.41 ohm     23.4 ohm
+steering_quad    VDD   34         3.44 ohm    5.99 ohm    2.07 ohm     19.0 ohm
+resistor_pair    A1    6          0.136 ohm   0.289 ohm   0.077 ohm    0.72 ohm
+resistor_pair    A2    6          0.123 ohm   0.270 ohm   0.068 ohm    0.64 ohm
+tail_mirror      OUT   60         0.99 ohm    1.53 ohm    0.62 ohm     8.6 ohm
+tail_mirror      REF   126        3.46 ohm    6.08 ohm    2.08 ohm     24.3 ohm
+===============  ====  =========  ==========  ==========  ===========  ===========
+
+The pair's emitter wiring is about five times the 1.0 ohm that its row
+pair_emitter_wiring allows, and the two sides differ by 2.7 %. The feed is
+repaired with finding R9 of the design review (doc/design_review.rst), and
+the row stays in signoff/pending until then.
+
+The rows of signoff/primitives.toml on the own extraction are given in the
+following table, from ``signoff run signoff/primitives.toml`` of 2026-12-20.
+A mismatch row gives the 3 sigma figure of its 30 samples at tt. The
+results sections of each primitive below give the figures of the runs of
+2026-12-19 on Magic's netlist, which came before the own extraction.
+
+========================  ============  ==========  ==========  ==========
+row                       limit         tt          slow_hot    fast_cold
+========================  ============  ==========  ==========  ==========
+pair_offset               7.0 mV        5.95 mV
+pair_split                0.5 %         0.204 %     0.237 %     0.152 %
+steering_fraction         2.0 %         1.730 %     1.758 %     1.705 %
+switch_level_error        20 mV         6.53 mV     8.89 mV     4.78 mV
+switch_level_sense        260 mV        301.0 mV    301.1 mV    300.8 mV
+cap_value_min, max        1.8, 2.5 pF   2.076 pF    2.278 pF    1.873 pF
+cap_match                 0.15 %        0.0071 %    0.0236 %    0.0009 %
+cap_mismatch              0.3 %         0.101 %
+top_shunt                 30 fF         20.96 fF    20.96 fF    20.96 fF
+top_shunt_match           1.5 fF        0.021 fF    0.021 fF    0.021 fF
+resistor_value_a, b       12.92, 15.18  13.93 ohm   15.11 ohm   13.00 ohm
+resistor_ratio            0.995, 1.005  1.0000      1.0000      1.0000
+resistor_ratio_mismatch   9.8 %         1.90 %
+mirror_error              4.0 %         2.49 %      3.00 %      2.22 %
+mirror_mismatch           2.3 %         1.09 %
+pair_emitter_wiring       1.0 ohm       no bench
+steering_out_cap          60 fF         no bench
+steering_out_match        2.0 fF        no bench
+========================  ============  ==========  ==========  ==========
+
+1.2 Own extraction against Magic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m sg13rf.pex.compare CELL ...`` compares the own netlist net by
+net with Magic's netlist of the same layout, read from build/pex and
+build/extracted unless --own and --magic name other folders. For every net
+it prints the total capacitance, the sum of every wire capacitor that
+touches the net. For every pin whose net has wire resistors in either
+netlist it prints the resistance from the pin node to the device terminals
+at the typical wire corner, as the largest value to one terminal and as the
+mean terminal voltage when 1 A leaves the pin split equally among all
+terminals (equal). A terminal on the pin node counts as zero ohm. A
+difference is own / Magic - 1, marked with an asterisk over 10 %.
+
+The figures below are from a run of 2026-12-20. ``make cells`` and ``make
+pex JOBS=3`` built and extracted all seven cells. Magic's netlists were
+written by ``signoff extract`` on a copy of signoff/primitives.toml without
+its ``extracted`` key, with which signoff extract would write the own
+netlist. resistor_pair was extracted in this run and the other six earlier
+that day, and the Magic extractions inside the bench runs of section 1.2.3
+gave the same netlists, up to node names in steering_switch. Both sets were compared with ``python -m
+sg13rf.pex.compare --own DIR --magic DIR`` in 3 s.
+
+1.2.1 Capacitance
+^^^^^^^^^^^^^^^^^
+
+The total capacitance of each net is given in the following table.
+
+===============  ===================  ========  ==============  ==========
+cell             net                  own (fF)  Magic (fF)      difference
+===============  ===================  ========  ==============  ==========
+guard_ring       VSS                  0.000     0.000           +0.0 %
+diffpair         C1                   34.178    54.955          -37.8 % *
+diffpair         C2                   34.838    54.727          -36.3 % *
+diffpair         B1                   34.674    54.470          -36.3 % *
+diffpair         B2                   34.046    54.722          -37.8 % *
+diffpair         E1                   41.324    62.984          -34.4 % *
+diffpair         E2                   41.314    62.959          -34.4 % *
+diffpair         VSS                  44.540    35.018          +27.2 % *
+steering_quad    X1                   62.398    75.987          -17.9 % *
+steering_quad    X2                   61.166    79.846          -23.4 % *
+steering_quad    OUT1                 61.419    92.953          -33.9 % *
+steering_quad    OUT2                 58.270    90.397          -35.5 % *
+steering_quad    VDD                  102.550   152.105         -32.6 % *
+steering_quad    BO_base              27.621    39.418          -29.9 % *
+steering_quad    BD_base              34.354    56.866          -39.6 % *
+steering_quad    BO_f0                30.182    51.932          -41.9 % *
+steering_quad    BD_f0                29.990    51.725          -42.0 % *
+steering_quad    BO_f1                34.183    56.596          -39.6 % *
+steering_quad    BD_f1                34.062    56.593          -39.8 % *
+steering_quad    BO_f2                42.668    66.577          -35.9 % *
+steering_quad    BD_f2                42.905    66.805          -35.8 % *
+steering_quad    BO_f3                60.160    86.612          -30.5 % *
+steering_quad    BD_f3                52.320    68.495          -23.6 % *
+steering_quad    VSS                  123.328   93.844          +31.4 % *
+steering_switch  S0                   3.738     4.965           -24.7 % *
+steering_switch  S1                   5.055     6.809           -25.8 % *
+steering_switch  S2                   7.632     10.468          -27.1 % *
+steering_switch  S3                   12.744    17.783          -28.3 % *
+steering_switch  VBH                  27.428    42.061          -34.8 % *
+steering_switch  VBL                  26.207    38.575          -32.1 % *
+steering_switch  BO_base              0.899     1.240           -27.5 % *
+steering_switch  BD_base              0.663     0.944           -29.7 % *
+steering_switch  BO_f0                1.431     2.004           -28.6 % *
+steering_switch  BD_f0                1.422     2.165           -34.3 % *
+steering_switch  BO_f1                1.873     2.620           -28.5 % *
+steering_switch  BD_f1                1.707     2.478           -31.1 % *
+steering_switch  BO_f2                3.590     5.055           -29.0 % *
+steering_switch  BD_f2                3.296     4.803           -31.4 % *
+steering_switch  BO_f3                7.010     9.909           -29.3 % *
+steering_switch  BD_f3                6.474     9.446           -31.5 % *
+steering_switch  VDD                  34.168    53.213          -35.8 % *
+steering_switch  VSS                  8.822     10.539          -16.3 % *
+steering_switch  sb0 (own net_8)      3.011     4.121           -26.9 % *
+steering_switch  sb1 (own net_12)     4.194     5.846           -28.3 % *
+steering_switch  sb2 (own net_16)     6.526     9.289           -29.7 % *
+steering_switch  sb3 (own net_20)     11.106    16.152          -31.2 % *
+resistor_pair    A1                   31.106    40.861          -23.9 % *
+resistor_pair    A2                   26.725    36.145          -26.1 % *
+resistor_pair    B1                   26.219    35.599          -26.3 % *
+resistor_pair    B2                   30.693    40.383          -24.0 % *
+resistor_pair    VSS                  45.969    43.519          +5.6 %
+resistor_pair    14 pieces ``net_*``  absent    0.383 to 0.438  only Magic
+tail_mirror      REF                  452.394   798.558         -43.3 % *
+tail_mirror      OUT                  243.217   314.350         -22.6 % *
+tail_mirror      VSS                  480.823   843.288         -43.0 % *
+cap_array        T1                   52.474    41.645          +26.0 % *
+cap_array        B1                   67.312    50.177          +34.2 % *
+cap_array        T2                   52.481    41.652          +26.0 % *
+cap_array        B2                   65.276    47.516          +37.4 % *
+cap_array        VSS                  100.297   111.757         -10.3 % *
+===============  ===================  ========  ==============  ==========
+
+Most differences come from the capacitance models of klayout-pex (2.5D) and
+Magic. klayout-pex puts the coupling between neighbouring conductors at one
+half to two thirds of Magic's value (E1 to E2 of the pair 20.8 fF against
+36.5 fF, OUT2 to VDD of the steering array 27.9 fF against 51.9 fF) and as
+much or more to the substrate (E1 to VSS 7.7 fF against 5.3 fF), so the
+signal nets are 18 % to 43 % lower in the own netlist, and VSS, which holds
+the substrate, is higher in the pair and the steering array and lower in the
+steering switch. In the tail mirror nearly all of the difference is the
+coupling between REF and VSS (345 fF against 664 fF). The conductors that
+carry it were not found, because the netlists give no layer for a capacitor,
+and which model is nearer the silicon was not checked.
+
+In the capacitor array the top plates couple 31.5 fF to the bottom plates of
+their group in the own netlist, against 15.0 fF in Magic's. The own
+extraction subtracts klayout-pex's plate capacitance of each cap_cmim by
+area, and the 16.5 fF more is close to the perimeter term of the kit's model
+for 8 units (8 x 2.08 fF), so the plate edges are probably counted again
+beside that term. This was not checked further. The top plates couple 17.8
+fF to VSS against 25.1 fF, the model difference again, which makes VSS of
+the array 10.3 % lower. Magic's netlist of the resistor pair holds 14
+unconnected pieces, as many as it has rppd devices, which signoff ties to
+ground through 1e15 ohm. What they are in the layout was not checked.
+
+1.2.2 Resistance
+^^^^^^^^^^^^^^^^
+
+Magic extracts no resistance on npn13G2 nets, so diffpair and steering_quad
+have wire resistors in the own netlist alone (4.80 ohm and 4.68 ohm equal on
+E1 and E2). The nets with wire resistors in Magic's netlists are given in
+ohm in the following table, with the number of device terminals in the own
+netlist and in Magic's.
+
+===============  =======  =========  ===========  =============  ==========  =========  ===========  ==========
+cell             net      terminals  largest own  largest Magic  difference  equal own  equal Magic  difference
+===============  =======  =========  ===========  =============  ==========  =========  ===========  ==========
+steering_switch  S0       4/4        29.77        25.1           +18.6 % *   7.572      6.531        +15.9 % *
+steering_switch  S1       6/6        29.77        25.1           +18.6 % *   5.685      5.106        +11.3 % *
+steering_switch  S2       10/10      29.76        25.1           +18.6 % *   4.62       4.541        +1.7 %
+steering_switch  S3       18/18      29.77        25.1           +18.6 % *   4.936      5.333        -7.5 %
+steering_switch  VBH      32/32      19.57        20.57          -4.9 %      2.869      3.008        -4.6 %
+steering_switch  VBL      32/32      20.87        21.6           -3.4 %      3.297      3.423        -3.7 %
+steering_switch  BO_base  2/2        10.97        11.61          -5.5 %      10.97      11.61        -5.5 %
+steering_switch  BD_base  2/2        10.55        10.88          -3.1 %      10.55      10.88        -3.1 %
+steering_switch  BO_f0    2/2        11.2         11.84          -5.4 %      5.436      5.742        -5.3 %
+steering_switch  BD_f0    2/2        10.87        11.28          -3.7 %      5.411      5.674        -4.6 %
+steering_switch  BO_f1    4/4        11.88        12.52          -5.1 %      5.606      5.966        -6.0 %
+steering_switch  BD_f1    4/4        11.39        11.8           -3.5 %      5.8        6.06         -4.3 %
+steering_switch  BO_f2    8/8        13.17        13.9           -5.2 %      3.332      3.588        -7.1 %
+steering_switch  BD_f2    8/8        12.33        12.83          -3.9 %      3.692      3.922        -5.9 %
+steering_switch  BO_f3    16/16      15.76        16.64          -5.3 %      2.756      3.001        -8.2 %
+steering_switch  BD_f3    16/16      14.23        14.89          -4.4 %      3.459      3.711        -6.8 %
+steering_switch  VDD      72/72      15.27        10.98          +39.1 % *   0.01202    1.664        -99.3 % *
+steering_switch  VSS      12/12      23.69        2038           -98.8 % *   2.357      59.79        -96.1 % *
+resistor_pair    A1       6/6        0.7219       3.075          -76.5 % *   0.1361     0.5593       -75.7 % *
+resistor_pair    A2       6/6        0.6407       2.994          -78.6 % *   0.1226     0.5457       -77.5 % *
+resistor_pair    B1       6/6        0.6407       2.91           -78.0 % *   0.1226     0.5412       -77.4 % *
+resistor_pair    B2       6/6        0.7219       2.991          -75.9 % *   0.1361     0.5547       -75.5 % *
+resistor_pair    VSS      12/18      0            15.45          -100.0 % *  0          0.8661       -100.0 % *
+tail_mirror      REF      128/128    24.34        24.96          -2.5 %      3.407      4.686        -27.3 % *
+tail_mirror      OUT      120/120    8.597        9.278          -7.3 %      0.9915     1.126        -11.9 % *
+tail_mirror      VSS      248/328    1.391        7.766          -82.1 % *   0.0259     0.1329       -80.5 % *
+cap_array        T1       8/8        0.7891       0.877          -10.0 % *   0.3453     0.3709       -6.9 %
+cap_array        B1       8/8        1.786        2.276          -21.5 % *   0.556      0.7369       -24.6 % *
+cap_array        T2       8/8        0.7244       0.8127         -10.9 % *   0.3772     0.403        -6.4 %
+cap_array        B2       8/8        1.272        1.762          -27.8 % *   0.813      0.9935       -18.2 % *
+===============  =======  =========  ===========  =============  ==========  =========  ===========  ==========
+
+The own extraction ties every bulk terminal (substrate and wells) to the pin
+node of its net with no resistance, while Magic places it under the device
+and extracts the path to the taps, at 3 kohm per square through the
+substrate. This sets every VSS row and the equal VDD figure of the steering
+switch, whose 68 PMOS bulks are 1.7 ohm from VDD in Magic's netlist. Magic's
+netlists also keep the shorted dummies, which the deck leaves out, so VSS
+has 6 and 80 terminals more in the resistor pair and the tail mirror.
+
+The own ports of an rppd are the Metal1 over its head contacts, because the
+own netlist uses postsim=0 and the kit's model then carries the heads and
+their contacts. Magic's netlist uses postsim=1 and extracts the contacts,
+which adds 2.3 ohm to 2.4 ohm to its largest A1 to B2 figures. The own ports
+of a cap_cmim are whole plates, while Magic joins each plate at its centre.
+Along a row of four units the own path crosses only the 1.8 um gaps between
+plates (0.011 ohm a unit on Metal5), and Magic's path steps 0.092 ohm from
+centre to centre. This gives most of the T1 to B2 differences.
+
+The own extraction gives each via array one port, so the metal under an
+array is one node. In the tail mirror the 0.6 um Metal2 gate track of each
+row lies under the Via1 array of every unit that it feeds, so it counts 0.18
+ohm from unit to unit, against 1.26 ohm in Magic's netlist and 1.47 ohm by
+squares, and the equal REF and OUT figures are low. A check extraction with
+one port for every cut on REF and OUT (negative mesh elements under 20 % of
+a node's conductance left out) gives 4.18 ohm and 1.03 ohm equal, against
+Magic's 4.69 ohm and 1.13 ohm. On the capacitor array it raises the largest
+B1 and B2 figures by 0.08 ohm to 0.09 ohm.
+
+In the steering switch each own gate port lies on its own poly, 4.5 ohm to
+4.9 ohm of poly from the gate contact, which is about the 4.3 ohm to 4.7 ohm
+by which the largest S0 to S3 figures are higher. Magic places the gates of
+all pass devices of a finger on one node (12.7 ohm from S0, against 20.2 ohm
+for each own pass gate), which makes the own equal figures of S0 and S1
+higher. The largest VDD figure is that of the inverter PMOS sources (15.3
+ohm against 11.0 ohm), while the NMOS sources on VSS agree within 4 %. The
+kit's Magic technology file gives the well and the diffusions no sheet
+resistance, and Magic's path to these sources passes the node of the PMOS
+bulks, so Magic probably carries part of the current through the ntap and
+the well at no resistance.
+
+Not explained are the 11 % left on the equal REF figure after the check,
+about 0.1 ohm of the largest B1 and B2 figures, and the VDD figure, which
+was not confirmed layer by layer because Magic's netlist gives no layer for
+a resistor.
+
+1.2.3 Testbenches
+^^^^^^^^^^^^^^^^^
+
+Every bench of signoff/primitives.toml was run at tt on both netlists with
+``signoff sim CONFIG BENCH --corner tt --samples 0 --out DIR``. CONFIG was a
+copy of signoff/primitives.toml whose ``extracted`` key names the own
+netlists compared above, or the copy without the key, with which signoff
+extracts the layout with Magic. diffpair_offset and tail_mirror_match need
+the statistical models, so they were run with ``--samples 30`` (seeds 1 to
+30), as their rows are. Every figure that the benches printed is given in
+the following table.
+
+===============================================  ===========  ===========  ===============
+figure                                           own          Magic        difference
+===============================================  ===========  ===========  ===============
+diffpair_offset.offset_mv, lowest sample         -2.057       -3.616       -43.1 % *
+diffpair_offset.offset_mv, highest sample        4.464        4.729        -5.6 %
+diffpair_offset.offset_mv, sigma                 1.74         1.95         -10.7 % *
+diffpair_offset.offset_mv, mean - 3 sigma        -4.473       -5.812       -23.0 % *
+diffpair_offset.offset_mv, mean + 3 sigma        5.952        5.864        +1.5 %
+diffpair_split.split_pct                         -0.20359     -2.8948e-12  over 10,000 % *
+diffpair_split.split_abs_pct                     0.20359      2.8948e-12   over 10,000 % *
+steering_quad_fraction.frac_err_pct_c0           -0.43035     -0.50097     -14.1 % *
+steering_quad_fraction.frac_err_pct_c1           -1.7304      -0.47123     +267.2 % *
+steering_quad_fraction.frac_err_pct_c2           -1.0211      -0.43945     +132.4 % *
+steering_quad_fraction.frac_err_pct_c3           -1.6736      -0.40684     +311.4 % *
+steering_quad_fraction.frac_err_pct_c4           -0.23664     -0.37378     -36.7 % *
+steering_quad_fraction.frac_err_pct_c5           -0.82939     -0.34046     +143.6 % *
+steering_quad_fraction.frac_err_pct_c6           -0.62033     -0.30696     +102.1 % *
+steering_quad_fraction.frac_err_pct_c7           -0.99674     -0.27333     +264.7 % *
+steering_quad_fraction.frac_err_pct_c8           0.17683      -0.23959     -173.8 % *
+steering_quad_fraction.frac_err_pct_c9           -0.20567     -0.20576     -0.0 %
+steering_quad_fraction.frac_err_pct_c10          -0.03327     -0.17185     -80.6 % *
+steering_quad_fraction.frac_err_pct_c11          -0.3184      -0.13788     +130.9 % *
+steering_quad_fraction.frac_err_pct_c12          0.13023      -0.10385     -225.4 % *
+steering_quad_fraction.frac_err_pct_c13          -0.12825     -0.06976     +83.8 % *
+steering_quad_fraction.frac_err_pct_c14          0.19292      -0.035616    -641.7 % *
+steering_quad_fraction.frac_err_pct_c15          -0.0014907   -0.0014205   +4.9 %
+steering_quad_fraction.frac_err_max_pct          1.7304       0.50097      +245.4 % *
+steering_switch_levels.level_err_max_mv          6.5279       6.5489       -0.3 %
+steering_switch_levels.level_complement_min_mv   301          301          +0.0 %
+steering_switch_levels.level_spread_mv           0.28145      0.29514      -4.6 %
+cap_array_value.cap_1_pf                         2.0758       2.0592       +0.8 %
+cap_array_value.cap_2_pf                         2.0757       2.059        +0.8 %
+cap_array_value.cap_min_pf                       2.0757       2.059        +0.8 %
+cap_array_value.cap_max_pf                       2.0758       2.0592       +0.8 %
+cap_array_value.cap_diff_pct                     0.0070738    0.0097299    -27.3 % *
+cap_array_value.cap_diff_abs_pct                 0.0070738    0.0097299    -27.3 % *
+cap_array_value.shunt_1_ff                       20.962       26.644       -21.3 % *
+cap_array_value.shunt_2_ff                       20.941       26.635       -21.4 % *
+cap_array_value.shunt_max_ff                     20.962       26.644       -21.3 % *
+cap_array_value.shunt_diff_ff                    0.021        0.0089843    +133.7 % *
+resistor_pair_value.ra_ohm                       13.931       14.277       -2.4 %
+resistor_pair_value.rb_ohm                       13.931       14.268       -2.4 %
+resistor_pair_value.ratio                        1            1.0006       -0.1 %
+resistor_pair_value.ratio_err_pct                -1.1807e-08  0.064222     -100.0 % *
+tail_mirror_output.vgate_v                       1.0529       1.0528       +0.0 %
+tail_mirror_output.ratio_equal_vds               29.995       29.982       +0.0 %
+tail_mirror_output.err_050_pct                   -2.4899      -2.5337      -1.7 %
+tail_mirror_output.err_060_pct                   -1.7468      -1.7883      -2.3 %
+tail_mirror_output.err_080_pct                   -0.82551     -0.86604     -4.7 %
+tail_mirror_output.err_max_abs_pct               2.4899       2.5337       -1.7 %
+tail_mirror_match.ratio_err_pct, lowest sample   -0.340       -0.732       -53.5 % *
+tail_mirror_match.ratio_err_pct, highest sample  1.014        0.855        +18.6 % *
+tail_mirror_match.ratio_err_pct, sigma           0.319        0.345        -7.6 %
+tail_mirror_match.ratio_err_pct, mean - 3 sigma  -0.822       -1.046       -21.4 % *
+tail_mirror_match.ratio_err_pct, mean + 3 sigma  1.093        1.027        +6.4 %
+===============================================  ===========  ===========  ===============
+
+The sample figures of diffpair_offset and tail_mirror_match differ because
+the same seed draws other area factors in netlists of 16 and 124 devices
+(own) and 20 and 144 devices (Magic, with the dummies). The sigmas agree
+within 11 %. Of the 0.71 mV between the offset means about 0.4 mV is the own
+emitter wiring. The ratio means differ by 0.14 %, while tail_mirror_output
+gives both netlists the same ratio within 0.05 %.
+
+The own netlist alone has wiring on the npn13G2 nets. E1 is 0.13 ohm above
+E2 (equal), which at 3 mA a side and about 27 ohm of emitter resistance (14
+ohm, wiring and re) gives a split of -0.23 %, close to the -0.20 % of
+diffpair_split (limit 0.5 %). Magic's netlist gives the model alone in
+steering_quad_fraction, an error that falls smoothly from -0.50 % at code 0
+to zero at code 15 (section 4.2), while the own wiring moves it from code to
+code between -1.73 % and +0.19 %, 0.27 % inside the 2.0 % limit. Which wires
+set this pattern was not analysed.
+
+In the capacitor array cap_diff_pct comes from the wire resistance at 1 GHz,
+which lowers the capacitance to C / (1 + (2 pi f R C)^2). The own equal
+figures of the top and bottom plates add up to 0.90 ohm and 1.19 ohm for the
+two groups, and Magic's to 1.11 ohm and 1.40 ohm, which gives +0.010 % and
++0.012 % before the -0.001 % of the plate couplings. Both sums lie about
+0.002 % above the bench, which was not traced. The shunts are 21 % lower on
+the own netlist because its top plates couple 17.8 fF to VSS against 25.1
+fF, and shunt_diff_ff is the T1 to T2 difference of that coupling (0.021 fF
+and 0.010 fF). ratio_err_pct of the resistor pair is the A to B wiring
+difference, 0.009 ohm in Magic's netlist (1.105 ohm against 1.096 ohm equal)
+and none in the own one.
 
 2 Guard ring (guard_ring)
 -------------------------
@@ -633,8 +1132,8 @@ ones. The ratio A:B is a pair of whole segment counts per unit, so 1:1,
 1:2 and 2:1 pairs use the same segment.
 
 The default file designs/resistor_pair.toml is the degeneration pair. It
-has 6 segments per resistor, each 3 um wide and 0.65 um long, joined in
-parallel. The body area is 11.7 um2 per resistor, above the 10 um2 that the
+has 6 segments per resistor, each 3 um wide and 0.68 um long, joined in
+parallel. The body area is 12.2 um2 per resistor, above the 10 um2 that the
 plan's mismatch budget assumes.
 
 The value of one segment follows from the kit's rppd model, and is given
@@ -651,29 +1150,31 @@ segment at tt and 27 C.
 =====================  ======================================  ===========
 term                   expression                              value
 =====================  ======================================  ===========
-body                   260 ohm x 0.65 um / 3.012 um            56.11 ohm
+body                   260 ohm x 0.68 um / 3.012 um            58.70 ohm
 two heads              2 x 35 ohm um / 3 um                    23.33 ohm
-segment                sum                                     79.44 ohm
-resistor, 6 parallel   79.44 ohm / 6                           13.24 ohm
+segment                sum                                     82.03 ohm
+resistor, 6 parallel   82.03 ohm / 6                           13.67 ohm
 =====================  ======================================  ===========
 
 A resistor of n segments in series is n x R_seg. The PCell's own label
 reads 79.55 ohm for this segment, because its formula leaves out the
 model's second width offset.
 
-The heads make 29 % of the value, and only the body follows the kit's
+The heads make 28 % of the value, and only the body follows the kit's
 sheet corners (234 ohm at bcs and 286 ohm at wcs). The body has a
 temperature coefficient of +170 ppm/K and the heads of -950 ppm/K, so the
 schematic value moves by -5.8 % at fast_cold and by +6.3 % at slow_hot.
 
 The VGA counts the extracted emitter wiring as part of Re, so the segment
-length is set for 14 ohm on the extracted netlist, and the schematic value
-is 13.24 ohm. Magic's netlist gives every segment postsim = 1, which lowers
-each head by 4.5 ohm um / w (1.5 ohm here), because the extraction adds the
-contact resistance itself. The heads' contact bars, the pads, the vias and
-the tracks then add about 0.6 ohm at each end of a resistor, so the
-extracted value at tt is 13.95 ohm. A 10 nm step of the segment length
-moves the value by 1 %.
+length is set on the extracted netlist, where the wiring adds its own spread
+over the corners to the model's. The own extraction writes every segment
+with postsim = 0, so the kit's model carries the heads and their contacts,
+and the pads, vias and tracks add 0.12 to 0.14 ohm at each end of a
+resistor at tt (0.07 ohm at fast_cold, 0.29 ohm at slow_hot). The extracted
+value is 13.93, 15.11 and 13.00 ohm at tt, slow_hot and fast_cold, inside
+the rows' 12.92 to 15.18 ohm (section 1.1). At the earlier 0.65 um the
+fast_cold value was 12.65 ohm, and 0.67 um would leave about 12.87 ohm. A
+10 nm step of the segment length moves the value by 1 %.
 
 Each resistor carries 3 mA in the VGA, which is 0.5 mA in each 3 um
 segment or 0.17 mA/um. The kit's limit for rppd (the PCell's Imax,
@@ -698,8 +1199,8 @@ trial at 0.80 um with that check bypassed failed Sal.b in 13 places, and
 one at 0.82 um passed. Every segment, dummies included, sees the same
 neighbours.
 
-Each head is extended into a Metal1 pad of 2 um, with a Via1 array onto a
-Metal2 riser of the same width. The risers run to Metal3 tracks of 2 um
+Each head is extended into a Metal1 pad of 2.5 um, with a Via1 array onto a
+Metal2 riser of the same width. The risers run to Metal3 tracks of 2.5 um
 below and above the row, with a Metal4 copy of each track on a Via3 array.
 Below the row the B1 track lies nearer to the segments and the A1 track
 farther, and above the row the order is reversed, so each resistor has one
@@ -710,10 +1211,14 @@ overlapping tracks are placed on separate rows. A guard ring of 0.8 um
 encloses the row 0.6 um outside the PCells and the tracks, and ties the
 substrate, which is the rppd bulk, to VSS.
 
-The cell is 56.90 um by 16.79 um, which signoff gives as 960 um2 with the
-ring's implant. The layout and netlist are written in 4.5 s from an empty
-device cache and in 0.1 s from a filled one (same 8-core machine as
-section 1).
+The pads and tracks were 2 um until the own extraction showed the
+resistor at 15.22 ohm at slow_hot with the longer segment, over the rows'
+15.18 ohm, because the vias reach 20 ohm a cut at that corner. With 2.5 um
+the wiring at slow_hot falls to 0.29 ohm at each end, and the value to
+15.11 ohm. The cell is 56.90 um by 19.82 um, which signoff gives as
+1,132 um2 with the ring's implant (run of 2026-12-20). The layout and
+netlist were written in 4.5 s from an empty device cache and in 0.1 s from
+a filled one at the earlier size (same 8-core machine as section 1).
 
 6.3 Pins and parameters
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -824,6 +1329,10 @@ resistor_ratio_mismatch  resistor_pair_value.ratio_err_pct         3 sigma, 30 s
 
 6.5 Results
 ~~~~~~~~~~~
+
+The figures of this section are those of the earlier design (0.65 um
+segments, 2 um pads and tracks) on Magic's netlist. The present design's
+rows on the own extraction are in section 1.1.
 
 ``signoff run signoff/primitives.toml`` of 2026-12-19 found no DRC
 error, matched 14 devices and 5 ports in LVS and extracted 88 fF of wiring
