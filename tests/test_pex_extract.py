@@ -154,7 +154,7 @@ def test_port_without_label_leaves_no_netlist(tmp_path):
     assert not output.exists()
 
 
-# ---------------------------------------------------------------- capacitance by hand
+# ---------------------------------------------------------------- capacitance against its hand value
 
 def test_plate_capacitance_against_hand(tmp_path):
     """Parallel plate through the interconnect file's dielectrics, and a fringe on each edge.

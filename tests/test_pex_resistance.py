@@ -100,7 +100,7 @@ def test_branches_give_one_network_in_either_order(drawn, stack):
 
 
 def test_branch_resistance_against_squares(drawn, stack):
-    """Trunk and branch squares by hand, with the corner square counted half."""
+    """Trunk and branch squares counted, with the corner square as half."""
     resistors, _ = network_of(drawn, stack, "branches_short_first", [("feed", "F"), ("short", "S"), ("long", "L")])
     sheet = stack.conductors["Metal2"].sheet_ohm
     short = sheet * ((10.0 - 0.1) + (8.0 - 0.5 - 0.1))
