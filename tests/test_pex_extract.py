@@ -2,7 +2,6 @@
 # test_pex_extract.py  own extraction of built cells and its failures
 # ----------------------------------------------------------------------
 
-import importlib.util
 import re
 from pathlib import Path
 
@@ -16,16 +15,10 @@ from sg13rf.pex.__main__ import extract_cell
 from sg13rf.pex.errors import PexError
 from sg13rf.primitives import diffpair
 
-ROOT = Path(__file__).resolve().parent.parent
-GENERATOR = ROOT / "tests" / "cases" / "pex" / "make_cases.py"
+import generators
+
 EPSILON_0 = 8.8541878128e-3
 
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("pex_cases", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def subckt_ports(path, cell):
@@ -162,7 +155,7 @@ def test_plate_capacitance_against_hand(tmp_path):
     The fringe per edge is half of the side term of Sakurai's line formula,
     1.40 (T/H)^0.222 eps per um.
     """
-    _, _, plate_path, case = load_generator().write_cases(tmp_path / "cases")
+    _, _, plate_path, case = generators.load("pex").write_cases(tmp_path / "cases")
     caps = capacitance.extract_caps(plate_path, "pex_plate", tmp_path / "kpex")
     side = case.info["size"]
     below = [(0.64, 4.1), (0.04, 6.5), (0.16, 4.1), (0.4, 3.95)]

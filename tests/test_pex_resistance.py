@@ -2,11 +2,9 @@
 # test_pex_resistance.py  wire resistance, stack data and corner scaling
 # ----------------------------------------------------------------------
 
-import importlib.util
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -15,15 +13,9 @@ from sg13rf.pex import connect, extract, network, resistance
 from sg13rf.pex import stack as stacks
 from sg13rf.pex.errors import PexError
 
-ROOT = Path(__file__).resolve().parent.parent
-GENERATOR = ROOT / "tests" / "cases" / "pex" / "make_cases.py"
+import generators
 
 
-def load_generator():
-    spec = importlib.util.spec_from_file_location("pex_cases", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")
@@ -33,7 +25,7 @@ def stack():
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    path, cases, _, _ = load_generator().write_cases(tmp_path_factory.mktemp("pex_cases"))
+    path, cases, _, _ = generators.load("pex").write_cases(tmp_path_factory.mktemp("pex_cases"))
     layout, top = connect.read_layout(path, "pex_cases")
     return connect.nets(layout, top), cases
 

@@ -2,7 +2,6 @@
 # test_rings.py  closed-ring check on drawn and built cells
 # ----------------------------------------------------------------------
 
-import importlib.util
 import os
 import subprocess
 import sys
@@ -14,15 +13,10 @@ from sg13rf import devices, tech
 from sg13rf.build import build_cell
 from sg13rf.checks import rings
 
+import generators
+
 ROOT = Path(__file__).resolve().parent.parent
-GENERATOR = ROOT / "tests" / "cases" / "rings" / "make_cases.py"
 
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("make_cases", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")
@@ -32,7 +26,7 @@ def device_gds(device_cache):
 
 @pytest.fixture(scope="module")
 def cases(device_gds, tmp_path_factory):
-    return load_generator().write_cases(tmp_path_factory.mktemp("rings"), device_gds)
+    return generators.load("rings").write_cases(tmp_path_factory.mktemp("rings"), device_gds)
 
 
 def place(point):

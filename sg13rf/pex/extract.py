@@ -135,16 +135,6 @@ def locate(cell, device, terminal, deck_net, nets, joins):
     return nets[named[0]]
 
 
-def convex_pieces(region):
-    pieces = []
-    for polygon in region.merged().each():
-        if polygon.is_box():
-            pieces.append(polygon)
-        else:
-            pieces.extend(kdb.Polygon(part) for part in polygon.decompose_convex())
-    return pieces
-
-
 # ---------------------------------------------------------------- extraction
 
 def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KPEX):
@@ -205,7 +195,7 @@ def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KP
         net_ports, nodes = terminal_ports(net, claims.get(net.name, []), devices)
         terminal_nodes.update(nodes)
         net_ports += [network.Port(metal, piece, net.name) for metal, region in net.labels
-                      for piece in convex_pieces(region)]
+                      for piece in network.convex_pieces(region)]
         result.main_nodes[net.name] = net.name
         geometry = net_geometry(net, claims.get(net.name, []))
         try:
@@ -265,7 +255,7 @@ def terminal_ports(net, claims, devices):
             nodes[(index, terminal)] = names[root]
         for piece_index, piece in enumerate(pieces):
             node = names[find(piece_index)]
-            for part in convex_pieces(kdb.Region(piece)):
+            for part in network.convex_pieces(kdb.Region(piece)):
                 ports.append(network.Port(layer, part, node))
     return ports, nodes
 

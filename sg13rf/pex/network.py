@@ -110,6 +110,17 @@ def extract(net_name, geometry, ports, stack, dbu, notes=None):
     return reduce(elements, net_name)
 
 
+def convex_pieces(region):
+    """The merged region as convex polygons, which the extractor takes as ports."""
+    pieces = []
+    for polygon in region.merged().each():
+        if polygon.is_box():
+            pieces.append(polygon)
+        else:
+            pieces.extend(kdb.Polygon(part) for part in polygon.decompose_convex())
+    return pieces
+
+
 def via_arrays(cuts, via, dbu):
     """Cut arrays as (convex pieces of the array outline, conductance of its cuts)."""
     half = int(round(ARRAY_GAP_UM / 2 / dbu))
@@ -120,8 +131,7 @@ def via_arrays(cuts, via, dbu):
         area = sum(cut.area() for cut in inside.each()) * dbu * dbu
         if area <= 0:
             continue
-        pieces = [outline] if outline.is_box() else [kdb.Polygon(part) for part in outline.decompose_convex()]
-        found.append((pieces, area / (via.cut_ohm * via.area_um2)))
+        found.append((convex_pieces(kdb.Region(outline)), area / (via.cut_ohm * via.area_um2)))
     return found
 
 
@@ -153,9 +163,7 @@ def join_overlaps(local):
             region += local[index][0]
         for other in nodes[1:]:
             shorts.append((nodes[0], other))
-        for polygon in region.merged().each():
-            pieces = [polygon] if polygon.is_box() else [kdb.Polygon(part) for part in polygon.decompose_convex()]
-            joined += [(piece, nodes[0]) for piece in pieces]
+        joined += [(piece, nodes[0]) for piece in convex_pieces(region)]
     return joined, shorts
 
 
