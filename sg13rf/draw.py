@@ -88,6 +88,8 @@ def cut_rules(cut):
         return tech.rule("Cnt.a"), tech.rule("Cnt.b1")
     if cut == "Via1":
         return tech.rule("V1.a"), tech.rule("V1.b1")
+    if cut == "TopVia1":
+        return tech.rule("TV1.a"), tech.rule("TV1.b")
     return tech.rule("Vn.a"), tech.rule("Vn.b1")
 
 
@@ -117,6 +119,8 @@ def enclosure(cut):
         return max(tech.rule("M1.c1"), tech.rule("Cnt.c"))
     if cut == "Via1":
         return max(tech.rule("V1.c1"), tech.rule("Mn.c"))
+    if cut == "TopVia1":
+        return max(tech.rule("TV1.c"), tech.rule("TV1.d"))
     return max(tech.rule("Vn.c1"), tech.rule("Mn.c"))
 
 

@@ -122,3 +122,35 @@ def snap_up(value, kit=KIT):
     step = grid(kit)
     units = value / step
     return round(-(-units // 1) * step if abs(units - round(units)) > 1e-6 else round(units) * step, 6)
+
+
+def snap_down(value, kit=KIT):
+    step = grid(kit)
+    units = value / step
+    return round((units // 1) * step if abs(units - round(units)) > 1e-6 else round(units) * step, 6)
+
+
+# ---------------------------------------------------------------- current density
+
+# SG13G2 Process Specification, section 2.15, for 11 years at 105 C. The
+# wire limits are given for widths over 0.36 um (Metal1) and 0.3 um (Metal2
+# to Metal5); the library holds narrower lines to the same density.
+CURRENT_PER_UM = {
+    "Metal1":    1.0,
+    "Metal2":    2.0,
+    "Metal3":    2.0,
+    "Metal4":    2.0,
+    "Metal5":    2.0,
+    "TopMetal1": 15.0,
+    "TopMetal2": 16.0,
+}
+
+CURRENT_PER_CUT = {
+    "Cont":    0.3,
+    "Via1":    0.4,
+    "Via2":    0.4,
+    "Via3":    0.4,
+    "Via4":    0.4,
+    "TopVia1": 1.4,
+    "TopVia2": 10.0,
+}

@@ -2,6 +2,8 @@
 # test_diffpair.py  common-centroid pair placement, ring and netlist
 # ----------------------------------------------------------------------
 
+from pathlib import Path
+
 import gdstk
 import pytest
 
@@ -9,11 +11,14 @@ from sg13rf import draw, params, tech
 from sg13rf.primitives import diffpair, hbt
 
 SIDES = {"A": ["C1", "B1", "E1", "VSS"], "B": ["C2", "B2", "E2", "VSS"], "D": ["VSS"] * 4}
+SECOND_SIZE = Path(__file__).parent / "cases" / "sizes" / "diffpair.toml"
 
 
-@pytest.fixture(scope="module")
-def values(designs):
-    return params.load(designs / "diffpair.toml", diffpair.SCHEMA)
+# the shipped size and a second size
+@pytest.fixture(scope="module", params=["shipped", "second"])
+def values(request, designs):
+    path = designs / "diffpair.toml" if request.param == "shipped" else SECOND_SIZE
+    return params.load(path, diffpair.SCHEMA)
 
 
 @pytest.fixture(scope="module")
@@ -69,9 +74,10 @@ def test_dummy_at_row_ends(built, values):
         assert [placement["role"] for placement in row[1:-1]].count("D") == 0
 
 
-def test_device_counts(built):
-    assert built.info["counts"] == {"A": 8, "B": 8, "D": 4}
-    assert len(built.cell.references) == 20
+def test_device_counts(built, values):
+    units, dummies = values["units_per_side"], 2 * values["dummies_per_end"] * values["rows"]
+    assert built.info["counts"] == {"A": units, "B": units, "D": dummies}
+    assert len(built.cell.references) == 2 * units + dummies
     assert len({reference.cell.name for reference in built.cell.references}) == 1
 
 
@@ -99,21 +105,58 @@ def test_netlist_ports(built):
     assert built.subckt.text().splitlines()[0] == ".subckt diffpair C1 C2 B1 B2 E1 E2 VSS"
 
 
-def test_netlist_follows_placement(built):
+def test_netlist_follows_placement(built, values):
     lines = built.subckt.lines
     placements = built.info["placements"]
     assert len(lines) == len(placements)
     for placement, line in zip(placements, lines):
         words = line.split()
         assert words[1:5] == SIDES[placement["role"]], (placement, line)
-        assert words[5:] == ["npn13G2", "Nx=2"]
+        assert words[5:] == ["npn13G2", f"Nx={values['nx']}"]
 
 
-def test_netlist_counts(built):
+def test_netlist_counts(built, values):
     nodes = [tuple(line.split()[1:5]) for line in built.subckt.lines]
-    assert nodes.count(tuple(SIDES["A"])) == 8
-    assert nodes.count(tuple(SIDES["B"])) == 8
-    assert nodes.count(tuple(SIDES["D"])) == 4
+    assert nodes.count(tuple(SIDES["A"])) == values["units_per_side"]
+    assert nodes.count(tuple(SIDES["B"])) == values["units_per_side"]
+    assert nodes.count(tuple(SIDES["D"])) == 2 * values["dummies_per_end"] * values["rows"]
+
+
+# ---------------------------------------------------------------- feeds
+
+def labels(cell, metal):
+    layer, texttype = tech.layer(metal + ".text")
+    return {label.text: label.origin for label in cell.get_labels(depth=0, layer=layer, texttype=texttype)}
+
+
+def test_feeds_at_centre(built):
+    """Emitter and collector pins sit halfway along and halfway down the array."""
+    array = built.info["array"]
+    found = {**labels(built.cell, "TopMetal1"), **labels(built.cell, "Metal4")}
+    for net in ("E1", "E2", "C1", "C2"):
+        x, y = found[net]
+        assert abs(x - array.center[0]) < 6.0, net
+        assert y == pytest.approx(array.center[1], abs=0.5), net
+
+
+def test_emitter_feeds_mirror(built):
+    """The two emitter feeds lie the same distance either side of the centre."""
+    array = built.info["array"]
+    found = labels(built.cell, "TopMetal1")
+    assert found["E1"][0] - array.center[0] == pytest.approx(array.center[0] - found["E2"][0], abs=0.01)
+
+
+def test_design_currents(values):
+    currents = diffpair.design_currents(values)
+    side = values["tail_ma"] / 2
+    assert currents["E1"] == currents["E2"] == currents["C1"] == currents["C2"] == pytest.approx(side)
+    assert currents["B1"] == pytest.approx(side / hbt.BETA_MIN)
+    assert set(currents) == {"E1", "E2", "C1", "C2", "B1", "B2"}
+
+
+def test_tail_too_large_for_gap(values):
+    with pytest.raises(diffpair.LayoutError, match="tail_ma = 19"):
+        diffpair.build(dict(values, tail_ma=19.0))
 
 
 # ---------------------------------------------------------------- arrangement
@@ -139,7 +182,7 @@ def test_arrangement_balanced(units, rows, dummies):
 
 @pytest.mark.parametrize("units, rows", [(6, 2), (2, 2), (8, 3), (10, 2), (4, 4)])
 def test_arrangement_rejects(units, rows):
-    with pytest.raises(diffpair.LayoutError, match="do not fill"):
+    with pytest.raises(diffpair.LayoutError, match="units_per_side = .* and rows = .*multiple of 4"):
         diffpair.arrangement(units, rows, 1)
 
 

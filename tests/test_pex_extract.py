@@ -165,3 +165,33 @@ def test_plate_capacitance_against_hand(tmp_path):
     expected = (plate + fringe) * 1e-15
     found = caps[("PLATE", capacitance.GROUND)]
     assert 0.7 * expected < found < 1.3 * expected
+
+
+# ---------------------------------------------------------------- emitter wiring, two ways
+
+def test_emitter_wiring_bench_against_network(pair, tmp_path):
+    """The bench's operating point against a solve of the extracted resistors, 1 A split evenly."""
+    import importlib.util
+    from collections import namedtuple
+
+    from sg13rf.pex import resistance
+    from sg13rf import tech
+
+    folder, text, _ = pair
+    spec = importlib.util.spec_from_file_location("bench", Path(__file__).parent.parent / "benches"
+                                                  / "diffpair_emitter_wiring.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {models / 'cornerHBT.lib'} hbt_typ\n.temp 27\n.param wire_corner=0\n")
+    found = bench.run(header, folder / "pex" / "diffpair.spice", tmp_path)
+
+    Resistor = namedtuple("Resistor", "a b ohm")
+    resistors = [Resistor(*line.split()[1:3], float(line.split()[3])) for line in text.splitlines()
+                 if line.startswith("Rw")]
+    nodes = bench.emitter_nodes(text)
+    for side in ("E1", "E2"):
+        net = [r for r in resistors if r.a.split("__")[0] == side]
+        solved = resistance.shared_feed(net, side, nodes[side])
+        assert found[f"wiring_{side.lower()}_ohm"] == pytest.approx(solved, rel=0.01)

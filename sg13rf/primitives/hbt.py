@@ -2,6 +2,7 @@
 # hbt.py  npn13G2 device rows, wiring and dummies
 # ----------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 
 from .. import draw, tech
@@ -9,6 +10,11 @@ from .common import load_device, region_box
 
 RISER_WIDTH = 1.0
 TRACK_SPACE = 0.25
+
+# Least npn13G2 beta used for base currents (the model gives about 300 at
+# wcs and 85 C), and the margin that every wire is sized with.
+BETA_MIN = 100
+SIZING_MARGIN = 1.25
 
 
 class LayoutError(ValueError):
@@ -66,6 +72,37 @@ def track_space():
     return max(TRACK_SPACE, tech.rule("Mn.e"))
 
 
+def size_width(current_ma, metal):
+    """Least width of a wire that carries a current, with margin, never under the minimum width."""
+    least = tech.rule("M1.a") if metal == "Metal1" else tech.rule("Mn.a")
+    return max(least, tech.snap_up(current_ma * SIZING_MARGIN / tech.CURRENT_PER_UM[metal]))
+
+
+def cuts_needed(current_ma, cut):
+    return math.ceil(current_ma * SIZING_MARGIN / tech.CURRENT_PER_CUT[cut] - 1e-9)
+
+
+def cut_count(cut, width, height):
+    """Cuts that draw.cut_array puts in a joint of the given metal overlap."""
+    size, space = draw.cut_rules(cut)
+    inner_x = width - 2 * draw.enclosure(cut)
+    inner_y = height - 2 * draw.enclosure(cut)
+    if inner_x < size - 1e-9 or inner_y < size - 1e-9:
+        return 0
+    return (int((inner_x - size) / (size + space) + 1e-9) + 1) * (int((inner_y - size) / (size + space) + 1e-9) + 1)
+
+
+def joint_height(current_ma, cut, width, least):
+    """Least wire width, from least up, whose joint with a crossing wire of the given width holds enough cuts."""
+    need = cuts_needed(current_ma, cut)
+    height = least
+    while cut_count(cut, width, height) < need:
+        height = tech.snap(height + tech.grid())
+        if height > 50 * least + 10:
+            raise LayoutError(f"no joint of {width:g} um holds {need} {cut} cuts")
+    return height
+
+
 # ---------------------------------------------------------------- wiring
 
 def connect(cell, pad, track, ox, oy, direction):
@@ -86,7 +123,8 @@ def connect(cell, pad, track, ox, oy, direction):
 
 
 def emitter_via(cell, hbt, track, ox, oy):
-    joint = draw.Box(hbt.emitter.x0, track.y0, hbt.emitter.x1, track.y1).moved(ox, oy)
+    joint = draw.Box(hbt.emitter.x0, max(track.y0, hbt.plate.y0), hbt.emitter.x1,
+                     min(track.y1, hbt.plate.y1)).moved(ox, oy)
     draw.cut_array(cell, "Via2", joint.grow(-draw.enclosure("Via2")))
 
 

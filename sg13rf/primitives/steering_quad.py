@@ -10,8 +10,8 @@ from .. import draw, params, tech
 from ..netlist import Subckt
 from .common import Built
 from .guard_ring import draw_ring
-from .hbt import LayoutError, centroid, connect, emitter_via, load, outline, ring_pin_and_ties, straps
-from .hbt import straps_span, tie_dummy, track_space
+from .hbt import BETA_MIN, RISER_WIDTH, LayoutError, centroid, connect, cut_count, cuts_needed, emitter_via
+from .hbt import joint_height, load, outline, ring_pin_and_ties, size_width, tie_dummy, track_space
 
 ROWS = 4
 NAME = re.compile(r"[a-z][a-z0-9]*")
@@ -45,10 +45,26 @@ SCHEMA = {
     "dummies_per_end": (int, params.between(1, 4)),
     "ring_width_um":   (float, params.between(0.3, 5.0)),
     "ring_gap_um":     (float, params.between(0.3, 5.0)),
+    "side_ma":         (float, params.between(0.1, 20.0)),
+    "x_bus_width_um":  (float, params.between(2.0, 4.0)),
     "bus_width_um":    (float, params.between(0.3, 1.0)),
-    "strap_width_um":  (float, params.between(0.3, 2.0)),
     "line_width_um":   (float, params.between(0.3, 1.0)),
+    "supply_strap_um": (float, params.between(1.0, 5.0)),
+    "supply_bar_um":   (float, params.between(1.64, 10.0)),
 }
+
+
+def design_currents(values):
+    """DC current of each pin in mA, with every unit at its on current, which bounds every code."""
+    fingers = values["fingers"]
+    total = sum(finger["weight"] for finger in fingers)
+    unit = values["side_ma"] / total
+    currents = {"X1": 2 * total * unit, "X2": 2 * total * unit, "OUT1": total * unit, "OUT2": total * unit,
+                "VDD": 2 * total * unit}
+    for finger in fingers:
+        for role in "OD":
+            currents[f"B{role}_{finger['name']}"] = 2 * finger["weight"] * unit / BETA_MIN
+    return currents
 
 
 def ports(fingers):
@@ -109,44 +125,63 @@ def arrangement(fingers, dummies_per_end):
 def build(values):
     name = values["cell"]
     fingers = values["fingers"]
+    total = sum(finger["weight"] for finger in fingers)
+    if total % 2 == 0:
+        raise LayoutError(f"fingers: the weights add up to {total}; the sum must be odd, so that a centre "
+                          "unit column carries the X feeds")
     hbt = load(values["nx"])
     pitch_x, pitch_y = hbt.pitch_x, hbt.pitch_y
-    bus = values["bus_width_um"]
     line = values["line_width_um"]
     space = track_space()
-
-    # tracks of one row, local to a device
-    middle = hbt.emitter.center[1]
-    emitter_track = draw.Box(hbt.plate.x0, middle - bus / 2, hbt.plate.x1, middle + bus / 2)
-    low = draw.Box(hbt.plate.x0, hbt.collector.y1 + space, hbt.plate.x1, hbt.collector.y1 + space + bus)
-    high = low.moved(0, bus + space)
-    jog = draw.Box(hbt.plate.x0, hbt.base.y0 - space - bus, hbt.plate.x1, hbt.base.y0 - space)
-    if high.y1 - jog.y0 + space > pitch_y:
-        raise LayoutError(f"tracks of {bus} um do not fit in a row pitch of {pitch_y:g} um")
+    unit = values["side_ma"] / total
+    currents = design_currents(values)
+    plate = hbt.plate
 
     grid = arrangement(fingers, values["dummies_per_end"])
     count = len(grid[0])
     dummies = values["dummies_per_end"]
+    centre = dummies + (total - 1) // 2
 
-    # straps over the end columns join the rows
-    strap = values["strap_width_um"]
-    nets = ["X1", "X2", "OUT1", "OUT2", "VDD"]
-    span = straps_span(len(nets), strap)
-    if span > pitch_x * dummies - 2 * space:
-        raise LayoutError("the straps do not fit over the dummy columns")
-    strap_x = {end: tech.snap(hbt.center(end * pitch_x, 0)[0] - span / 2) for end in (0, count - 1)}
-    track_x0 = min(hbt.plate.x0, strap_x[0])
-    track_x1 = max(hbt.plate.x1 + (count - 1) * pitch_x, strap_x[count - 1] + span)
-
-    # base lines, two a unit column
+    # base lines, two a unit column, and the free slot between them
     offset = hbt.activ.width / 2 - hbt.bar - space - line
-    if offset - line / 2 < hbt.plate.width / 2 + space or 2 * (offset + line / 2) + space > pitch_x:
-        raise LayoutError(f"base lines of {line} um do not fit in a column pitch of {pitch_x:g} um")
+    if offset - line / 2 < plate.width / 2 + space or 2 * (offset + line / 2) + space > pitch_x:
+        raise LayoutError(f"line_width_um = {line:g}: two base lines do not fit in a column pitch of {pitch_x:g} um")
+    slot = tech.snap_down(2 * (offset - line / 2 - space))
+
+    # tracks of one row, local to a device
+    middle = plate.center[1]
+    x_bus = values["x_bus_width_um"]
+    x_track = draw.Box(plate.x0, middle - x_bus / 2, plate.x1, middle + x_bus / 2)
+    jog_width = joint_height(unit / BETA_MIN, "Via2", RISER_WIDTH, size_width(unit / BETA_MIN, "Metal3"))
+    jog = draw.Box(plate.x0, hbt.base.y0 - space - jog_width, plate.x1, hbt.base.y0 - space)
+    if jog.y1 + space > x_track.y0:
+        raise LayoutError(f"x_bus_width_um = {x_bus:g}: the X bus runs into the base jogs")
+
+    # Each output track is fed from one strap, so its longer side carries
+    # every output unit of that side of the row; supply tracks are fed from
+    # both ends.
+    per_row = {row: [cell for cell in grid[row] if cell[1] is not None] for row in range(ROWS)}
+    out_width = 0.0
+    for row, cells in per_row.items():
+        strap_column = centre - 1 if row < 2 else centre + 1
+        units = [column for column, cell in enumerate(grid[row]) if cell[0] == "O" and cell[1] is not None]
+        longer = max(sum(1 for c in units if c < strap_column), sum(1 for c in units if c > strap_column))
+        out_width = max(out_width, size_width(longer * unit, "Metal3"))
+    supply_units = max(sum(1 for cell in cells if cell[0] == "D") for cells in per_row.values())
+    vdd_width = joint_height(supply_units * unit / 2, "Via3", slot, size_width(supply_units * unit / 2, "Metal3"))
+
+    # OUT sits halfway between the X bus and the supply track, which is
+    # pushed up against the next row's base jogs.
+    vdd_track = draw.Box(plate.x0, jog.y0 + pitch_y - space - vdd_width, plate.x1, jog.y0 + pitch_y - space)
+    out_y0 = tech.snap((x_track.y1 + vdd_track.y0 - out_width) / 2)
+    out_track = draw.Box(plate.x0, out_y0, plate.x1, out_y0 + out_width)
+    if out_track.y0 - x_track.y1 < space or out_track.y0 < hbt.collector.y1 + space:
+        raise LayoutError(f"x_bus_width_um = {x_bus:g} and side_ma = {values['side_ma']:g}: the output and "
+                          f"supply tracks do not fit in a row pitch of {pitch_y:g} um")
 
     def row_tracks(row):
         side = "1" if row < 2 else "2"
-        out, supply = (low, high) if row % 2 == 0 else (high, low)
-        tracks = {"X" + side: emitter_track, "OUT" + side: out, "VDD": supply}
+        tracks = {"X" + side: x_track, "OUT" + side: out_track, "VDD": vdd_track}
         return {net: track.moved(0, -row * pitch_y) for net, track in tracks.items()}
 
     cell = gdstk.Cell(name)
@@ -156,6 +191,10 @@ def build(values):
     index = 0
     top = hbt.activ.y1 - hbt.bar
     bottom = hbt.activ.y0 + hbt.bar - (ROWS - 1) * pitch_y
+    first_plate = plate.x0 + dummies * pitch_x
+    last_plate = plate.x1 + (count - 1 - dummies) * pitch_x
+    outputs = []
+    supplies = []
 
     for row, roles in enumerate(grid):
         oy = -row * pitch_y
@@ -193,39 +232,97 @@ def build(values):
             draw.cut_array(cell, "Via3", draw.Box(line_box.x0, here.y0, line_box.x1, here.y1)
                            .grow(-draw.enclosure("Via3")))
 
-        for track in tracks.values():
-            draw.rect(cell, "Metal3", draw.Box(track_x0, track.y0, track_x1, track.y1))
+        draw.rect(cell, "Metal3", draw.Box(first_plate, tracks[f"X{'1' if row < 2 else '2'}"].y0, last_plate,
+                                           tracks[f"X{'1' if row < 2 else '2'}"].y1))
+        output = tracks[f"OUT{'1' if row < 2 else '2'}"]
+        outputs.append(draw.rect(cell, "Metal3", draw.Box(first_plate, output.y0, last_plate, output.y1)))
 
-    joints = {net: [] for net in nets}
-    for row in range(ROWS):
-        for net, track in row_tracks(row).items():
-            joints[net].append(track)
+    # X and output straps in the free slots of the centre columns; side 2 is
+    # the point mirror of side 1
+    def slot_box(column, first_row, last_row, net):
+        cx = hbt.center(column * pitch_x, 0)[0]
+        ends = [row_tracks(row)[net] for row in (first_row, last_row)]
+        return draw.Box(cx - slot / 2, min(e.y0 for e in ends), cx + slot / 2, max(e.y1 for e in ends))
+
+    for net, column, rows in (("X1", centre, (0, 1)), ("X2", centre, (2, 3)),
+                              ("OUT1", centre - 1, (0, 1)), ("OUT2", centre + 1, (2, 3))):
+        box = draw.rect(cell, "Metal4", slot_box(column, rows[0], rows[1], net))
+        for row in rows:
+            track = row_tracks(row)[net]
+            joint = draw.Box(box.x0, track.y0, box.x1, track.y1)
+            need = cuts_needed(currents[net] / 2, "Via3")
+            if cut_count("Via3", joint.width, joint.height) < need:
+                raise LayoutError(f"side_ma = {values['side_ma']:g}: the {net} strap meets its track with fewer "
+                                  f"than {need} Via3 cuts")
+            draw.cut_array(cell, "Via3", joint.grow(-draw.enclosure("Via3")))
+        pin_y = (row_tracks(rows[0])[net].center[1] + row_tracks(rows[1])[net].center[1]) / 2
+        draw.pin(cell, "Metal4", draw.Box(box.x0, pin_y - slot / 2, box.x1, pin_y + slot / 2), net)
+        if box.width < size_width(currents[net] / 2, "Metal4"):
+            raise LayoutError(f"side_ma = {values['side_ma']:g}: the {net} strap of {box.width:g} um is too narrow")
+
+    # supply: tracks across every row, straps over the end columns, and
+    # TopMetal1 bars above and below the ring join the two ends
+    array = outline(hbt, ROWS, count)
+    region = array.grow(values["ring_gap_um"])
+    outer = draw_ring(cell, region, values["ring_width_um"])
+    supply = values["supply_strap_um"]
+    if supply < size_width(currents["VDD"] / 2, "Metal4"):
+        raise LayoutError(f"supply_strap_um = {supply:g} is too narrow for half of {currents['VDD']:.3g} mA")
+    bar = values["supply_bar_um"]
+    bars = [draw.Box(outer.x0, region.y1, outer.x1, region.y1 + bar),
+            draw.Box(outer.x0, region.y0 - bar, outer.x1, region.y0)]
+    for box in bars:
+        supplies.append(draw.rect(cell, "TopMetal1", box))
     for end in (0, count - 1):
-        straps(cell, strap_x[end], nets, strap, bottom, top, joints, labels=end == 0)
+        cx = hbt.center(end * pitch_x, 0)[0]
+        strap = draw.rect(cell, "Metal4", draw.Box(cx - supply / 2, bars[1].y0, cx + supply / 2, bars[0].y1))
+        supplies.append(strap)
+        for row in range(ROWS):
+            track = row_tracks(row)["VDD"]
+            joint = draw.Box(strap.x0, track.y0, strap.x1, track.y1)
+            draw.cut_array(cell, "Via3", joint.grow(-draw.enclosure("Via3")))
+        for box in bars:
+            joint = draw.Box(strap.x0, box.y0, strap.x1, box.y1)
+            draw.rect(cell, "Metal5", joint)
+            draw.cut_array(cell, "Via4", joint.grow(-draw.enclosure("Via4")))
+            draw.cut_array(cell, "TopVia1", joint.grow(-draw.enclosure("TopVia1")))
+    for row in range(ROWS):
+        track = row_tracks(row)["VDD"]
+        draw.rect(cell, "Metal3", draw.Box(hbt.center(0, 0)[0] - supply / 2, track.y0,
+                                           hbt.center((count - 1) * pitch_x, 0)[0] + supply / 2, track.y1))
+    middle_x = (outer.x0 + outer.x1) / 2
+    draw.pin(cell, "TopMetal1", draw.Box(middle_x - bar / 2, bars[0].y0, middle_x + bar / 2, bars[0].y1), "VDD")
 
-    # Metal5 buses, one a base line, over the array
+    # Metal5 base buses over the X buses only, in the same slots for both sides
+    bus = values["bus_width_um"]
+    per_x_bus = int((x_bus + space) / (bus + space) + 1e-9)
     bus_names = [port for port in ports(fingers) if port.startswith("B")]
-    y = top - 2 * strap - space
-    for bus_name in bus_names:
-        box = draw.rect(cell, "Metal5", draw.Box(track_x0, y - bus, track_x1, y))
+    half = len(bus_names) // 2
+    if half > 2 * per_x_bus:
+        raise LayoutError(f"{len(bus_names)} base buses of bus_width_um = {bus:g} do not fit over the X buses")
+    slots = [(row, k) for row in (0, 1) for k in range(per_x_bus)][:half]
+    slots += [(row + 2, k) for row, k in slots]
+    bus_x0 = hbt.center(0, 0)[0] - supply / 2
+    bus_x1 = hbt.center((count - 1) * pitch_x, 0)[0] + supply / 2
+    for bus_name, (row, k) in zip(bus_names, slots):
+        track = row_tracks(row)["X1" if row < 2 else "X2"]
+        used = per_x_bus * bus + (per_x_bus - 1) * space
+        y0 = tech.snap(track.center[1] + used / 2 - bus - k * (bus + space))
+        box = draw.rect(cell, "Metal5", draw.Box(bus_x0, y0, bus_x1, y0 + bus))
         role, finger = bus_name[1], bus_name[3:]
         for (column, line_role), (line_box, line_finger) in lines.items():
             if line_role == role and line_finger == finger:
                 draw.cut_array(cell, "Via4", draw.Box(line_box.x0, box.y0, line_box.x1, box.y1)
                                .grow(-draw.enclosure("Via4")))
-        draw.pin(cell, "Metal5", draw.Box(track_x0, box.y0, track_x0 + 2 * bus, box.y1), bus_name)
-        y -= bus + space
-    if y < bottom:
-        raise LayoutError("the base-line buses do not fit over the array")
+        draw.pin(cell, "Metal5", draw.Box(bus_x0, box.y0, bus_x0 + 2 * bus, box.y1), bus_name)
 
     # guard ring around every device
-    array = outline(hbt, ROWS, count)
-    region = array.grow(values["ring_gap_um"])
-    outer = draw_ring(cell, region, values["ring_width_um"])
     ring_pin_and_ties(cell, hbt, placements, region, outer)
+    drawn = draw.Box(outer.x0, bars[1].y0, outer.x1, bars[0].y1)
 
     info = {"placements": placements, "ring": outer, "region": region, "array": array,
-            "pitch": (pitch_x, pitch_y), "area_um2": outer.width * outer.height}
+            "pitch": (pitch_x, pitch_y), "area_um2": drawn.width * drawn.height, "currents": currents,
+            "outputs": outputs, "supplies": supplies, "centre_column": centre}
     return Built(cell, subckt, info=info)
 
 
