@@ -577,14 +577,37 @@ shorted dummy device at both ends. Neighbouring devices share the
 substrate ring that the PCell draws around each device, so the array pitch
 is 7.65 um by 6.21 um.
 
-Six Metal3 buses run over each row, one for each of C1, C2, E1, E2, B1
-and B2. The emitters reach their bus through Via2 from the PCell's Metal2
-emitter plate, and the collectors and bases through Via1 and a Metal2
-riser. The second row swaps the order of the buses of the two sides, so
-both sides see the same wiring. Metal4 straps over the dummy columns at both
-ends join the buses of the two rows. A guard ring of 0.8 um encloses the
+The emitters carry the largest current and their wiring adds to the
+degeneration, so they are taken up and out on the widest metal. Over each
+device the PCell's Metal2 emitter plate is covered by Metal3 and Metal4
+pads, joined by 24 Via2 and 24 Via3 cuts (Nx = 2). Each row carries two
+Metal5 straps 2.855 um high along its whole length, E1 above the plates and
+E2 below them, and the Metal4 pad of each device reaches up or down to the
+strap of its side and lands on it with 48 Via4 cuts. Two TopMetal1 feeds
+8 um wide run down the centre of the array, E1 left of the centre and E2
+right of it, 1.64 um apart, and each joins the strap of its side in every
+row with 18 TopVia1 cuts. The E1 and E2 pins sit on the feeds halfway down
+the array. Every row has the same strap order, so the array turned by
+180 degrees about its centre maps side 1 onto side 2, wiring included.
+
+The collectors and bases reach Metal3 tracks above and below the plates
+through Via1 and a Metal2 riser. The second row swaps the order of the
+tracks of the two sides, so both sides see the same wiring. The collector
+tracks are fed from two Metal4 straps in the gap between the two middle
+columns, which hold the C1 and C2 pins halfway down the array, and the
+base tracks from Metal4 straps over the dummy columns at both ends, with
+the B1 and B2 pins at the left end. A guard ring of 0.8 um encloses the
 array 0.6 um outside the device rings, and the dummies are tied to it on
 Metal2.
+
+Every DC wire and via array is sized from the tail current tail_ma with a
+margin of 1.25 against the limits of section 1.3. Each side carries half
+the tail, and each row's collector track carries the row's share of a side,
+half of it on each side of its strap. The base current is taken at a beta
+of 100. With the 6 mA tail the collector tracks are 0.77 um and the
+collector straps 1.6 um wide, and each track meets its strap with 6 Via3
+cuts. The generator stops with the keys involved when the tracks do not
+fit in the row pitch or the straps in the centre gap.
 
 The pins are listed in the following table, in subcircuit order.
 
@@ -608,9 +631,19 @@ rows             2        rows of devices, even
 dummies_per_end  1        dummy devices at each end of a row
 ring_width_um    0.8      width of the guard ring
 ring_gap_um      0.6      space from the device rings to the guard ring
-bus_width_um     0.5      width of the Metal3 buses
-strap_width_um   0.8      width of the Metal4 straps
+tail_ma          6.0      tail current in mA, half of it a side
+feed_width_um    8.0      width of each TopMetal1 emitter feed
 ===============  =======  ==================================================
+
+The parameters are tied together by the following rules, and the generator
+names the keys of a rule that fails.
+
+- 2 x units_per_side / rows must be a multiple of 4, so every row holds
+  whole ABBA groups.
+- The collector straps for tail_ma must fit in the gap between the two
+  middle columns (3.45 um with Nx = 2).
+- The collector and base tracks for tail_ma must fit in the row pitch of
+  the PCell (6.21 um).
 
 3.2 Testbenches
 ~~~~~~~~~~~~~~~
@@ -836,12 +869,67 @@ finger the output device alternates between the upper and the lower row
 from column to column.
 
 Each row carries three Metal3 tracks: the emitter node of its side (X1 or
-X2), its output (OUT1 or OUT2) and the dump collectors (VDD). The order of
-the output and VDD tracks alternates from row to row. Metal4 straps over
-the dummy columns at both ends join the rows. Each unit column has two
-Metal4 base lines, one for its output devices and one for its dump devices,
-and ten Metal5 buses over the array join the lines of each finger into the
-pins BO_name and BD_name. A guard ring of 0.8 um encloses the array.
+X2), 2.0 um high over the emitter plates, the output of its side (OUT1 or
+OUT2) and the dump collectors (VDD). The supply track sits at the top of
+the row, against the next row's base jogs, and the output track halfway
+between the X track and the supply track, 1.06 um from each, with the same
+order in every row. The output tracks run only over the unit columns.
+
+The X and output tracks are fed from Metal4 straps in the free slot
+between the two base lines of a unit column. The X1 strap lies on the
+centre column over rows 0 and 1 and the X2 strap on the same column over
+rows 2 and 3. The OUT1 strap lies one column left of the centre over
+rows 0 and 1 and the OUT2 strap one column right of it over rows 2 and 3,
+so side 2 is the point mirror of side 1 in its feeds too. Each pin sits on
+its strap halfway between the two rows it joins. The supply tracks are fed
+from 3 um Metal4 straps over the dummy columns at both ends, and these join
+two TopMetal1 bars of 2.5 um above and below the guard ring, which hold the
+VDD pin. No supply strap or bar comes nearer than 1 um to an output track
+in the plane.
+
+Each unit column has two Metal4 base lines, one for its output devices and
+one for its dump devices. Ten Metal5 buses join the lines of each finger
+into the pins BO_name and BD_name. They run only over the X tracks, three
+over each X track of rows 0 and 2 and two over rows 1 and 3, so the two
+sides see the same buses and none runs over an output track. A guard ring
+of 0.8 um encloses the array.
+
+The wires are sized with every unit at its on current, side_ma / 17, which
+bounds every code: 6.0 mA into each X pin and into VDD, and 3.0 mA into
+each output pin. The margin is 1.25 against the limits of section 1.3, as
+in the pair.
+
+The parameters are listed in the following table.
+
+===============  =======  ==================================================
+key              default  meaning
+===============  =======  ==================================================
+nx               1        emitters of each device (Nx of the PCell)
+dummies_per_end  1        dummy devices at each end of a row
+ring_width_um    0.8      width of the guard ring
+ring_gap_um      0.6      space from the device rings to the guard ring
+side_ma          3.0      current of one side in mA
+x_bus_width_um   2.0      height of the X tracks, at least 2 um
+bus_width_um     0.5      width of the Metal5 base buses
+line_width_um    0.6      width of the Metal4 base lines
+supply_strap_um  3.0      width of the Metal4 supply straps
+supply_bar_um    2.5      height of the TopMetal1 supply bars
+fingers          5 rows   name and weight of each finger, in pin order
+===============  =======  ==================================================
+
+The parameters are tied together by the following rules, and the generator
+names the keys of a rule that fails.
+
+- At most one finger has an odd weight, so a common centroid exists.
+- The weights add up to an odd number, so a centre column carries the X
+  feeds.
+- Two base lines of line_width_um fit in the column pitch of the PCell
+  (5.8 um with Nx = 1).
+- The base buses fit over the X tracks: 2 x fingers buses of
+  bus_width_um, half over the X tracks of each side.
+- The output and supply tracks for side_ma fit in the row pitch with the
+  X track of x_bus_width_um.
+- The supply straps of supply_strap_um carry half of the supply current.
 
 The pins are listed in the following table, in subcircuit order.
 

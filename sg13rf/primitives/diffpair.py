@@ -96,7 +96,7 @@ def build(values):
                           f"and base tracks of {base_width:g} um do not fit in a row pitch of {pitch_y:g} um")
 
     # emitter straps on Metal5, one a side, split evenly about the plate centre
-    middle = plate.center[1]
+    middle = tech.snap(plate.center[1])
     strap_height = tech.snap_down((pitch_y - 2 * space) / 2)
     e_upper = draw.Box(plate.x0, middle + space / 2, plate.x1, middle + space / 2 + strap_height)
     e_lower = draw.Box(plate.x0, middle - space / 2 - strap_height, plate.x1, middle - space / 2)
