@@ -4,14 +4,14 @@ steering switch base-line levels
 * ----------------------------------------------------------------------
 
 .lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
 .include ../build/spice/steering_switch.spice
 
 * vdd is set by signoff at each corner
-.param vbh = 2.77
-.param vbl = 2.47
-
-* base current of one unit device, 176 uA at a beta of 100
-.param ib = 1.76u
+.param vbh   = 2.77
+.param vbl   = 2.47
+.param vout  = 3.21
+.param iunit = {3m / 17}
 
 * ---------------------------------------------------------------- supply and levels
 
@@ -29,17 +29,50 @@ Xdut s0 s1 s2 s3 vbh vbl bo_base bd_base bo_f0 bd_f0 bo_f1 bd_f1 bo_f2 bd_f2 bo_
 
 * ---------------------------------------------------------------- base-line loads
 
-* weight x 2 unit devices on every line
-Io_base bo_base 0 {2 * 2 * ib}
-Id_base bd_base 0 {2 * 2 * ib}
-Io_f0   bo_f0   0 {1 * 2 * ib}
-Id_f0   bd_f0   0 {1 * 2 * ib}
-Io_f1   bo_f1   0 {2 * 2 * ib}
-Id_f1   bd_f1   0 {2 * 2 * ib}
-Io_f2   bo_f2   0 {4 * 2 * ib}
-Id_f2   bd_f2   0 {4 * 2 * ib}
-Io_f3   bo_f3   0 {8 * 2 * ib}
-Id_f3   bd_f3   0 {8 * 2 * ib}
+* Every line drives weight x 2 npn13G2 unit devices of the corner's model,
+* each with its own emitter current of 3 mA / 17, so the lines at VBL are
+* loaded as fully as those at VBH. Each collector sits VOUT - VBH above its
+* base line, which gives every device the Vce of an on device of the
+* steering array (1.2 to 1.3 V). A collector fixed at VOUT would put the
+* devices on VBL lines at 1.5 to 1.6 V, where at fast_cold the model's weak
+* avalanche turns their base current negative.
+
+Xo_base  co_base  sense_base  eo_base  0  npn13G2 Nx=1 m={2 * 2}
+Xd_base  cd_base  bd_base     ed_base  0  npn13G2 Nx=1 m={2 * 2}
+Xo_f0    co_f0    bo_f0       eo_f0    0  npn13G2 Nx=1 m={1 * 2}
+Xd_f0    cd_f0    bd_f0       ed_f0    0  npn13G2 Nx=1 m={1 * 2}
+Xo_f1    co_f1    bo_f1       eo_f1    0  npn13G2 Nx=1 m={2 * 2}
+Xd_f1    cd_f1    bd_f1       ed_f1    0  npn13G2 Nx=1 m={2 * 2}
+Xo_f2    co_f2    bo_f2       eo_f2    0  npn13G2 Nx=1 m={4 * 2}
+Xd_f2    cd_f2    bd_f2       ed_f2    0  npn13G2 Nx=1 m={4 * 2}
+Xo_f3    co_f3    bo_f3       eo_f3    0  npn13G2 Nx=1 m={8 * 2}
+Xd_f3    cd_f3    bd_f3       ed_f3    0  npn13G2 Nx=1 m={8 * 2}
+
+Bo_base  so_base  0  V = v(bo_base) + {vout - vbh}
+Bd_base  cd_base  0  V = v(bd_base) + {vout - vbh}
+Bo_f0    co_f0    0  V = v(bo_f0) + {vout - vbh}
+Bd_f0    cd_f0    0  V = v(bd_f0) + {vout - vbh}
+Bo_f1    co_f1    0  V = v(bo_f1) + {vout - vbh}
+Bd_f1    cd_f1    0  V = v(bd_f1) + {vout - vbh}
+Bo_f2    co_f2    0  V = v(bo_f2) + {vout - vbh}
+Bd_f2    cd_f2    0  V = v(bd_f2) + {vout - vbh}
+Bo_f3    co_f3    0  V = v(bo_f3) + {vout - vbh}
+Bd_f3    cd_f3    0  V = v(bd_f3) + {vout - vbh}
+
+Io_base  eo_base  0  {2 * 2 * iunit}
+Id_base  ed_base  0  {2 * 2 * iunit}
+Io_f0    eo_f0    0  {1 * 2 * iunit}
+Id_f0    ed_f0    0  {1 * 2 * iunit}
+Io_f1    eo_f1    0  {2 * 2 * iunit}
+Id_f1    ed_f1    0  {2 * 2 * iunit}
+Io_f2    eo_f2    0  {4 * 2 * iunit}
+Id_f2    ed_f2    0  {4 * 2 * iunit}
+Io_f3    eo_f3    0  {8 * 2 * iunit}
+Id_f3    ed_f3    0  {8 * 2 * iunit}
+
+* base and collector current of the base finger's output load, for the beta
+Vsense_base       bo_base  sense_base  0
+Vsense_collector  so_base  co_base     0
 
 * ---------------------------------------------------------------- codes
 
@@ -52,6 +85,11 @@ op
 set run = $curplot
 setplot const
 let high = {$run}.v(vdd)
+
+* beta and base current of one unit device of the loads
+let unit_beta = {$run}.i(vsense_collector) / {$run}.i(vsense_base)
+let unit_base_na = 1e9 * {$run}.i(vsense_base) / (2 * 2)
+
 let err = 0
 let complement = 1
 let spread = 0
@@ -127,7 +165,7 @@ end
 let level_err_max_mv        = 1000 * err
 let level_complement_min_mv = 1000 * complement
 let level_spread_mv         = 1000 * spread
-print level_err_max_mv level_complement_min_mv level_spread_mv
+print level_err_max_mv level_complement_min_mv level_spread_mv unit_beta unit_base_na
 .endc
 
 .end

@@ -217,7 +217,18 @@ equal currents drawn at every terminal, at the typical wiring corner
        and -40 C for Nx = 1 at 176 uA, and the datasheet names the worst
        corner backwards.
      - The base current is taken from the model at each corner.
-     - Not built yet, and no pending row tracks it.
+     - benches/steering_switch_levels.sp loads every base line with
+       npn13G2 unit devices of the corner's model at 176 uA each, and
+       prints their beta (unit_beta). ``signoff sim signoff/primitives.toml
+       steering_switch_levels --corner CORNER`` of 2026-12-20 on the own
+       extraction gives a beta of 815.5, 316.4 and 3152 and a level error
+       of 0.80, 2.80 and 0.15 mV (tt, slow_hot, fast_cold), against 6.53,
+       8.89 and 4.78 mV with the beta-100 loads. tests/test_switch_beta.py
+       runs one npn13G2 at 176 uA and a Vce of 1.3 V at the three corners
+       and holds its beta within 10 % of 815, 316 and 3150 (835, 323 and
+       3151 on 2026-12-20). The beta table of doc/primitives.rst, section
+       5.1, is corrected. No ``signoff run`` has been made with this bench
+       yet.
    * - R13
      - high
      - With about 5 ohm of emitter wiring per side and Re trimmed to a 2 dB

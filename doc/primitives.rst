@@ -1033,10 +1033,34 @@ inverter pull-up          sg13_hv_pmos   1 um   0.4 um   1
 ========================  =============  =====  =======  ==
 
 The unit width of 4 um was chosen from the switch drop. One unit of
-weight carries the base current of two npn13G2 unit devices of 176 uA. The
-kit model gives a beta of 106 to 203 at that current and a Vce of 1.3 V
-over the HBT corners and -40 C to 85 C, lowest at bcs and 85 C, so the
-design value is 1.76 uA per device (beta 100). At 3.52 uA the on-resistance
+weight carries the base current of two npn13G2 unit devices of 176 uA
+(3 mA / 17). The beta of one device (Nx = 1) at that current is given in
+the following table. The hand check is tests/test_switch_beta.py, one
+npn13G2 at a collector current of 176 uA and a Vce of 1.3 V, run with
+``.venv/bin/python -m pytest tests/test_switch_beta.py`` on 2026-12-20
+(ngspice-45). The bench figures are unit_beta and unit_base_na of
+benches/steering_switch_levels.sp (section 5.4), run with ``signoff sim
+signoff/primitives.toml steering_switch_levels --corner CORNER`` on
+2026-12-20.
+
+=========  ==========  ===========  ==========  ==========  ===================
+corner     HBT corner  temperature  test beta   bench beta  bench base current
+=========  ==========  ===========  ==========  ==========  ===================
+tt         typ         27 C         835         815.5       216 nA
+slow_hot   wcs         85 C         323         316.4       556 nA
+fast_cold  bcs         -40 C        3151        3152        56.0 nA
+=========  ==========  ===========  ==========  ==========  ===================
+
+The beta is lowest at wcs and 85 C and highest at bcs and -40 C. The
+bench's devices sit at a Vce of 1.25, 1.20 and 1.30 V and an emitter
+current of 176.5 uA, and the deck of the test set to that bias gave 815.5,
+316.4 and 3152.0 (a one-off run of 2026-12-20), so the differences from the
+hand check come from the bias alone. The test holds each figure within
+10 % of the review's 815, 316 and 3150, and fails with the HBT corner or
+the temperature swapped (866 for wcs at -40 C, 1193 for bcs at 85 C).
+
+The unit width was chosen when the base current was taken as 1.76 uA per
+device (beta 100), 3 to 30 times the model's. At 3.52 uA the on-resistance
 of a 4 um switch is given in the following table.
 
 =========  =================  ======================  =====================
@@ -1048,10 +1072,12 @@ ff         -40 C              1.06 kohm               1.29 kohm
 =========  =================  ======================  =====================
 
 The switch to VBL is the weaker one because its source sits 0.3 V lower.
-A 2 um unit would have dropped 16 mV at ss and 85 C, too close to the
-20 mV limit of section 5.4, and a wider unit only adds area and gate
-capacitance. The inverter drives static gates only, so it is kept at the
-smallest convenient size.
+At 3.52 uA per unit of weight a 2 um unit would have dropped 16 mV at ss
+and 85 C, too close to the 20 mV limit of section 5.4. At the model's
+1.11 uA per unit of weight at slow_hot the same switch would drop about
+5 mV (scaled from the 16 mV, not simulated). The 4 um unit is kept, and
+its drop is well inside the limit (section 5.5). The inverter drives
+static gates only, so it is kept at the smallest convenient size.
 
 5.2 Layout
 ~~~~~~~~~~
@@ -1122,12 +1148,23 @@ fingers                  table     weight of each finger: base 2, f0 1, f1 2,
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 benches/steering_switch_levels.sp feeds VDD from the corner's supply and
-VBH and VBL from ideal sources. Each base line is loaded by an ideal sink of
-weight x 2 x 1.76 uA, the base current of the two unit devices of each unit
-of weight at beta 100. The bench steps S3 to S0 through the 16 codes with
-``alter`` and an operating point for each, prints the ten line levels of
-every code on a line of their own, and then prints the figures defined in
-the following table.
+VBH and VBL from ideal sources. Each base line drives the bases of weight
+x 2 npn13G2 unit devices (Nx = 1, one instance with m = weight x 2), whose
+models, HBT corner and temperature signoff supplies with the rest of the
+corner. Their emitters are fed by an ideal sink of weight x 2 x 3 mA / 17,
+so every line is loaded by the model's base current at 176 uA per device,
+whatever its level. Each collector is held VOUT - VBH (0.44 V) above its
+base line by a behavioural source, which puts every device at the Vce of an
+on device of the steering array (1.20 to 1.30 V). A collector fixed at
+VOUT (3.21 V) would put the devices on the VBL lines at 1.50 to 1.60 V,
+where at fast_cold the model's weak avalanche turns their base current
+negative (-70 nA for the four devices of BD_base in a trial run of
+2026-12-20).
+
+The bench steps S3 to S0 through the 16 codes with ``alter`` and an
+operating point for each, prints the ten line levels of every code on a
+line of their own, and then prints the figures defined in the following
+table.
 
 =========================  ===========================================================
 figure                     definition
@@ -1139,6 +1176,9 @@ level_complement_min_mv    smallest V(BO) - V(BD) of a steered finger over all c
                            sense gives about -300 mV
 level_spread_mv            largest difference between the lines meant to be at VBH
                            at one code, over all codes
+unit_beta                  collector over base current of the BO_base load devices
+                           at the first operating point (all selects low)
+unit_base_na               base current of one of those devices, in nA
 =========================  ===========================================================
 
 The level error is held to at most 20 mV at every corner, for the
@@ -1152,17 +1192,20 @@ following reasons.
    280 mV below its on device. At 85 C the off device then carries about
    1.1e-4 of the current of its partner, which is negligible against the
    smallest gain step of 6.25 %.
-3. The row is pessimistic. The model's lowest beta is 106, not 100, and in
-   the VGA a line at VBL carries almost no base current, while the bench
-   loads it as fully as a line at VBH.
+3. The row is pessimistic. In the VGA a line at VBL carries almost no base
+   current, while the bench loads it as fully as a line at VBH.
 
 The complement is held to at least 260 mV, which is 300 mV less 20 mV on
 each line of a pair. The row exists to catch a swapped sense.
 
-The spread has no row. Two lines at VBH that differ by 1 mV move 3.9 % of
-current between their unit devices at 27 C, but with weight-scaled switches
-every line at VBH drops by the same amount, and the figure shows what the
-wiring adds.
+The spread, the beta and the base current have no row. Two lines at VBH
+that differ by 1 mV move 3.9 % of current between their unit devices at
+27 C, but with weight-scaled switches every line at VBH drops by the same
+amount, and the spread shows what the wiring adds. The beta and the base
+current show the load that the bench applied at the corner, and are
+compared with a hand check in section 5.1. level_err_max_mv and
+level_spread_mv are listed in the bench's ``as_printed`` because they fall
+well under 1 mV at fast_cold.
 
 The rows are listed in the following table.
 
@@ -1178,30 +1221,50 @@ switch_level_sense  steering_switch_levels.level_complement_min_mv   min 260 mV 
 
 ``signoff run signoff/primitives.toml`` of 2026-12-19 found no DRC error
 in the cell, matched its layout to its netlist and extracted 130 fF of
-wiring capacitance. The figures on the extracted netlist (with wiring
-resistance and capacitance) are given in the following table, together
-with a standalone ngspice-45 run of the same bench on the schematic
-netlist. level_spread_mv is from an earlier signoff run of the cell alone
-with the same layout.
+wiring capacitance. The figures of the bench with the model's base
+currents are given in the following table. They are from ``signoff sim
+signoff/primitives.toml steering_switch_levels --corner CORNER`` of
+2026-12-20 on the own extraction (with wiring resistance and capacitance),
+and from the same command with ``--schematic`` on the schematic netlist.
+No ``signoff run`` has been made with this bench yet.
 
 =========  ============================  ============================  ============================
 corner     level_err_max_mv              level_complement_min_mv       level_spread_mv
 =========  ============================  ============================  ============================
-tt         6.55 (schematic 6.10)         301.0 (schematic 301.0)       0.30 (schematic under 0.001)
-slow_hot   8.54 (schematic 8.09)         301.1 (schematic 301.1)       0.30 (schematic under 0.001)
-fast_cold  4.98 (schematic 4.54)         300.8 (schematic 300.8)       0.30 (schematic under 0.001)
+tt         0.800 (schematic 0.748)       300.12 (schematic 300.12)     0.035 (schematic under 0.001)
+slow_hot   2.80 (schematic 2.55)         300.33 (schematic 300.33)     0.168 (schematic under 0.001)
+fast_cold  0.152 (schematic 0.144)       300.03 (schematic 300.03)     0.005 (schematic under 0.001)
 =========  ============================  ============================  ============================
 
-The largest error is always on the VBL lines of f3, whose switches are the
-weaker ones. The wiring adds about 0.45 mV to the error and all of the
-spread. The spread comes from the f3 row, whose output line is fed at the
-left end of the row and leaves at the right end, and whose Metal2 tracks
-carry eight times the current of the f0 row over a row five times longer.
-It is 1.1 % of the current of the f3 unit devices at 27 C and at the bench
-load. Tracks of 0.7 um were tried and gave 0.22 mV for 7 % more area, so
-they were not kept. A test of the bench with the gates of one finger
-swapped gave a complement of -301 mV and an error of 306 mV on the
-schematic.
+The bench with beta-100 loads (1.76 uA per device) gave the figures in
+the following table, from the same command on the own extraction of the
+same layout, run on 2026-12-20 before the loads were changed.
+
+=========  ================  =======================  ===============
+corner     level_err_max_mv  level_complement_min_mv  level_spread_mv
+=========  ================  =======================  ===============
+tt         6.53              301.0                    0.281
+slow_hot   8.89              301.1                    0.531
+fast_cold  4.78              300.8                    0.164
+=========  ================  =======================  ===============
+
+The model's base current lowers the error by a factor of 3 at slow_hot and
+of 30 at fast_cold. The largest error is on the VBL lines of f3, whose
+switches are the weaker ones. At fast_cold the printed levels of all VBL
+lines agree to 0.01 mV. Because the lines at VBL drop more than those at
+VBH, the complement stays above 300 mV. The wiring adds 0.05 mV (tt) to
+0.25 mV (slow_hot) to the error and all of the spread. The spread comes
+from the f3 row, whose output line is fed at the left end of the row and
+leaves at the right end, and whose Metal2 tracks carry eight times the
+current of the f0 row over a row five times longer. At tt it is 0.13 % of
+the current of the f3 unit devices. With the beta-100 loads, tracks of
+0.7 um were tried and gave 0.22 mV of spread for 7 % more area, so they
+were not kept.
+
+The bench with the gates of f0 swapped in the schematic netlist gave a
+complement of -300.1 mV and an error of 300.7 mV at tt (ngspice-45 on the
+deck and netlist that ``signoff sim --schematic`` wrote, with the four
+gate nets of f0 exchanged, run on 2026-12-20).
 
 6 Resistor pair (resistor_pair)
 -------------------------------
