@@ -768,43 +768,96 @@ voltage and self-heating), and one ohm in series with B1 by 0.002 %. The
 collector wiring is harmless in the VGA, because the collectors feed the
 cascode emitters, and the base wiring is part of the input network.
 
-The proposed rows are listed in the following table. split_pct is printed
-for its sign and gets no row.
+3.4.3 Emitter wiring
+^^^^^^^^^^^^^^^^^^^^
 
-===========  ============================  ===================  ==========  =======================
-row          figure                        statistic            limit       corners
-===========  ============================  ===================  ==========  =======================
-pair_offset  diffpair_offset.offset_mv     3 sigma, 30 samples  max 7.0 mV  tt
-pair_split   diffpair_split.split_abs_pct  every run            max 0.5 %   tt, slow_hot, fast_cold
-===========  ============================  ===================  ==========  =======================
+The wiring from the E1 and E2 pins to the emitters lies between the
+degeneration resistor and the devices, so it adds to Re. In the VGA the
+halved_degeneration fault halves only the resistor and leaves the wiring,
+and the fault moves the compression point far enough to fail the p1db row
+only while the wiring is small (finding R13). The wiring is therefore held
+to at most 1.0 ohm per side at every corner, and the two sides to within
+1 % of each other, which is 0.5 % of split at most (section 3.4.2).
+
+benches/diffpair_emitter_wiring.py is a command bench. It finds the emitter
+node of every npn13G2 in the extracted netlist, biases the pair as
+diffpair_split.sp does, and takes the wiring of a side as the mean drop from
+its emitter nodes to its pin over the side current. This is the resistance
+that adds to the degeneration when every device carries its share. It
+prints wiring_e1_ohm, wiring_e2_ohm, their larger value wiring_max_ohm and
+their difference wiring_diff_pct in percent of the larger.
+
+The hand value at the typical corner is built up from the drawn cuts, with
+9 ohm for each Via1 to Via4 cut, 2.2 ohm for each TopVia1 cut and 88 mohm/sq
+for Metal5, as given in the following table.
+
+=======================================  ==================================  =========
+part                                     count or size                       ohm
+=======================================  ==================================  =========
+PCell Via1 on the emitter, each device   16 cuts                             0.56
+Via2 and Via3 over the plate, each       24 cuts each                        0.75
+Via4 onto the strap, each device         48 cuts                             0.19
+Metal4 pad and metal spreading, each     about                               0.09
+one device                               sum                                 1.59
+8 devices in parallel                                                        0.20
+Metal5 strap from the feed               2.855 um high, devices 4 to 27 um   0.06
+                                         from the feed
+TopVia1 onto the straps                  18 cuts a row, 2 rows               0.06
+side                                     sum                                 0.32
+=======================================  ==================================  =========
+
+The bench gives 0.371 ohm at tt, 12 % above the hand value, and a solve of
+the extracted resistor network with 1 A split evenly among the emitters of
+a side gives the same value within 1 % (tests/test_pex_extract.py).
+
+The rows of the pair are listed in the following table. split_pct is
+printed for its sign and gets no row.
+
+===================  =======================================  ===================  ===========  =======================
+row                  figure                                   statistic            limit        corners
+===================  =======================================  ===================  ===========  =======================
+pair_offset          diffpair_offset.offset_mv                3 sigma, 30 samples  max 7.0 mV   tt
+pair_split           diffpair_split.split_abs_pct             every run            max 0.5 %    tt, slow_hot, fast_cold
+pair_emitter_wiring  diffpair_emitter_wiring.wiring_max_ohm   every run            max 1.0 ohm  tt, slow_hot, fast_cold
+pair_emitter_match   diffpair_emitter_wiring.wiring_diff_pct  every run            max 1.0 %    tt, slow_hot, fast_cold
+===================  =======================================  ===================  ===========  =======================
 
 3.5 Results
 ~~~~~~~~~~~
 
-The rows measured by ``signoff run signoff/primitives.toml`` of 2026-12-19
-on the netlist that Magic extracted from the layout (with wiring
-capacitance) are given in the following table.
+The rows measured by ``signoff run signoff/primitives.toml`` of 2026-12-20
+on the own extraction are given in the following table.
 
-===========  =========================  ==================  ==========
-row          condition                  measured            limit
-===========  =========================  ==================  ==========
-pair_offset  tt, 3 sigma of 30 samples  5.86 mV             max 7.0 mV
-pair_split   tt                         2.9e-12 %           max 0.5 %
-pair_split   slow_hot                   2.1e-12 %           max 0.5 %
-pair_split   fast_cold                  2.0e-12 %           max 0.5 %
-===========  =========================  ==================  ==========
+===================  =========================  ==================  ==========
+row                  condition                  measured            limit
+===================  =========================  ==================  ==========
+pair_offset          tt, 3 sigma of 30 samples  5.60 mV             max 7.0 mV
+pair_split           tt                         0.0004 %            max 0.5 %
+pair_split           slow_hot                   0.0006 %            max 0.5 %
+pair_split           fast_cold                  0.0002 %            max 0.5 %
+pair_emitter_wiring  tt                         0.371 ohm           max 1.0 ohm
+pair_emitter_wiring  slow_hot                   0.757 ohm           max 1.0 ohm
+pair_emitter_wiring  fast_cold                  0.204 ohm           max 1.0 ohm
+pair_emitter_match   tt                         0.039 %             max 1.0 %
+pair_emitter_match   slow_hot                   0.030 %             max 1.0 %
+pair_emitter_match   fast_cold                  0.043 %             max 1.0 %
+===================  =========================  ==================  ==========
 
-signoff uses the seeds 1 to 30. The 30 samples have a mean of 0.03 mV and a
-sigma of 1.95 mV. The same extracted netlist was run standalone with
-ngspice-45 for the 300 seeds 101 to 400, which gave a sigma of 1.69 mV and a
-3 sigma offset of 5.07 mV. Over the ten 30-seed blocks of that run the
-3 sigma figure ranged from 3.75 mV to 5.95 mV, so the 30 seeds of signoff
-sit near the top of the spread and the hand value of 4.7 mV lies inside it.
+signoff uses the seeds 1 to 30. The emitter wiring of the earlier layout,
+with Metal3 row buses fed from Metal4 straps at the two ends, was 4.80 and
+4.68 ohm at tt on the same extraction, and its split was 0.15 % to 0.24 %.
+The centre feeds take the wiring down by a factor of 13 and the split by
+three orders of magnitude. The slow_hot figure is twice the tt figure
+because the Via1 to Via4 cuts move from 9 ohm to 20 ohm at that corner.
 
-Magic extracts no wire resistance on the npn13G2 terminals, so the split
-on the extracted netlist is zero to the simulator's precision and the row
-cannot yet see an emitter wiring difference. The row is kept so that it
-holds the layout once the extraction gives those wires resistance.
+The offset rows before the own extraction were run on Magic's netlist,
+which has no wire resistance on the npn13G2 terminals. On that netlist
+signoff's seeds 1 to 30 gave a 3 sigma offset of 5.86 mV, and ngspice-45
+run standalone on it for the 300 seeds 101 to 400 gave a sigma of 1.69 mV
+and a 3 sigma offset of 5.07 mV. Over the ten 30-seed blocks of that run
+the 3 sigma figure ranged from 3.75 mV to 5.95 mV, so the 30 seeds of
+signoff sit near the top of the spread and the hand value of 4.7 mV lies
+inside it.
 
 Both testbenches were also run standalone during design on a schematic
 stand-in of the cell (16 devices and 2 shorted dummies, no wiring), with
@@ -961,26 +1014,64 @@ The limit is 2.0 % at every corner. One percent of fraction error is
 step of 0.18 dB, above the 0.1 dB of the gain_monotonic row.
 
 The errors measured by ``signoff run signoff/primitives.toml`` of
-2026-12-19 on the extracted netlist are given in the following table, in
+2026-12-20 on the own extraction are given in the following table, in
 percent.
 
 =====  ==========  ==========  ==========
 code   tt          slow_hot    fast_cold
 =====  ==========  ==========  ==========
-0      -0.50       -0.36       -0.66
-1      -0.47       -0.36       -0.62
-3      -0.41       -0.32       -0.53
-7      -0.27       -0.23       -0.36
-8      -0.24       -0.20       -0.31
-14     -0.04       -0.04       -0.04
+0      -0.22       0.03        -0.44
+1      0.18        0.42        -0.09
+2      -0.75       -0.64       -0.86
+3      -0.39       -0.26       -0.54
+6      -0.62       -0.57       -0.68
+7      -0.40       -0.33       -0.47
+8      -0.25       -0.23       -0.32
+14     -0.14       -0.15       -0.13
 15     -0.00       -0.01       -0.00
 =====  ==========  ==========  ==========
 
-The error comes from the 90 mV higher collector voltage of the dump
-devices. A standalone run of the same bench on the schematic with the
-outputs at 3.3 V gave 0.009 % at code 0, so the array itself divides
-exactly, and the remaining error is the Early effect and self-heating of
-the model. It vanishes at code 15, where no dump device is on.
+The largest errors are 0.75 %, 0.64 % and 0.86 % at tt, slow_hot and
+fast_cold. Part of the error comes from the 90 mV higher collector voltage
+of the dump devices. A standalone run of the same bench on the schematic
+with the outputs at 3.3 V gave 0.009 % at code 0, so the array itself
+divides exactly, and the collector voltage acts through the Early effect
+and self-heating of the model. The rest comes from the X wiring, which
+gives each unit a slightly different emitter resistance. From the X1 pin
+to the emitters of its side the own extraction gives 0.45 ohm with equal
+currents at every emitter, and 2.6 ohm to 4.2 ohm to a single emitter at
+tt. The earlier layout, with 0.5 um X tracks fed from straps at the two
+ends, gave 5.5 ohm and 6.8 ohm and errors of 1.73 %, 1.76 % and 1.71 %.
+
+4.3 Output capacitance
+~~~~~~~~~~~~~~~~~~~~~~
+
+The output nets carry the load of the VGA, so their wiring capacitance
+sets part of the output pole (finding R11). The rows hold the larger
+wiring capacitance of OUT1 and OUT2 to every other net to at most 60 fF and
+the difference between them to at most 2 fF. Device capacitance is in the
+npn13G2 model and is not counted.
+
+benches/steering_quad_outputs.py is a command bench that sums the
+capacitors of the extracted netlist that join a node of OUT1 or OUT2 to a
+node of another net. The wiring capacitance is extracted once at typical
+values, so the figure is the same at every corner. A test netlist with
+known capacitors checks the sum against the hand value
+(tests/test_bench_scripts.py).
+
+The figures of ``signoff run signoff/primitives.toml`` of 2026-12-20 are
+given in the following table.
+
+==================  ===============  ==========  ======
+row                 figure           measured    limit
+==================  ===============  ==========  ======
+steering_out_cap    out_cap_max_ff   34.1 fF     60 fF
+steering_out_match  out_cap_diff_ff  0.19 fF     2 fF
+==================  ===============  ==========  ======
+
+OUT1 has 34.1 fF and OUT2 33.9 fF. The earlier layout, with the output
+track 0.25 um from a VDD track in every row and Metal5 base buses over the
+outputs of side 1 only, had 61.4 fF and 58.3 fF in klayout-pex.
 
 5 Steering switch (steering_switch)
 -----------------------------------
