@@ -212,3 +212,4 @@ def test_ring_bar_needs_ring():
     cell.add(gdstk.rectangle((0, 0), (8, 6), layer=layer, datatype=datatype))
     with pytest.raises(hbt.LayoutError, match="no substrate ring"):
         hbt.ring_bar(cell)
+

@@ -227,3 +227,16 @@ def test_missing_key(tmp_path, designs):
     path.write_text(text)
     with pytest.raises(params.ParamError, match="line_width_um"):
         params.load(path, steering_quad.SCHEMA)
+
+
+# ---------------------------------------------------------------- rules name their keys
+
+@pytest.mark.parametrize("change, keys", [
+    ({"line_width_um": 1.0}, "line_width_um"),
+    ({"x_bus_width_um": 4.0}, "x_bus_width_um"),
+    ({"supply_strap_um": 1.0}, "supply_strap_um"),
+    ({"bus_width_um": 1.0}, "fingers, bus_width_um"),
+])
+def test_rule_errors_name_keys(values, change, keys):
+    with pytest.raises(steering_quad.LayoutError, match=keys):
+        steering_quad.build(dict(values, **change))

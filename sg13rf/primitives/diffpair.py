@@ -104,8 +104,6 @@ def build(values):
     # base straps over the end columns
     base_strap = joint_height(currents["B1"], "Via3", base_width, size_width(currents["B1"], "Metal4"))
     span = straps_span(2, base_strap)
-    if span > pitch_x * values["dummies_per_end"]:
-        raise LayoutError("the base straps do not fit over the dummy columns")
     strap_x = {end: tech.snap(hbt.center(end * pitch_x, 0)[0] - span / 2) for end in (0, columns - 1)}
     row_x0 = min(plate.x0, strap_x[0])
     row_x1 = max(plate.x1 + (columns - 1) * pitch_x, strap_x[columns - 1] + span)

@@ -299,7 +299,8 @@ def build(values):
     bus_names = [port for port in ports(fingers) if port.startswith("B")]
     half = len(bus_names) // 2
     if half > 2 * per_x_bus:
-        raise LayoutError(f"{len(bus_names)} base buses of bus_width_um = {bus:g} do not fit over the X buses")
+        raise LayoutError(f"fingers, bus_width_um = {bus:g} and x_bus_width_um = {x_bus:g}: "
+                          f"{len(bus_names)} base buses do not fit over the X buses")
     slots = [(row, k) for row in (0, 1) for k in range(per_x_bus)][:half]
     slots += [(row + 2, k) for row, k in slots]
     bus_x0 = hbt.center(0, 0)[0] - supply / 2
