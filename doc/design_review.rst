@@ -179,25 +179,29 @@ equal currents drawn at every terminal, at the typical wiring corner
        to be fed from the centre on wide straps.
      - signoff/primitives.toml names build/pex/{cell}.spice in its
        ``extracted`` key, and signoff's pex check accepts the own netlist of
-       all seven cells. The own extraction gives 4.80 and 4.68 ohm from E1
-       and E2 to the emitters of their side. Its hand checks are
-       tests/test_pex_resistance.py (one wire on Metal3 and Metal1, a via
-       array, end and centre feed, branch order) and the plate capacitance
-       in tests/test_pex_extract.py, and the net-by-net comparison with
-       Magic is doc/primitives.rst, section 1.2. The centre feed is not built
-       yet, tracked by ``primitives:spec:pair_emitter_wiring``.
+       all seven cells. Its hand checks are tests/test_pex_resistance.py
+       (one wire on Metal3 and Metal1, a via array, end and centre feed,
+       branch order) and the plate capacitance in tests/test_pex_extract.py,
+       and the net-by-net comparison with Magic is doc/primitives.rst,
+       section 1.2. The pair is now fed from the centre on Metal5 straps and
+       TopMetal1 feeds (doc/primitives.rst, section 3.1). The row
+       pair_emitter_wiring of ``signoff run signoff/primitives.toml`` of
+       2026-12-20 gives 0.371, 0.757 and 0.204 ohm at tt, slow_hot and
+       fast_cold, against 4.80 and 4.68 ohm at tt before, and pair_split
+       gives at most 0.0006 %.
    * - R10
      - high
      - The steering array's X buses (0.5 um by 109 um of Metal3, fed from
        one end) gave 2.24, 1.80 and 2.95 % of output fraction error in the
        review's network against the 2.0 % limit.
      - X fed at the centre or from both ends on a bus of at least 2 um.
-     - The steering_fraction row on the own extraction gives 1.73, 1.76 and
-       1.71 % at tt, slow_hot and fast_cold, so it holds without the repair,
-       by 0.24 % at slow_hot. The own extraction gives 5.5 and 6.8 ohm from
-       X1 and X2 to the emitters. The review's failing figures were not
-       reproduced. The feed is not repaired yet, and no pending row tracks
-       it, because the row holds.
+     - X is fed at the centre column on 2.0 um Metal3 tracks (doc/primitives.rst,
+       section 4.1). The steering_fraction row of ``signoff run
+       signoff/primitives.toml`` of 2026-12-20 gives 0.75, 0.64 and 0.86 %
+       at tt, slow_hot and fast_cold, against 1.73, 1.76 and 1.71 % before.
+       The own extraction gives 0.45 ohm from X1 and X2 to the emitters of
+       their side with equal currents, against 5.5 and 6.8 ohm before. The
+       review's failing figures on the earlier layout were not reproduced.
    * - R11
      - medium
      - The steering array alone puts 93 and 90 fF on its output nets in
@@ -205,11 +209,15 @@ equal currents drawn at every terminal, at the typical wiring corner
        about 40 fF for all output wiring.
      - Output straps spaced or shielded from VDD, in the same order on both
        sides, with rows for the output capacitance and its match.
-     - The rows steering_out_cap and steering_out_match are written in
-       signoff/primitives.toml and wait for their bench, tracked by
-       ``primitives:spec:steering_out_cap`` and
-       ``primitives:spec:steering_out_match``. klayout-pex gives 61.4 and
-       58.3 fF on OUT1 and OUT2 (section 1.2 of doc/primitives.rst).
+     - The output tracks sit 1.06 um from the X and supply tracks, every row
+       has the same order, the base buses run over the X tracks only and the
+       supply straps and bars stay at least 1 um from the outputs
+       (doc/primitives.rst, section 4.1). The rows steering_out_cap and
+       steering_out_match of ``signoff run signoff/primitives.toml`` of
+       2026-12-20 give 34.1 fF and 0.19 fF, against 61.4 and 58.3 fF in
+       klayout-pex before. tests/test_steering_quad.py checks the clearances
+       at the shipped and a second size. The bandwidth row of the block
+       waits on the block (``vga:spec:bandwidth``).
    * - R12
      - low
      - The switch bench loads each base line with beta-100 currents, while
@@ -237,12 +245,15 @@ equal currents drawn at every terminal, at the typical wiring corner
        all.
      - The emitter wiring is held to about 1 ohm per side, a row of its own
        on the own extraction.
-     - The pair_emitter_wiring row (at most 1.0 ohm per side) is written in
-       signoff/primitives.toml and waits for its bench and the centre feed,
-       tracked by ``primitives:spec:pair_emitter_wiring``. The own extraction
-       of the present pair gives 4.80 and 4.68 ohm at tt, so the row will
-       fail until the feed is repaired. The block's fault waits on the
-       block (``unbuilt:fault:halved_degeneration``).
+     - The pair_emitter_wiring row holds the wiring to at most 1.0 ohm per
+       side and pair_emitter_match the two sides to within 1 %.
+       ``signoff run signoff/primitives.toml`` of 2026-12-20 gives 0.371,
+       0.757 and 0.204 ohm and at most 0.043 % at tt, slow_hot and
+       fast_cold. The bench agrees with a solve of the extracted network
+       within 1 % and with the hand value of 0.32 ohm within 12 % at tt
+       (doc/primitives.rst, section 3.4.3). The block's fault waits on the
+       block (``unbuilt:fault:halved_degeneration``), and its expected
+       figure is recomputed on the own extraction then.
    * - R14
      - medium
      - The interconnect file gives typical values with no temperature
