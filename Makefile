@@ -7,7 +7,8 @@ PYTHON311 ?= python3.11
 VENV      := .venv
 PYTHON    := $(VENV)/bin/python
 PEX_VENV  := .venv-pex
-CELLS     := $(basename $(notdir $(wildcard designs/*.toml)))
+ALL_CELLS := $(basename $(notdir $(wildcard designs/*.toml)))
+CELLS     ?= $(ALL_CELLS)
 
 # klayout-pex installs on Python 3.12 only. Under pyenv that version is
 # not the default, so the interpreters of pyenv's 3.12 versions are tried too.
@@ -21,11 +22,22 @@ export PYTHONPATH := $(CURDIR)
 # step name, command: runs it and prints its time
 timed = start=$$SECONDS; $(2); status=$$?; echo "==== $(1) took $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all cells pex $(CELLS:%=pex-%) signoff test pytest clean check-rings
+# BUILT=1 uses the cells already built in this run instead of building them again
+BUILD_STEP := $(if $(BUILT),,cells)
 
-all: cells signoff
+# cells that signoff/primitives.toml can leave out, and those left out
+SIGNOFF_CELLS := $(filter-out none,$(basename $(notdir $(wildcard signoff/primitives/*.toml))))
+SIGNOFF_SCOPE := $(foreach cell,$(filter-out $(CELLS),$(SIGNOFF_CELLS)),-D $(cell)=none)
+
+.PHONY: all tools cells pex $(CELLS:%=pex-%) signoff pictures test pytest clean check-rings
+
+all: tools
+	@$(MAKE) --no-print-directory signoff
 
 # ---------------------------------------------------------------- environment
+
+tools:
+	@PYTHON312="$(PYTHON312)" .ci/tools
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON311) -m venv $(VENV)
@@ -43,11 +55,14 @@ $(PEX_VENV)/stamp: requirements-pex.txt
 cells: $(VENV)/stamp
 	$(PYTHON) -m sg13rf.build $(CELLS)
 
+pictures: $(BUILD_STEP) $(VENV)/stamp
+	$(PYTHON) -m sg13rf.views.pictures $(CELLS)
+
 # ---------------------------------------------------------------- own extraction
 
 JOBS ?= 2
 
-pex: cells $(PEX_VENV)/stamp
+pex: $(BUILD_STEP) $(PEX_VENV)/stamp
 	@$(MAKE) --no-print-directory -j$(JOBS) $(CELLS:%=pex-%)
 
 $(CELLS:%=pex-%): pex-%: $(PEX_VENV)/stamp
@@ -55,24 +70,25 @@ $(CELLS:%=pex-%): pex-%: $(PEX_VENV)/stamp
 
 # ---------------------------------------------------------------- own checks
 
-check-rings: cells
+check-rings: $(BUILD_STEP)
 	$(PYTHON) -m sg13rf.checks.rings $(CELLS:%=build/gds/%.gds)
 
 # ---------------------------------------------------------------- sign-off
 
 signoff: pex
-	signoff run signoff/primitives.toml
+	signoff run signoff/primitives.toml $(SIGNOFF_SCOPE)
 
 # ---------------------------------------------------------------- tests
 
 pytest: $(VENV)/stamp
 	$(PYTHON) -m pytest tests -q
 
+# every cell is built once, and the later steps use those files
 test: $(VENV)/stamp $(PEX_VENV)/stamp
-	@$(call timed,cells,$(MAKE) --no-print-directory cells)
-	@$(call timed,pex,$(MAKE) --no-print-directory pex)
+	@$(call timed,cells,$(MAKE) --no-print-directory cells CELLS="$(ALL_CELLS)")
+	@$(call timed,pex,$(MAKE) --no-print-directory pex CELLS="$(ALL_CELLS)" BUILT=1)
 	@$(call timed,pytest,$(MAKE) --no-print-directory pytest)
-	@$(call timed,check-rings,$(MAKE) --no-print-directory check-rings)
+	@$(call timed,check-rings,$(MAKE) --no-print-directory check-rings CELLS="$(ALL_CELLS)" BUILT=1)
 	@failed=0; \
 	for config in primitives vga; do \
 	    ( $(call timed,signoff $$config,signoff run signoff/$$config.toml) ) || failed=1; \

@@ -69,6 +69,7 @@ for request in requests:
             layout.delete_cell(index)
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
+    options.gds2_write_timestamps = False
     options.format = "GDS2"
     partial = "%s.%d.tmp" % (path, os.getpid())
     layout.write(partial, options)

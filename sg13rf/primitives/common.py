@@ -2,6 +2,7 @@
 # common.py  shared result type and device loading
 # ----------------------------------------------------------------------
 
+import datetime
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,6 +10,8 @@ import gdstk
 
 from .. import devices, draw, tech
 from ..netlist import Subckt
+
+GDS_TIME = datetime.datetime(2000, 1, 1)
 
 
 @dataclass
@@ -19,13 +22,26 @@ class Built:
     info: dict = field(default_factory=dict)
 
     def write(self, gds_path, spice_path, title):
+        """Both files or neither, each written under a temporary name first."""
         from .. import netlist
+        targets = [Path(gds_path), Path(spice_path)]
+        partials = [target.with_name(target.name + ".partial") for target in targets]
+        for path in targets + partials:
+            path.unlink(missing_ok=True)
+            path.parent.mkdir(parents=True, exist_ok=True)
+
+        # cells by name and a fixed time, so equal layouts give equal files
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.cell, *self.cell.dependencies(True))
-        Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
-        Path(spice_path).parent.mkdir(parents=True, exist_ok=True)
-        library.write_gds(str(gds_path))
-        netlist.write(spice_path, title, [self.subckt])
+        library.add(self.cell, *sorted(self.cell.dependencies(True), key=lambda cell: cell.name))
+        try:
+            library.write_gds(str(partials[0]), timestamp=GDS_TIME)
+            netlist.write(partials[1], title, [self.subckt])
+            for partial, target in zip(partials, targets):
+                partial.replace(target)
+        except BaseException:
+            for path in targets + partials:
+                path.unlink(missing_ok=True)
+            raise
 
 
 @dataclass
