@@ -29,6 +29,12 @@ BUILD_STEP := $(if $(BUILT),,cells)
 SIGNOFF_CELLS := $(filter-out none,$(basename $(notdir $(wildcard signoff/primitives/*.toml))))
 SIGNOFF_SCOPE := $(foreach cell,$(filter-out $(CELLS),$(SIGNOFF_CELLS)),-D $(cell)=none)
 
+# signoff refuses an analog configuration without a [[spec]] row, so cells
+# that have none (guard_ring) are run without the spec check, which makes
+# the verdict PARTIAL
+ROW_CELLS     := $(basename $(notdir $(shell grep -l '^\[\[spec\]\]' signoff/primitives/*.toml)))
+SIGNOFF_ONLY  := $(if $(filter $(CELLS),$(ROW_CELLS)),,--only lock,drc,lvs,pex,faults)
+
 .PHONY: all tools cells pex $(CELLS:%=pex-%) signoff pictures test pytest clean check-rings
 
 all: tools
@@ -76,7 +82,7 @@ check-rings: $(BUILD_STEP)
 # ---------------------------------------------------------------- sign-off
 
 signoff: pex
-	signoff run signoff/primitives.toml $(SIGNOFF_SCOPE)
+	signoff run signoff/primitives.toml $(SIGNOFF_SCOPE) $(SIGNOFF_ONLY)
 
 # ---------------------------------------------------------------- tests
 

@@ -11,13 +11,9 @@ from sg13rf import draw, params, tech
 from sg13rf.primitives import cap_array
 
 import benchrun
+import sizes
 
-PORTS = ["T1", "B1", "T2", "B2", "VSS"]
-
-
-@pytest.fixture(scope="module")
-def values(designs):
-    return params.load(designs / "cap_array.toml", cap_array.SCHEMA)
+values = sizes.values_fixture("cap_array", cap_array.SCHEMA)
 
 
 @pytest.fixture(scope="module")
@@ -61,6 +57,15 @@ def inside(point, box):
     return box.x0 <= point[0] <= box.x1 and box.y0 <= point[1] <= box.y1
 
 
+def ports(groups):
+    """T and B of every group in turn, then VSS."""
+    return [f"{plate}{group}" for group in range(1, groups + 1) for plate in "TB"] + ["VSS"]
+
+
+def per_group(values):
+    return values["rows"] * values["columns"] // values["groups"]
+
+
 # ---------------------------------------------------------------- grouping
 
 @pytest.mark.parametrize("rows, groups, order", [
@@ -85,24 +90,24 @@ def test_build_refuses_uneven_groups(values):
 
 
 def test_units_per_group(built, values):
-    per_group = values["rows"] * values["columns"] // values["groups"]
     found = instances(built.subckt)
     assert len(found) == values["rows"] * values["columns"] == len(built.cell.references)
-    for group in (1, 2):
-        assert sum(1 for unit in found if unit["top"] == f"T{group}") == per_group
-        assert sum(1 for placement in built.info["placements"] if placement["group"] == group) == per_group
+    for group in range(1, values["groups"] + 1):
+        assert sum(1 for unit in found if unit["top"] == f"T{group}") == per_group(values)
+        assert sum(1 for placement in built.info["placements"] if placement["group"] == group) == per_group(values)
 
 
-def test_groups_share_centroid(built):
-    first, second = (cap_array.centroid(built.info["placements"], group) for group in (1, 2))
-    assert math.dist(first, second) <= tech.grid()
+def test_groups_share_centroid(built, values):
+    first = cap_array.centroid(built.info["placements"], 1)
+    for group in range(2, values["groups"] + 1):
+        assert math.dist(first, cap_array.centroid(built.info["placements"], group)) <= tech.grid()
 
 
-def test_pins_per_group(built):
-    assert built.subckt.ports == PORTS
+def test_pins_per_group(built, values):
+    assert built.subckt.ports == ports(values["groups"])
     found = labels(built.cell)
-    assert set(PORTS) <= set(found)
-    for group in (1, 2):
+    assert set(ports(values["groups"])) <= set(found)
+    for group in range(1, values["groups"] + 1):
         assert found[f"T{group}"][0] == "TopMetal2"
         assert found[f"B{group}"][0] == "Metal4"
     assert found["VSS"][0] == "Metal1"
@@ -110,7 +115,7 @@ def test_pins_per_group(built):
 
 def test_four_groups(values):
     built = cap_array.build(dict(values, rows=8, groups=4))
-    assert built.subckt.ports == ["T1", "B1", "T2", "B2", "T3", "B3", "T4", "B4", "VSS"]
+    assert built.subckt.ports == ports(4)
     tops = [unit["top"] for unit in instances(built.subckt)]
     assert all(tops.count(f"T{group}") == 2 * values["columns"] for group in range(1, 5))
     assert set(labels(built.cell)) >= set(built.subckt.ports)
@@ -138,9 +143,9 @@ def test_buses_reach_own_rows_only(built, values):
             assert rows == expected, (via, group)
 
 
-def test_pins_on_own_buses(built):
+def test_pins_on_own_buses(built, values):
     found = labels(built.cell)
-    for group in (1, 2):
+    for group in range(1, values["groups"] + 1):
         assert inside(found[f"T{group}"][1], built.info["top_buses"][group])
         assert inside(found[f"B{group}"][1], built.info["bottom_buses"][group])
 
@@ -257,9 +262,7 @@ def test_hand_capacitance(tmp_path, schematic, values):
     """
     run, figures = run_bench(tmp_path, schematic)
     assert run.returncode == 0, run.stdout + run.stderr
-    count = values["rows"] * values["columns"] // values["groups"]
-    hand = count * unit_capacitance(values["unit_width_um"], values["unit_length_um"]) * 1e12
-    assert hand == pytest.approx(2.0446, abs=1e-4)
+    hand = per_group(values) * unit_capacitance(values["unit_width_um"], values["unit_length_um"]) * 1e12
     for name in ("cap_1_pf", "cap_2_pf", "cap_min_pf", "cap_max_pf"):
         assert figures[name] == pytest.approx(hand, rel=1e-3), name
     assert abs(figures["cap_diff_pct"]) < 1e-6
@@ -270,10 +273,10 @@ def test_hand_capacitance(tmp_path, schematic, values):
 def test_hand_difference_both_orders(tmp_path, schematic, values, smaller):
     """Half a unit less in one group; the sign and the pick follow it."""
     width, length = values["unit_width_um"], values["unit_length_um"]
-    unit = "Xunit_0_0" if smaller == 1 else "Xunit_1_0"
-    run, figures = run_bench(tmp_path, resized(schematic, unit, length / 2))
+    row = cap_array.row_groups(values["rows"], values["groups"]).index(smaller)
+    run, figures = run_bench(tmp_path, resized(schematic, f"Xunit_{row}_0", length / 2))
     assert run.returncode == 0, run.stdout + run.stderr
-    full = 8 * unit_capacitance(width, length)
+    full = per_group(values) * unit_capacitance(width, length)
     short = full - unit_capacitance(width, length) + unit_capacitance(width, length / 2)
     own = {1: short, 2: full} if smaller == 1 else {1: full, 2: short}
     assert figures["cap_1_pf"] == pytest.approx(own[1] * 1e12, rel=1e-3)
@@ -305,9 +308,8 @@ def test_mismatch_sample(tmp_path, schematic, values):
     """
     mismatch = (models() / "capacitors_mod_mismatch.lib").read_text()
     sigma_unit = float(re.search(r"cap_carea_mm='agauss\(1,\s*([0-9.]+)", mismatch).group(1))
-    count = values["rows"] * values["columns"] // values["groups"]
-    sigma = 100 * sigma_unit * math.sqrt(2 / count) / math.sqrt(values["unit_width_um"] * values["unit_length_um"])
-    assert sigma == pytest.approx(0.0385, abs=1e-4)
+    sigma = (100 * sigma_unit * math.sqrt(2 / per_group(values))
+             / math.sqrt(values["unit_width_um"] * values["unit_length_um"]))
     run, figures = run_bench(tmp_path, schematic, library="cap_typ_mismatch", seed=11)
     assert run.returncode == 0, run.stdout + run.stderr
     assert 1e-6 < figures["cap_diff_abs_pct"] < 5 * sigma

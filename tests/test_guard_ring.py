@@ -6,15 +6,14 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
-from sg13rf import draw, params, tech
+from sg13rf import draw, tech
 from sg13rf.primitives import guard_ring
+
+import sizes
 
 RING_LAYERS = ["Activ", "pSD", "Metal1"]
 
-
-@pytest.fixture
-def values(designs):
-    return params.load(designs / "guard_ring.toml", guard_ring.SCHEMA)
+values = sizes.values_fixture("guard_ring", guard_ring.SCHEMA)
 
 
 def region(layout, name):
@@ -114,7 +113,7 @@ def move_label(cell, outer):
 
 # ---------------------------------------------------------------- good ring
 
-def test_shipped_ring_is_closed(values, tmp_path):
+def test_ring_is_closed(values, tmp_path):
     built = guard_ring.build(values)
     built.write(tmp_path / "guard_ring.gds", tmp_path / "guard_ring.spice", "guard_ring.spice  test")
     assert ring_problems(read(tmp_path / "guard_ring.gds")) == []

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import re
+import tomllib
 
 import pytest
 
@@ -87,20 +88,13 @@ def assert_names(error, key, path):
 
 # ---------------------------------------------------------------- shipped files
 
-def test_diffpair_design_loads(designs):
-    values = params.load(designs / "diffpair.toml", diffpair.SCHEMA)
-    assert values["cell"] == "diffpair"
-    assert values["nx"] == 2
-    assert values["units_per_side"] == 8
-    assert values["rows"] == 2
-    assert values["ring_width_um"] == pytest.approx(0.8)
-    assert set(values) == set(diffpair.SCHEMA)
-
-
-def test_guard_ring_design_loads(designs):
-    values = params.load(designs / "guard_ring.toml", guard_ring.SCHEMA)
-    assert values == {"cell": "guard_ring", "region_width_um": 20.0,
-                      "region_height_um": 10.0, "ring_width_um": 0.8}
+@pytest.mark.parametrize("design", list(build.PRIMITIVES))
+def test_shipped_design_loads(designs, design):
+    path = designs / f"{design}.toml"
+    values = params.load(path, build.PRIMITIVES[design].SCHEMA)
+    assert values["cell"] == design
+    assert set(values) == set(build.PRIMITIVES[design].SCHEMA)
+    assert values == tomllib.loads(path.read_text())
 
 
 def test_integer_accepted_for_float(designs, tmp_path):

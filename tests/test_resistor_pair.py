@@ -13,13 +13,11 @@ from sg13rf.primitives import resistor_pair
 from sg13rf.primitives.resistor_pair import LayoutError
 
 import benchrun
+import sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 
-
-@pytest.fixture(scope="module")
-def values(designs):
-    return params.load(designs / "resistor_pair.toml", resistor_pair.SCHEMA)
+values = sizes.values_fixture("resistor_pair", resistor_pair.SCHEMA)
 
 
 @pytest.fixture(scope="module")
@@ -44,9 +42,19 @@ def instances(subckt):
 
 # ---------------------------------------------------------------- segment order
 
-def test_default_row_is_abba(built):
-    assert built.info["row"] == "D" + "ABBA" * 3 + "D"
-    assert built.info["counts"] == {"A": 6, "B": 6, "D": 2}
+def test_row_counts(built, values):
+    count_a, count_b = resistor_pair.segment_counts(values)
+    dummies = values["dummies_per_end"]
+    assert built.info["counts"] == {"A": count_a, "B": count_b, "D": 2 * dummies}
+    assert len(built.info["row"]) == count_a + count_b + 2 * dummies
+
+
+def test_even_one_to_one_row_is_abba(values):
+    """Equal even counts give ABBA groups between the dummies."""
+    even = dict(values, ratio=[1, 1], segments_per_unit=2 * max(1, values["segments_per_unit"] // 2))
+    dummies = "D" * values["dummies_per_end"]
+    row = "".join(resistor_pair.arrangement(even))
+    assert row == dummies + "ABBA" * (even["segments_per_unit"] // 2) + dummies
 
 
 def test_centroids_coincide(built):
@@ -78,10 +86,12 @@ def test_dummies_at_both_ends(values, dummies):
     assert "D" not in row[dummies:-dummies]
 
 
-def test_dummies_drawn_at_row_ends(built):
+def test_dummies_drawn_at_row_ends(built, values):
     line = sorted(built.info["placements"], key=lambda placement: placement["center"][0])
-    assert [placement["role"] for placement in (line[0], line[-1])] == ["D", "D"]
-    assert all(not placement["dummy"] for placement in line[1:-1])
+    dummies = values["dummies_per_end"]
+    ends = line[:dummies] + line[-dummies:]
+    assert [placement["role"] for placement in ends] == ["D"] * 2 * dummies
+    assert all(not placement["dummy"] for placement in line[dummies:-dummies])
 
 
 @pytest.mark.parametrize("counts", [(2, 2), (4, 4), (6, 6), (2, 4), (4, 2), (1, 2), (2, 1), (3, 6),
@@ -121,12 +131,13 @@ def test_impossible_ratio_fails_clearly(values):
 # ---------------------------------------------------------------- joins
 
 def test_parallel_join(values):
-    lines = instances(resistor_pair.netlist(values, resistor_pair.arrangement(values)))
+    parallel = dict(values, join="parallel")
+    lines = instances(resistor_pair.netlist(parallel, resistor_pair.arrangement(parallel)))
     for name, bottom, top, bulk, model in lines:
         role = name[2]
         expected = ("VSS", "VSS") if role == "D" else (f"{role}1", f"{role}2")
         assert (bottom, top, bulk, model) == (*expected, "VSS", "rppd")
-    assert len(lines) == 14
+    assert len(lines) == sum(resistor_pair.segment_counts(values)) + 2 * values["dummies_per_end"]
 
 
 def chain(lines, role):
@@ -144,10 +155,10 @@ def chain(lines, role):
 def test_series_join(values):
     series = dict(values, join="series")
     lines = instances(resistor_pair.netlist(series, resistor_pair.arrangement(series)))
-    for role in "AB":
+    for role, count in zip("AB", resistor_pair.segment_counts(values)):
         passed = chain(lines, role)
         assert passed[0] == f"{role}1" and passed[-1] == f"{role}2"
-        assert len(passed) == 7 and len(set(passed)) == 7
+        assert len(passed) == count + 1 and len(set(passed)) == count + 1
 
 
 def test_series_tracks_follow_netlist(values):
@@ -170,7 +181,7 @@ def test_current_limit(values):
     resistor_pair.check_current(dict(series, current_ma=limit))
     with pytest.raises(LayoutError, match="over the kit's rppd limit"):
         resistor_pair.check_current(dict(series, current_ma=limit * 1.01))
-    resistor_pair.check_current(dict(values, current_ma=3.0))
+    resistor_pair.check_current(values)
 
 
 # ---------------------------------------------------------------- layout rules
@@ -290,8 +301,11 @@ def hand_value(values):
     width, length = values["segment_width_um"] * 1e-6, values["segment_length_um"] * 1e-6
     segment = (model["sheet"] * length / (width + model["width_offset"] + model["model_offset"])
                + 2 * model["end"] / width)
-    count = resistor_pair.segment_counts(values)[0]
-    return segment / count if values["join"] == "parallel" else segment * count
+    return joined(segment, resistor_pair.segment_counts(values)[0], values["join"])
+
+
+def joined(segment, count, join):
+    return segment / count if join == "parallel" else segment * count
 
 
 def run_bench(folder, subckt, library="res_typ", seed=None):
@@ -321,15 +335,16 @@ def test_value_against_hand(values, tmp_path, join):
 
 
 def value_limits():
-    rows = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]
+    rows = tomllib.loads((ROOT / "signoff" / "primitives" / "resistor_pair.toml").read_text())["spec"]
     row = next(row for row in rows if row["name"] == "resistor_value_a")
     return row["min"], row["max"]
 
 
 # The rows hold the extracted value, which adds the wiring to this one.
-def test_default_is_degeneration_value(values):
+# They are the specification of the shipped design, so only that is held to them.
+def test_shipped_is_degeneration_value(designs):
     low, high = value_limits()
-    assert low < hand_value(values) < high
+    assert low < hand_value(params.load(designs / "resistor_pair.toml", resistor_pair.SCHEMA)) < high
 
 
 def drop_segment(subckt, prefix):
@@ -339,12 +354,22 @@ def drop_segment(subckt, prefix):
     return subckt
 
 
-# unequal resistors in both orders: the sign of ratio_err_pct follows RA - RB
-@pytest.mark.parametrize("prefix, ratio", [("XRA", 6 / 5), ("XRB", 5 / 6)])
-def test_ratio_sense(values, tmp_path, prefix, ratio):
-    figures = run_bench(tmp_path, drop_segment(schematic(values), prefix))
-    assert figures["ratio"] == pytest.approx(ratio, rel=1e-6)
-    assert figures["ratio_err_pct"] == pytest.approx(100 * (ratio - 1), rel=1e-5)
+# Unequal resistors in both orders: the sign of ratio_err_pct follows RA - RB.
+# A dropped segment changes the voltage across the others, and the model's
+# voltage terms then move the ratio by up to 1e-5 (2 um segments), so it is
+# held to 1e-4, well under the 1/N step that it must show.
+@pytest.mark.parametrize("prefix", ["XRA", "XRB"])
+def test_ratio_sense(values, tmp_path, prefix):
+    parallel = dict(values, join="parallel")
+    count_a, count_b = resistor_pair.segment_counts(parallel)
+    if prefix == "XRA":
+        count_a -= 1
+    else:
+        count_b -= 1
+    ratio = joined(1.0, count_a, "parallel") / joined(1.0, count_b, "parallel")
+    figures = run_bench(tmp_path, drop_segment(schematic(parallel), prefix))
+    assert figures["ratio"] == pytest.approx(ratio, rel=1e-4)
+    assert figures["ratio_err_pct"] == pytest.approx(100 * (ratio - 1), rel=1e-4)
 
 
 def test_mismatch_moves_ratio(values, tmp_path):

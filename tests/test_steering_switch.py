@@ -10,16 +10,29 @@ import pytest
 from sg13rf import draw, params, tech
 from sg13rf.primitives import steering_switch
 
-PORTS = ["S0", "S1", "S2", "S3", "VBH", "VBL", "BO_base", "BD_base", "BO_f0", "BD_f0",
-         "BO_f1", "BD_f1", "BO_f2", "BD_f2", "BO_f3", "BD_f3", "VDD", "VSS"]
+import sizes
 
-# drops f3 and narrows f2, so both views must change
-SHORTER = {"base": 2, "f0": 1, "f1": 2, "f2": 3}
+values = sizes.values_fixture("steering_switch", steering_switch.SCHEMA)
 
 
-@pytest.fixture(scope="module")
-def values(designs):
-    return params.load(designs / "steering_switch.toml", steering_switch.SCHEMA)
+def steered(table):
+    """Steered finger names of a finger table, f0 first."""
+    return [f"f{index}" for index in range(len(table) - 1)]
+
+
+def expected_ports(table):
+    """Selects, the two levels, both lines of every finger from base on, then the supplies."""
+    lines = [f"{kind}_{name}" for name in ["base"] + steered(table) for kind in ("BO", "BD")]
+    return [f"S{name[1:]}" for name in steered(table)] + ["VBH", "VBL"] + lines + ["VDD", "VSS"]
+
+
+def shortened(table):
+    """Drops the last steered finger and narrows the one before, so both views must change."""
+    names = steered(table)
+    assert len(names) >= 2 and table[names[-2]] >= 2, "the design needs two steered fingers for this test"
+    shorter = {name: weight for name, weight in table.items() if name != names[-1]}
+    shorter[names[-2]] -= 1
+    return shorter
 
 
 @pytest.fixture(scope="module")
@@ -29,7 +42,7 @@ def built(values):
 
 @pytest.fixture(scope="module")
 def shorter(values):
-    return steering_switch.build(dict(values, fingers=SHORTER))
+    return steering_switch.build(dict(values, fingers=shortened(values["fingers"])))
 
 
 def devices(subckt):
@@ -89,9 +102,10 @@ def labels(cell):
 
 # ---------------------------------------------------------------- netlist
 
-def test_ports(built):
-    assert built.subckt.ports == PORTS
-    assert built.subckt.text().splitlines()[0] == ".subckt steering_switch " + " ".join(PORTS)
+def test_ports(built, values):
+    ports = expected_ports(values["fingers"])
+    assert built.subckt.ports == ports
+    assert built.subckt.text().splitlines()[0] == ".subckt steering_switch " + " ".join(ports)
 
 
 def test_pass_widths_follow_weights(built, values):
@@ -107,8 +121,8 @@ def test_pass_widths_follow_weights(built, values):
             assert device["bulk"] == "VDD"
 
 
-def test_switch_senses(built):
-    for finger in ["f0", "f1", "f2", "f3"]:
+def test_switch_senses(built, values):
+    for finger in steered(values["fingers"]):
         select, complement = f"S{finger[1:]}", f"SB{finger[1:]}"
         gates = {(device["drain"], device["source"]): device["gate"]
                  for device in switches_of(built.subckt, finger)}
@@ -119,57 +133,63 @@ def test_switch_senses(built):
     assert gates == {("BO_base", "VBH"): "VSS", ("BD_base", "VBL"): "VSS"}
 
 
-def test_one_inverter_per_steered_finger(built):
-    for index in range(4):
+def test_one_inverter_per_steered_finger(built, values):
+    count = len(steered(values["fingers"]))
+    for index in range(count):
         driving = [device for device in devices(built.subckt) if device["drain"] == f"SB{index}"]
         assert sorted(device["model"] for device in driving) == ["sg13_hv_nmos", "sg13_hv_pmos"]
         for device in driving:
             assert device["gate"] == f"S{index}"
             supply = "VSS" if device["model"] == "sg13_hv_nmos" else "VDD"
             assert (device["source"], device["bulk"]) == (supply, supply)
-    assert len(devices(built.subckt)) == 2 + 4 * 4 + 2 * 4
+    assert len(devices(built.subckt)) == 2 + 4 * count + 2 * count
 
 
 # ---------------------------------------------------------------- layout
 
 def test_layout_pass_devices_per_finger(built, values):
     rows = pass_references(built)
-    weights = list(values["fingers"].values())
-    assert [len(row) for row in rows] == [2, 4, 4, 4, 4]
+    weights = [values["fingers"][name] for name in ["base"] + steered(values["fingers"])]
+    assert [len(row) for row in rows] == [2] + [4] * len(steered(values["fingers"]))
     unit = values["unit_width_um"]
     for row, weight in zip(rows, weights):
         for reference in row:
             assert gate_width(reference.cell) == pytest.approx(unit * weight, rel=1e-6)
 
 
-def test_layout_inverters(built):
+def test_layout_inverters(built, values):
     inverters = [reference for reference in built.cell.references if reference.cell.name.startswith("nmosHV")]
-    assert len(inverters) == 4
-    assert built.info["inverters"] == ["f0", "f1", "f2", "f3"]
+    assert len(inverters) == len(steered(values["fingers"]))
+    assert built.info["inverters"] == steered(values["fingers"])
 
 
-def test_ports_labelled_on_metal_in_top_cell(built):
+def test_ports_labelled_on_metal_in_top_cell(built, values):
     found = labels(built.cell)
-    assert set(PORTS) <= set(found)
-    assert found["S0"] == "Metal2" and found["BO_f3"] == "Metal2" and found["VBH"] == "Metal3"
+    assert set(expected_ports(values["fingers"])) <= set(found)
+    last = steered(values["fingers"])[-1]
+    assert found["S0"] == "Metal2" and found[f"BO_{last}"] == "Metal2" and found["VBH"] == "Metal3"
 
 
 # ---------------------------------------------------------------- finger list
 
 def test_finger_list_changes_netlist(shorter, values):
-    assert shorter.subckt.ports == [port for port in PORTS if not port.endswith("3")]
-    widths = [device["w"] for device in switches_of(shorter.subckt, "f2")]
-    assert widths == pytest.approx([3 * values["unit_width_um"]] * 4)
-    assert not switches_of(shorter.subckt, "f3")
+    table = shortened(values["fingers"])
+    dropped, narrowed = steered(values["fingers"])[-1], steered(table)[-1]
+    assert shorter.subckt.ports == expected_ports(table)
+    widths = [device["w"] for device in switches_of(shorter.subckt, narrowed)]
+    assert widths == pytest.approx([table[narrowed] * values["unit_width_um"]] * 4)
+    assert not switches_of(shorter.subckt, dropped)
 
 
 def test_finger_list_changes_layout(shorter, built, values):
+    table = shortened(values["fingers"])
+    dropped, narrowed = steered(values["fingers"])[-1], steered(table)[-1]
     rows = pass_references(shorter)
-    assert [len(row) for row in rows] == [2, 4, 4, 4]
+    assert [len(row) for row in rows] == [2] + [4] * len(steered(table))
     for reference in rows[-1]:
-        assert gate_width(reference.cell) == pytest.approx(3 * values["unit_width_um"], rel=1e-6)
+        assert gate_width(reference.cell) == pytest.approx(table[narrowed] * values["unit_width_um"], rel=1e-6)
     found = labels(shorter.cell)
-    assert "S3" not in found and "BO_f3" not in found and "S2" in found
+    assert f"S{dropped[1:]}" not in found and f"BO_{dropped}" not in found and f"S{narrowed[1:]}" in found
     assert shorter.info["outline"].height < built.info["outline"].height
 
 

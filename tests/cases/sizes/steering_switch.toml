@@ -1,0 +1,19 @@
+# ----------------------------------------------------------------------
+# steering_switch.toml  second size of the switches for the tests
+# ----------------------------------------------------------------------
+
+cell                    = "steering_switch"
+unit_width_um           = 3.0
+pass_length_um          = 0.5
+inverter_nmos_width_um  = 0.8
+inverter_nmos_length_um = 0.5
+inverter_pmos_width_um  = 1.5
+inverter_pmos_length_um = 0.45
+track_width_um          = 0.35
+strap_width_um          = 0.8
+
+[fingers]
+base = 2
+f0   = 1
+f1   = 2
+f2   = 4
