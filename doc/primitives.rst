@@ -45,8 +45,18 @@ npn13G2 PCell draws over it with its emitter window inside, and fails with
 "open ring" and the device's place unless the device lies in a hole of the
 merged region where Activ, pSD and Metal1 overlap. The PCell's own
 substrate ring carries no Metal1, so it does not count. The fault
-removed_guard_ring in signoff/primitives.toml removes the pair's ring and
-must fail this check.
+removed_guard_ring in signoff/primitives/diffpair.toml removes the pair's
+ring and must fail this check.
+
+Every build of a cell first removes its layout, netlist and own extraction
+from build/, and writes the new layout and netlist under temporary names
+that are renamed only when both are complete. A cell whose build fails
+therefore leaves none of them, and the other cells named are still built.
+The build then exits non-zero and names each failed cell with its reason.
+Two builds of the same files give byte-identical GDS, because the cells are
+written in name order with a fixed time stamp (2000-01-01) and KLayout
+writes the device cache without time stamps. Both are tested in
+tests/test_build.py.
 
 1.1 Own extraction
 ~~~~~~~~~~~~~~~~~~
@@ -563,6 +573,10 @@ for it: it checks that Activ, pSD and Metal1 each merge into exactly one
 polygon with one hole and that the VSS label lies on the Metal1 ring, and
 it fails on a ring with one bar removed and on a ring with a one-grid gap.
 
+No rule ties the keys of designs/guard_ring.toml together. Each key is
+checked on its own range when the file is read: the region at least 1 um in
+each direction and the ring 0.3 um to 5 um wide.
+
 3 Differential pair (diffpair)
 ------------------------------
 
@@ -611,6 +625,25 @@ ring_gap_um      0.6      space from the device rings to the guard ring
 bus_width_um     0.5      width of the Metal3 buses
 strap_width_um   0.8      width of the Metal4 straps
 ===============  =======  ==================================================
+
+The rules that tie the keys together are listed in the following table. The
+generator refuses a file that breaks one. The row pitch (6.21 um), the
+column pitch (5.80 um at Nx = 1, 7.65 um at Nx = 2) and the span from the
+bottom of the base pad to the top of the collector pad (2.51 um at Nx = 1,
+2.72 um at Nx = 2) come from the npn13G2 PCell, as read by ``hbt.load`` on
+2026-12-20. Buses and straps are spaced 0.25 um.
+
+====  ===================================================  ======================
+rule  condition                                            limit at Nx = 2
+====  ===================================================  ======================
+1     2 x units_per_side / rows is a multiple of 4, so     8 devices a row as
+      that every row holds whole ABBA groups               shipped
+2     pad span + 4 x bus_width_um + 5 x 0.25 um is at      bus_width_um at most
+      most the row pitch (two collector buses above the    0.56 um
+      collector pad, two base buses below the base pad)
+3     6 x strap_width_um + 5 x 0.25 um is at most          strap_width_um at most
+      dummies_per_end x the column pitch                   1.06 um with one dummy
+====  ===================================================  ======================
 
 3.2 Testbenches
 ~~~~~~~~~~~~~~~
@@ -856,6 +889,29 @@ BO_name, BD_name    base lines of the output and dump devices of a
 VSS                 substrate, guard ring and dummies
 ==================  ==================================================
 
+The rules that tie the keys of designs/steering_quad.toml together are
+listed in the following table, with the PCell figures of section 3.1 and F
+fingers in the finger list. The device's Activ is 6.30 um wide at Nx = 1,
+its substrate ring bar 0.5 um and its emitter plate 1.85 um wide (``hbt.load``
+on 2026-12-20). The generator refuses a file that breaks one of them.
+
+====  ===================================================  ======================
+rule  condition                                            limit at Nx = 1
+====  ===================================================  ======================
+1     at most one finger has an odd weight, which takes    one odd finger (f0)
+      the centre column
+2     pad span + 3 x bus_width_um + 4 x 0.25 um is at      bus_width_um at most
+      most the row pitch                                   0.90 um
+3     5 x strap_width_um + 4 x 0.25 um is at most          strap_width_um at most
+      dummies_per_end x the column pitch - 0.5 um          0.86 um with one dummy
+4     1.5 x line_width_um is at most half the Activ        line_width_um at most
+      width - ring bar - 2 x 0.25 um - half the emitter    0.816 um
+      plate width
+5     2 x strap_width_um + 0.25 um + 2F x (bus_width_um    F at most 14 with the
+      + 0.25 um) is at most 3 x the row pitch + Activ      shipped straps and
+      height - 2 x ring bar (24.34 um)                     buses
+====  ===================================================  ======================
+
 4.2 Testbench and limit
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1029,6 +1085,22 @@ strap_width_um           1.0       width of the Metal3 straps and of the pins
 fingers                  table     weight of each finger: base 2, f0 1, f1 2,
                                    f2 4, f3 8
 =======================  ========  ==============================================
+
+The rules that tie the keys together are listed in the following table. Both
+are checked when the floor plan is made. The finger table must also equal
+the finger list of designs/steering_quad.toml for the block, which neither
+generator checks.
+
+====  ===================================================  ======================
+rule  condition                                            limit as shipped
+====  ===================================================  ======================
+1     inverter_nmos_width_um and inverter_pmos_width_um    4.0 um
+      are at most unit_width_um, so the inverter fits in
+      the height of a row
+2     unit_width_um / 4 is at least track_width_um +       unit_width_um at least
+      0.24 um (Mn.e), and unit_width_um / 8 at least       2.56 um
+      half a Via1 landing (0.145 um)
+====  ===================================================  ======================
 
 5.4 Testbench and limits
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1246,7 +1318,7 @@ segments_per_unit   6         segments in one unit of the ratio
 join                parallel  parallel or series
 segment_width_um    3.0       segment width, at least Rppd.a, on a 10 nm step
 segment_length_um   0.65      segment length, at least Rppd.e, on a 10 nm step
-segment_space_um    0.9       space between segment bodies, at least 0.82 um
+segment_space_um    0.9       space between segment bodies
 dummies_per_end     1         dummy segments at each end of the row
 pad_length_um       2.0       Metal1 pad beyond each head, holds the Via1 array
 track_width_um      2.0       width of the Metal3 and Metal4 tracks
@@ -1254,6 +1326,27 @@ ring_width_um       0.8       width of the guard ring
 ring_gap_um         0.6       space from the PCells and tracks to the ring
 current_ma          3.0       design current of each resistor
 ==================  ========  ====================================================
+
+The rules that tie the keys together are listed in the following table. The
+generator refuses a file that breaks one. The least segment space and the
+current limit were read from the kit on 2026-12-20 (``Segment.min_space``
+and ``current_limit`` of resistor_pair.py).
+
+====  ===================================================  ======================
+rule  condition                                            limit as shipped
+====  ===================================================  ======================
+1     the segment counts of A and B (each entry of ratio   6 and 6
+      x segments_per_unit) are not both odd, so that
+      the row has one centroid
+2     current_ma, divided by the segments of a resistor    current_ma at most
+      in parallel, is at most 1.2 mA/um (rppd ipspec of    3.6 mA in series, and
+      the PCell) x segment_width_um                        the key's 20 mA in
+                                                           parallel
+3     segment_space_um is at least the space at which      0.82 um for 3 um by
+      neighbouring PCells keep their SalBlock, pSD,        0.68 um segments
+      EXTBlock, GatPoly and Metal1 spaces
+4     ring_gap_um is at least EXTB.c + pSD.c1 and Sal.d    0.34 um
+====  ===================================================  ======================
 
 6.4 Testbench and limits
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1527,6 +1620,27 @@ strap_width_um      1.0              width of the VSS and REF straps
 out_strap_width_um  3.0              width of the OUT strap
 ==================  ===============  ================================================
 
+The rules that tie the keys together are listed in the following table. The
+generator refuses a file that breaks one. A Via1 landing is 0.29 um (V1.a
+and two V1.c1), and metal spaces are 0.24 um (Mn.e). The strap limit was
+found by building the shipped file with other strap widths on 2026-12-20.
+
+====  ===================================================  ======================
+rule  condition                                            limit as shipped
+====  ===================================================  ======================
+1     ratio x ref_units is a whole number of units, and    ratio 1 to 31
+      some set of legs sums to it (the fewest legs win,
+      then the heavier ones)
+2     finger_width_um is at least bus_width_um +           4.48 um
+      track_width_um + 3 x 0.24 um + 4 x 0.29 um, so
+      that each VSS track holds two landings
+3     half of out_strap_width_um (left) or of              with one dummy finger,
+      strap_width_um (right), 0.24 um and half of          out_strap_width_um
+      strap_width_um fit between the centre of the end     1.0 um fits and 1.5 um
+      dummy and the next device boundary; the dummy        does not
+      widens with dummy_fingers
+====  ===================================================  ======================
+
 7.4 Testbenches and limits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1765,7 +1879,7 @@ unit_width_um    13.0     MIM width of a unit (w), from MIM.a to 75 um
 unit_length_um   13.0     MIM length of a unit (l), from MIM.a to 75 um
 rows             4        rows of units
 columns          4        units in a row
-groups           2        groups of rows, must divide rows
+groups           2        groups of rows
 unit_space_um    1.8      space between the MIM plates of a row, at least TM1.b
 shield_space_um  1.64     space from the top plates to a shield, at least TM1.b
 strap_width_um   4.0      width of the TopMetal1 strap of a row
@@ -1773,6 +1887,20 @@ bus_width_um     3.0      width of the TopMetal2 and Metal4 buses
 ring_width_um    0.8      width of the substrate ring
 ring_gap_um      1.0      space from the outer shields to the ring
 ===============  =======  ======================================================
+
+The rules that tie the keys together are listed in the following table. The
+cmim PCell draws the top plate 0.2 um inside the MIM plate on every side.
+
+====  ===================================================  ======================
+rule  condition                                            limit as shipped
+====  ===================================================  ======================
+1     groups divides rows (refused otherwise)              4 rows, 2 groups
+2     with two or more groups, rows / groups is even, so   2 rows a group
+      that the groups share one centroid (not checked
+      by the generator, held by the tests)
+3     strap_width_um is at most unit_length_um - 0.4 um,   12.6 um
+      the height of the top plate (refused otherwise)
+====  ===================================================  ======================
 
 8.4 Testbench and limits
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -89,6 +89,24 @@ def test_build_refuses_uneven_groups(values):
         cap_array.build(dict(values, groups=3))
 
 
+# the strap lies on the top plate, which the PCell draws inside the MIM plate
+def top_plate_height(values):
+    unit = cap_array.load_device(cap_array.DEVICE, cap_array.device_settings(values))
+    return cap_array.plate_box(unit.cell, "TopMetal1.drawing").height
+
+
+def test_strap_just_past_top_plate_fails(values):
+    strap = round(top_plate_height(values) + 0.01, 2)
+    with pytest.raises(cap_array.LayoutError, match=f"strap_width_um {strap:g} is wider than the top plate"):
+        cap_array.build(dict(values, strap_width_um=strap))
+
+
+def test_strap_as_wide_as_top_plate_builds(values):
+    strap = round(top_plate_height(values), 2)
+    built = cap_array.build(dict(values, strap_width_um=strap))
+    assert len(built.info["placements"]) == values["rows"] * values["columns"]
+
+
 def test_units_per_group(built, values):
     found = instances(built.subckt)
     assert len(found) == values["rows"] * values["columns"] == len(built.cell.references)

@@ -124,8 +124,9 @@ def test_ratio_sets_segment_counts(values, ratio, counts):
 
 
 def test_impossible_ratio_fails_clearly(values):
-    with pytest.raises(LayoutError, match=r"A has 3 and B 3 segments, both odd"):
+    with pytest.raises(LayoutError, match=r"A has 3 and B 3 segments, both odd") as caught:
         resistor_pair.build(dict(values, segments_per_unit=3))
+    assert "ratio" in str(caught.value) and "segments_per_unit" in str(caught.value)
 
 
 # ---------------------------------------------------------------- joins

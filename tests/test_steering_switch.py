@@ -193,6 +193,35 @@ def test_finger_list_changes_layout(shorter, built, values):
     assert shorter.info["outline"].height < built.info["outline"].height
 
 
+# ---------------------------------------------------------------- rules between keys
+
+def narrowest_unit(values):
+    """Four tracks with their spaces across a unit, and a Via1 landing in half a track pitch."""
+    landing = tech.rule("V1.a") / 2 + tech.rule("V1.c1")
+    return round(max(4 * (values["track_width_um"] + tech.rule("Mn.e")), 8 * landing), 2)
+
+
+def test_unit_just_under_four_tracks_fails(values):
+    unit = round(narrowest_unit(values) - 0.01, 2)
+    changed = dict(values, unit_width_um=unit, inverter_nmos_width_um=0.5, inverter_pmos_width_um=0.5)
+    with pytest.raises(steering_switch.LayoutError, match="four tracks of track_width_um .* unit_width_um"):
+        steering_switch.Plan(changed)
+
+
+def test_unit_at_four_tracks_plans(values):
+    unit = narrowest_unit(values)
+    changed = dict(values, unit_width_um=unit, inverter_nmos_width_um=0.5, inverter_pmos_width_um=0.5)
+    assert len(steering_switch.Plan(changed).tracks) == 4
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_inverter_wider_than_unit_fails(values, kind):
+    changed = dict(values, **{f"inverter_{kind}_width_um": round(values["unit_width_um"] + 0.01, 2)})
+    with pytest.raises(steering_switch.LayoutError, match="must not exceed unit_width_um") as caught:
+        steering_switch.Plan(changed)
+    assert f"inverter_{kind}_width_um" in str(caught.value)
+
+
 # ---------------------------------------------------------------- parameter file
 
 def edit(designs, folder, pattern, text):

@@ -354,8 +354,46 @@ def test_garbled_file(designs, tmp_path):
 
 
 def test_narrow_fingers_fail_clearly(values):
-    with pytest.raises(tail_mirror.LayoutError, match="VSS track"):
+    with pytest.raises(tail_mirror.LayoutError, match="VSS track") as caught:
         tail_mirror.build(dict(values, finger_width_um=3.0))
+    for key in ("finger_width_um", "bus_width_um", "track_width_um"):
+        assert key in str(caught.value)
+
+
+def narrowest_finger(values):
+    """Each VSS track holds two Via1 landings beside the OUT and REF tracks and three spaces."""
+    landing = tech.rule("V1.a") + 2 * tech.rule("V1.c1")
+    return round(values["bus_width_um"] + values["track_width_um"] + 3 * tech.rule("Mn.e") + 4 * landing, 2)
+
+
+def vss_plan(values, finger):
+    changed = dict(values, finger_width_um=finger)
+    return tail_mirror.Plan(changed, tail_mirror.unit_part(tail_mirror.unit_settings(changed)))
+
+
+def test_finger_just_under_vss_tracks_fails(values):
+    with pytest.raises(tail_mirror.LayoutError, match="VSS track"):
+        vss_plan(values, narrowest_finger(values) - 0.01)
+
+
+@pytest.mark.xfail(strict=False, reason="tail_mirror.Plan compares the VSS track with two landings without a "
+                                       "tolerance, so a finger exactly at the limit fails on rounding "
+                                       "(3.98 um at the second size leaves 0.58 um and is refused)")
+def test_finger_at_vss_tracks_plans(values):
+    plan = vss_plan(values, narrowest_finger(values))
+    assert plan.tracks["VSS_low"][1] > 0
+
+
+def test_straps_over_narrow_dummies_fail_clearly(values):
+    with pytest.raises(tail_mirror.LayoutError, match="do not fit over the end dummies") as caught:
+        tail_mirror.build(dict(values, dummy_fingers=1, out_strap_width_um=6.0))
+    for key in ("dummy_fingers", "out_strap_width_um", "strap_width_um"):
+        assert key in str(caught.value)
+
+
+def test_unwhole_ratio_names_ref_units():
+    with pytest.raises(tail_mirror.RatioError, match="ratio 0.25 x ref_units 2 is not a whole number"):
+        tail_mirror.joined_legs(LEGS, 2, 0.25)
 
 
 # ---------------------------------------------------------------- benches

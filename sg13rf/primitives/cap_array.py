@@ -170,7 +170,7 @@ def build(values):
     top_plate = plate_box(unit.cell, "TopMetal1.drawing")
     inset_x, inset_y = top_plate.x0 - mim.x0, top_plate.y0 - mim.y0
     if strap > top_plate.height + 1e-9:
-        raise LayoutError(f"a strap of {strap} um is wider than the top plate of {top_plate.height:g} um")
+        raise LayoutError(f"strap_width_um {strap} is wider than the top plate of {top_plate.height:g} um")
 
     # a grounded TopMetal1 line runs between every two rows and outside the
     # outer ones, so that every row sees the same neighbours

@@ -106,7 +106,7 @@ def order(count_a, count_b):
         raise LayoutError(f"each resistor needs a segment, not A {count_a} and B {count_b}")
     if count_a % 2 and count_b % 2:
         raise LayoutError(f"A has {count_a} and B {count_b} segments, both odd, so no row puts "
-                          "their centroids together; make one count even")
+                          "their centroids together; make one of ratio x segments_per_unit even")
     groups = math.gcd(count_a, count_b)
     unit_a, unit_b = count_a // groups, count_b // groups
     if unit_a % 2 and unit_b % 2:

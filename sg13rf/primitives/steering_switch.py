@@ -157,13 +157,13 @@ class Plan:
         self.nmos = Part("nmosHV", inverter_settings(values, "nmos"))
         self.pmos = Part("pmosHV", inverter_settings(values, "pmos"))
         if max(self.nmos.activ.height, self.pmos.activ.height) > unit:
-            raise LayoutError("the inverter devices must not be wider than the pass unit")
+            raise LayoutError("inverter_nmos_width_um and inverter_pmos_width_um must not exceed unit_width_um")
 
         # device zone, four tracks from the bottom
         pitch = unit / 4
         landing = tech.rule("V1.a") / 2 + tech.rule("V1.c1")
         if pitch < track + space or pitch / 2 < landing:
-            raise LayoutError(f"four tracks of {track} um do not fit on a unit of {unit} um")
+            raise LayoutError(f"four tracks of track_width_um {track} do not fit on unit_width_um {unit}")
         self.tracks = {}
         for index, net in enumerate(["output", "dump", "VBL", "VBH"]):
             center = tech.snap(pitch * (index + 0.5))

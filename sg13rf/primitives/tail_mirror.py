@@ -87,7 +87,7 @@ def joined_legs(legs, ref_units, ratio):
         raise RatioError(f"ratio must be positive, not {ratio}")
     target = ratio * ref_units
     if abs(target - round(target)) > 1e-9:
-        raise RatioError(f"ratio {ratio:g} x {ref_units} reference units is not a whole number of units")
+        raise RatioError(f"ratio {ratio:g} x ref_units {ref_units} is not a whole number of units")
     target = round(target)
     choices = []
     for count in range(1, len(legs) + 1):
@@ -256,7 +256,7 @@ class Plan:
         # device tracks
         vss = (finger - bus - track - 3 * space) / 2
         if vss < 2 * landing:
-            raise LayoutError(f"fingers of {finger:g} um leave {vss:.2f} um for each VSS track; "
+            raise LayoutError(f"finger_width_um {finger:g} leaves {vss:.2f} um for each VSS track; "
                               f"widen the fingers or narrow bus_width_um and track_width_um")
         vss = tech.snap(vss)
         self.tracks = {"VSS_low": (0.0, vss)}
@@ -366,7 +366,7 @@ def build(values):
     clearance = tech.rule("Mn.e")
     if out_strap.x1 + clearance > straps[0].x0 or ref_strap.x0 - clearance < straps[-1].x1:
         raise LayoutError("the OUT and REF straps do not fit over the end dummies; "
-                          "raise dummy_fingers or narrow the straps")
+                          "raise dummy_fingers or narrow out_strap_width_um and strap_width_um")
     for row in rows:
         oy = row["oy"]
         low, high = plan.tracks["OUT"]

@@ -20,14 +20,20 @@ The sizes, benches and limits of each primitive are in doc/primitives.rst, and t
 
 ## Commands
 
-The two commands are the following. Both install what they need on first use: a Python 3.11 virtual environment in .venv with the pinned packages of requirements.txt, and a Python 3.12 one in .venv-pex with the pinned klayout-pex of requirements-pex.txt.
+The commands are the following. They install what they need on first use: a Python 3.11 virtual environment in .venv with the pinned packages of requirements.txt, and a Python 3.12 one in .venv-pex with the pinned klayout-pex of requirements-pex.txt.
 
 | command | does |
 |---------|------|
-| `make` | builds every layout and netlist into build/, extracts them and signs off the primitives |
-| `make test` | builds and extracts every cell, runs pytest and the ring check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
+| `make` | checks the tools, then builds every layout and netlist into build/, extracts them and signs off the primitives |
+| `make CELLS="diffpair tail_mirror"` | the same for the cells named only |
+| `make pictures` | builds the cells and writes a PNG of each, in the kit's layer colours, to build/pictures/CELL.png |
+| `make test` | builds and extracts every cell once, runs pytest and the ring check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
 
-`make pex` writes the own extraction of every built cell, two cells at a time (`JOBS=N` sets the count). `make check-rings` checks that every npn13G2 device of every built cell lies inside a closed substrate ring. CI runs .ci/run, which checks the tools and calls `make test`.
+A cell is regenerated at a new size by editing its file in designs/ and running `make CELLS=cell`. The rules that tie the keys of each file together are given in the cell's section of doc/primitives.rst. A cell whose build fails leaves no layout, netlist or own extraction in build/, the other cells named are still built, and the build exits non-zero naming each failed cell and the reason. Two builds of the same files give byte-identical GDS.
+
+`make CELLS=...` signs off only the cells named. Each cell's benches, rows and faults are in signoff/primitives/CELL.toml, and signoff/primitives.toml includes every one of them unless its variable is set to none, which is what `make` passes to signoff (`-D cell=none`) for the cells left out. `make test` and CI always run the whole configuration. signoff refuses a configuration with no [[spec]] row, so a run of guard_ring alone leaves out the spec check with `--only` and ends SIGNOFF PARTIAL, which is not a sign-off.
+
+`make tools` checks that the tools below are on PATH and that PDK_ROOT holds ihp-sg13g2 (.ci/tools), and both `make` and CI call it. `make pex` writes the own extraction of every built cell, two cells at a time (`JOBS=N` sets the count). `make check-rings` checks that every npn13G2 device of every built cell lies inside a closed substrate ring. CI runs .ci/run, which checks the tools and calls `make test`.
 
 ## Tools
 
@@ -41,5 +47,6 @@ The following tools must be on PATH, with PDK_ROOT naming the folder that holds 
 | ngspice | benches |
 | magic, netgen | extraction and LVS, run by signoff |
 | signoff | sign-off of DRC, LVS, extraction and the specification rows |
+| make | the build |
 
 `signoff` is the sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
