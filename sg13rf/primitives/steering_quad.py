@@ -167,6 +167,7 @@ def build(values):
         units = [column for column, cell in enumerate(grid[row]) if cell[0] == "O" and cell[1] is not None]
         longer = max(sum(1 for c in units if c < strap_column), sum(1 for c in units if c > strap_column))
         out_width = max(out_width, size_width(longer * unit, "Metal3"))
+    out_width = joint_height(design_currents(values)["OUT1"] / 2, "Via3", slot, out_width)
     supply_units = max(sum(1 for cell in cells if cell[0] == "D") for cells in per_row.values())
     vdd_width = joint_height(supply_units * unit / 2, "Via3", slot, size_width(supply_units * unit / 2, "Metal3"))
 
