@@ -21,7 +21,7 @@ export PYTHONPATH := $(CURDIR)
 # step name, command: runs it and prints its time
 timed = start=$$SECONDS; $(2); status=$$?; echo "==== $(1) took $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all cells pex $(CELLS:%=pex-%) signoff test pytest clean check-rings
+.PHONY: all cells pex $(CELLS:%=pex-%) signoff test pytest clean check-rings check-current
 
 all: cells signoff
 
@@ -58,6 +58,10 @@ $(CELLS:%=pex-%): pex-%: $(PEX_VENV)/stamp
 check-rings: cells
 	$(PYTHON) -m sg13rf.checks.rings $(CELLS:%=build/gds/%.gds)
 
+# numpy's BLAS would take every core for the small solves of the check
+check-current: cells
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m sg13rf.checks.current --jobs $(JOBS) $(CELLS)
+
 # ---------------------------------------------------------------- sign-off
 
 signoff: pex
@@ -73,6 +77,7 @@ test: $(VENV)/stamp $(PEX_VENV)/stamp
 	@$(call timed,pex,$(MAKE) --no-print-directory pex)
 	@$(call timed,pytest,$(MAKE) --no-print-directory pytest)
 	@$(call timed,check-rings,$(MAKE) --no-print-directory check-rings)
+	@$(call timed,check-current,$(MAKE) --no-print-directory check-current)
 	@failed=0; \
 	for config in primitives vga; do \
 	    ( $(call timed,signoff $$config,signoff run signoff/$$config.toml) ) || failed=1; \

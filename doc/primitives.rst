@@ -545,6 +545,196 @@ and 0.010 fF). ratio_err_pct of the resistor pair is the A to B wiring
 difference, 0.009 ohm in Magic's netlist (1.105 ohm against 1.096 ohm equal)
 and none in the own one.
 
+1.3 Current density
+~~~~~~~~~~~~~~~~~~~
+
+Every DC path of a cell is held to the maximum current densities of the
+*SG13G2 Process Specification*, section 2.15 (11 years at 105 C), which are
+given in the following table. The specification gives the Metal1 figure for
+lines wider than 0.36 um and the Metal2 to Metal5 figure for lines wider than
+0.3 um. The library applies every per-width figure at every width, which is
+the conservative reading for narrower lines. The limits are kept in
+sg13rf/density.py, which the generators and the check share.
+
+=================  ================
+layer              limit
+=================  ================
+Metal1             1 mA/um
+Metal2 to Metal5   2 mA/um
+TopMetal1          15 mA/um
+TopMetal2          16 mA/um
+Cont               0.3 mA per cut
+Via1 to Via4       0.4 mA per cut
+TopVia1            1.4 mA per cut
+TopVia2            10 mA per cut
+=================  ================
+
+Every generator gives the design current of each pin net through
+``design_currents(values)``, computed from keys of its parameter file. The
+figure is the DC current in mA that enters or leaves the cell at the pin,
+summed over its devices, and a net that carries no DC current is absent.
+The design currents of the cells are given in the following table.
+
+===============  =========================  ================  ===================================================
+cell             net                        current           from
+===============  =========================  ================  ===================================================
+guard_ring       none
+cap_array        none
+resistor_pair    A1, A2, B1, B2             3.0 mA            current_ma, each resistor from its first pin to its second
+tail_mirror      REF                        0.2 mA            reference_current_ma
+tail_mirror      OUT                        6.0 mA            ratio x reference_current_ma
+tail_mirror      VSS                        6.2 mA            REF and OUT together
+steering_switch  BO_base, BD_base           7.04 uA           weight x 2 units x unit_base_current_ua
+steering_switch  BO_f0 to BD_f3             7.04 to 56.3 uA   2 pass devices x weight x 2 units x unit_base_current_ua
+steering_switch  VBH, VBL                   112.6 uA          the sum over the pass devices on the level
+===============  =========================  ================  ===================================================
+
+The base current of one unit device of the steering array is
+unit_base_current_ua = 1.76 uA (3 mA / 17 at a beta of 100), and a line of
+weight w drives w unit devices on each side of the array. Every pass device
+is given the full load of its line, as if it were on, although only one of
+the two on a line of a steered finger conducts, and a net carries the sum
+over its pass devices. The inverters are static CMOS, so VDD and VSS carry
+no DC current. diffpair and steering_quad give no design currents yet.
+
+``python -m sg13rf.checks.current CELL ...`` checks the design currents of
+built cells against the limits, and ``make check-current`` runs it on every
+cell, two at a time (``--jobs``). It reads designs/CELL.toml through the
+generator's schema and build/gds/CELL.gds (``--designs`` and ``--build``
+name other folders) and writes its files to build/current/CELL. It takes
+its steps in the following order.
+
+1. The nets, the devices and the place where each terminal meets its net are
+   found as in the own extraction (section 1.1, steps 1 to 3), with the
+   kit's deck run on a labelled copy of the layout. A cell whose design
+   currents are all zero is only read.
+2. The design current of a pin net divides over the terminals on that net
+   by device size: Nx for the npn13G2 collector, base and emitter, W for the
+   MOS source and drain, and w / l for the rppd heads. A device whose current
+   terminals lie on one net carries nothing, and so does an npn13G2 whose
+   base is on its emitter's net and a MOS whose gate is on its body's net.
+   The deck names source and drain by geometry, so the body's net stands
+   for the source's. A device passes the current of one end on at the
+   other. On a net without a pin that current divides over the net's other
+   terminals, and a pin net that receives it must have a design current.
+   A design current on a net that is no pin, or on a net without a terminal
+   that carries current, stops the check.
+3. Every metal polygon of a net is cut into a rectilinear mesh at its
+   corners and at the edges of every pin, via array and terminal place, with
+   no cell longer than 2 um. Each cell is a node, joined to its neighbours
+   by the sheet resistance of the interconnect file (section 1.1), and
+   every cut joins the cells under its centre on its two metals with its own
+   resistance. A terminal's current leaves the Metal1 over its contacts,
+   spread by area (for a MOS, over the span of its contacts on the
+   diffusion). A pin net's current enters at its pin shapes, which are one
+   node. The network is solved with scipy's sparse solver. A part of the
+   wiring that takes current and that no pin reaches stops the check.
+4. On every mesh line across the flow, each run of neighbouring cell faces
+   that carry current in one direction is one width, and its density is
+   their current over their length. A straight wire thus gives its current
+   over its width whatever its mesh, and a sliver along a wire adds to the
+   wire's width instead of forming a narrow path of its own. Cuts of one
+   layer closer than 0.5 um form one array, as in the own extraction, and
+   its figure is its current over its number of cuts. The contacts of a MOS
+   source or drain share its current equally, and terminals on one
+   diffusion share its contacts. The npn13G2 and rppd PCells draw bar
+   contacts, which belong to the device and are not counted.
+5. A figure over its limit fails the cell, with a margin of 1e-6 of the
+   limit for rounding. For every cell the check prints the current of each
+   net and its worst density as a fraction of its limit, with the layer and
+   place, then a line for every net and layer over a limit (see below), and
+   a last line with the worst fraction of the cell. A missing or garbled
+   layout or parameter file, a generator without design_currents and any
+   step that cannot finish fail the cell. The command returns non-zero when
+   any cell fails.
+
+A failure is printed as in the following line, with the count of further
+places of the net on the layer that are over the limit.
+
+::
+
+    current: diffpair net E2 Metal3 at (11.00, 0.36): 1.53 mA in 0.50 um is 3.05 mA/um, limit 2.00 mA/um
+
+The array figure is a mean, so in a long row of cuts the cuts nearest the
+feed carry more than it. A run that crosses a plate much wider than the
+spread of its current averages over the whole plate. In the primitives the
+worst figures lie on tracks, straps and device columns, not at such places.
+
+The generators hold every DC wire and cut array to its current when they
+build, and stop with the parameter keys to change when a fixed parameter
+cannot carry it. A part in series with a pin is held to its whole current,
+and the tail mirror's VSS straps, which share the source current, to an
+even share. The drawn network is then left to the check. The parts that
+each generator holds are given in the following table.
+
+===============  ==================================================  ===========================  =============================================
+cell             part                                                current                      keys named
+===============  ==================================================  ===========================  =============================================
+resistor_pair    head pads (Metal1), risers (Metal2), their Via1     the segment's share          segment_width_um, pad_length_um,
+                 and Via2 arrays                                                                  track_width_um
+resistor_pair    tracks (Metal3 and Metal4) and their Via3 array     current_ma                   track_width_um
+tail_mirror      device columns (Metal1), their contacts and Via1    two fingers                  reference_current_ma, ref_units,
+                 landings                                                                         unit_fingers, bus_width_um, track_width_um
+tail_mirror      OUT and REF tracks (Metal2), their Via2 arrays      the units of the row         bus_width_um, track_width_um,
+                                                                                                  out_strap_width_um, strap_width_um
+tail_mirror      VSS track between two straps (Metal2)               one unit                     finger_width_um, bus_width_um, track_width_um
+tail_mirror      OUT and REF straps (Metal3)                         OUT, REF                     out_strap_width_um, strap_width_um
+tail_mirror      VSS straps (Metal3) and their Via3 arrays           an even share of VSS         strap_width_um, finger_width_um
+tail_mirror      VSS bar of the pin (Metal4)                         half of VSS                  finger_width_um
+steering_switch  pass device columns, their contacts and Via1        a finger's share             unit_base_current_ua
+steering_switch  line and level tracks (Metal2), their Via2 arrays   the line, the row's level    track_width_um, strap_width_um
+steering_switch  VBH and VBL straps (Metal3)                         VBH, VBL                     strap_width_um
+===============  ==================================================  ===========================  =============================================
+
+The worst density of each net, as a fraction of its limit, is given in the
+following table, from ``make check-current`` of 2026-12-20 (all seven cells
+in 24 s with two jobs, 7 s to 14 s for a cell with current, most of it the
+kit's deck). No cell is over a limit, and no layout was changed for it:
+the five cells build the same shapes as before the generators held their
+currents. The tail mirror's OUT strap (out_strap_width_um = 3.0) carries the
+6 mA tail at exactly the 2 mA/um limit.
+
+===============  ========  ========  =========  ====================
+cell             net       current   worst      layer
+===============  ========  ========  =========  ====================
+guard_ring       none                0.000
+cap_array        none                0.000
+resistor_pair    A1        3.0 mA    0.250      Metal4 (track)
+resistor_pair    A2        3.0 mA    0.250      Metal4 (track)
+resistor_pair    B1        3.0 mA    0.245      Metal4 (track)
+resistor_pair    B2        3.0 mA    0.245      Metal4 (track)
+tail_mirror      OUT       6.0 mA    1.000      Metal3 (OUT strap)
+tail_mirror      REF       0.2 mA    0.364      Metal1 (drain column)
+tail_mirror      VSS       6.2 mA    0.193      Metal3 (VSS strap)
+steering_switch  BO_base   7.04 uA   0.037      Metal1
+steering_switch  BD_base   7.04 uA   0.026      Metal1
+steering_switch  BO_f0     7.04 uA   0.019      Metal1
+steering_switch  BD_f0     7.04 uA   0.013      Metal1
+steering_switch  BO_f1     14.1 uA   0.037      Metal1
+steering_switch  BD_f1     14.1 uA   0.026      Metal1
+steering_switch  BO_f2     28.2 uA   0.037      Metal1
+steering_switch  BD_f2     28.2 uA   0.035      Metal2
+steering_switch  BO_f3     56.3 uA   0.062      Metal2
+steering_switch  BD_f3     56.3 uA   0.070      Metal2
+steering_switch  VBH       112.6 uA  0.070      Metal2
+steering_switch  VBL       112.6 uA  0.070      Metal2
+===============  ========  ========  =========  ====================
+
+The worst fraction of each cell is therefore 0 for guard_ring and
+cap_array, 0.250 for resistor_pair, 1.000 for tail_mirror and 0.070 for
+steering_switch. diffpair and steering_quad fail the check, because their
+generators give no design currents.
+
+tests/test_current.py runs the check on a layout of rppd devices written by
+tests/cases/current/make_cases.py, with the deck run once for all of its
+nets. It holds a straight wire on each of Metal1 to TopMetal2 at 0.995 and
+1.005 of its limit, a 2 x 2 Via2 array at exactly its limit and the same
+array one cut short, two Metal3 nets of unequal current in both orders, a
+net without a pin fed through a resistor, and a missing or garbled layout
+and parameter file. The hand check is a 1 um Metal2 wire fed with 2 mA at
+its middle pin and drawn equally at both ends, whose worst density must
+come out 1.00 mA/um within 1 %, half of what the whole 2 mA would give.
+
 2 Guard ring (guard_ring)
 -------------------------
 

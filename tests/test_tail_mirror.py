@@ -217,7 +217,10 @@ def via_centers(cell):
 
 @pytest.mark.parametrize("ratio", [1, 30, 31])
 def test_layout_wires_each_unit_by_role(values, ratio):
-    built = tail_mirror.build(dict(values, ratio=ratio))
+    # the reference is lowered so the tail stays within the OUT strap's current
+    tail = values["ratio"] * values["reference_current_ma"]
+    reference = min(values["reference_current_ma"], tail / ratio)
+    built = tail_mirror.build(dict(values, ratio=ratio, reference_current_ma=reference))
     plan = built.info["plan"]
     unit = tail_mirror.unit_part(tail_mirror.unit_settings(values))
     drains = [column.center[0] - unit.activ.x0 for column in unit.columns[1::2]]

@@ -135,27 +135,13 @@ def locate(cell, device, terminal, deck_net, nets, joins):
     return nets[named[0]]
 
 
-# ---------------------------------------------------------------- extraction
+def claim_terminals(cell, found, nets, joins):
+    """Devices other than taps, and where each terminal meets its own net.
 
-def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KPEX):
-    """Devices, wire resistors and capacitors of a cell, with the schematic's ports."""
-    stack = stack or stacks.load()
-    work_dir = Path(work_dir)
-    work_dir.mkdir(parents=True, exist_ok=True)
-    ports = schematic_ports(schematic, cell)
-    layout, top = connect.read_layout(gds_path, cell)
-    drawn = connect.nets(layout, top)
-    for port in ports:
-        if port not in drawn or not drawn[port].labelled:
-            raise PexError(f"{cell}: port {port} is no labelled net of the layout")
-
-    annotated = connect.annotate(layout, top, drawn, work_dir / f"{cell}.gds")
-    layout, top = connect.read_layout(annotated, cell)
-    nets = connect.nets(layout, top)
-    report = lvs.run_deck(annotated, cell, schematic, work_dir / "lvs")
-    found = lvs.read_devices(report, cell)
-    joins = Joins(found)
-
+    Returns the devices, the claims of each net as (device index, terminal,
+    conductor, place), and the bulk terminals as (device index, terminal,
+    net name).
+    """
     claims = defaultdict(list)
     bulk = []
     devices = [device for device in found if device.kind not in TAPS]
@@ -183,7 +169,29 @@ def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KP
                 raise PexError(f"{cell}: terminal {terminal} of {device.kind} {device.name} meets no {layer} "
                                f"of net {own.name}")
             claims[own.name].append((index, terminal, layer, place))
+    return devices, claims, bulk
 
+
+def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KPEX):
+    """Devices, wire resistors and capacitors of a cell, with the schematic's ports."""
+    stack = stack or stacks.load()
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    ports = schematic_ports(schematic, cell)
+    layout, top = connect.read_layout(gds_path, cell)
+    drawn = connect.nets(layout, top)
+    for port in ports:
+        if port not in drawn or not drawn[port].labelled:
+            raise PexError(f"{cell}: port {port} is no labelled net of the layout")
+
+    annotated = connect.annotate(layout, top, drawn, work_dir / f"{cell}.gds")
+    layout, top = connect.read_layout(annotated, cell)
+    nets = connect.nets(layout, top)
+    report = lvs.run_deck(annotated, cell, schematic, work_dir / "lvs")
+    found = lvs.read_devices(report, cell)
+    joins = Joins(found)
+
+    devices, claims, bulk = claim_terminals(cell, found, nets, joins)
     tied = set(claims) | {net_name for _, _, net_name in bulk}
     for name, net in drawn.items():
         if not net.labelled and name not in tied:

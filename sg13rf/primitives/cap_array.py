@@ -113,6 +113,11 @@ def netlist(values):
     return subckt
 
 
+def design_currents(values):
+    """Capacitors, shields and ring carry no DC current."""
+    return {}
+
+
 def device_settings(values):
     return {"w": um(values["unit_width_um"]), "l": um(values["unit_length_um"])}
 

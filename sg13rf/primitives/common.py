@@ -104,4 +104,9 @@ def overlap(first, second):
 
 
 def cuts(cell, cut, box):
-    draw.cut_array(cell, cut, box.grow(-draw.enclosure(cut)))
+    return draw.cut_array(cell, cut, box.grow(-draw.enclosure(cut)))
+
+
+def count_cuts(cut, box):
+    """Cuts that cuts() and draw.via_stack() place in box, drawn into a scratch cell."""
+    return draw.cut_array(gdstk.Cell("count"), cut, box.grow(-draw.enclosure(cut)))

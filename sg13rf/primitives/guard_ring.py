@@ -16,6 +16,11 @@ SCHEMA = {
 }
 
 
+def design_currents(values):
+    """The ring carries no DC current."""
+    return {}
+
+
 def draw_ring(cell, region, width):
     """Ring of Activ, pSD, contacts and Metal1 just outside region; returns its outer box."""
     outer = draw.Box(tech.snap(region.x0 - width), tech.snap(region.y0 - width),

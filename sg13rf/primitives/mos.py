@@ -17,6 +17,9 @@ class Part:
         self.gates = sorted(boxes(self.cell, "GatPoly.drawing"), key=lambda box: box.x0)
         self.implant = boxes(self.cell, "pSD.drawing")
         self.buried = boxes(self.cell, "nBuLay.drawing")
+        contacts = boxes(self.cell, "Cont.drawing")
+        self.column_contacts = [sum(1 for cut in contacts if column.x0 <= cut.center[0] <= column.x1
+                                    and column.y0 <= cut.center[1] <= column.y1) for column in self.columns]
 
 
 class Placed:

@@ -9,9 +9,10 @@ from functools import lru_cache
 import gdstk
 
 from .. import draw, params, tech
+from ..density import check_cuts, check_width
 from ..netlist import Subckt
 from ..params import on_step, rule_between
-from .common import Built, boxes, load_device, region_box, um
+from .common import Built, boxes, count_cuts, load_device, region_box, um
 from .guard_ring import draw_ring
 
 PORTS = ["A1", "A2", "B1", "B2", "VSS"]
@@ -158,6 +159,17 @@ def netlist(values, row):
     return subckt
 
 
+def design_currents(values):
+    """Each resistor carries current_ma from its first pin to its second."""
+    return {pin: values["current_ma"] for pin in ("A1", "A2", "B1", "B2")}
+
+
+def segment_current(values, role):
+    """Current of one segment of resistor A or B, in mA."""
+    count = dict(zip("AB", segment_counts(values)))[role]
+    return values["current_ma"] / (count if values["join"] == "parallel" else 1)
+
+
 def check_current(values):
     count_a, count_b = segment_counts(values)
     width = values["segment_width_um"]
@@ -252,10 +264,15 @@ def build(values):
             continue
         low = draw.rect(cell, "Metal1", draw.Box(bottom.x0, bottom.y0 - pad, bottom.x1, bottom.y1))
         high = draw.rect(cell, "Metal1", draw.Box(top.x0, top.y0, top.x1, top.y1 + pad))
-        draw.cut_array(cell, "Via1", draw.Box(low.x0, low.y0, low.x1, bottom.y0).grow(-draw.enclosure("Via1")))
-        draw.cut_array(cell, "Via1", draw.Box(high.x0, top.y1, high.x1, high.y1).grow(-draw.enclosure("Via1")))
+        share = segment_current(values, role)
+        what = f"a segment of {role} (current_ma {values['current_ma']:g}, join {values['join']})"
+        check_width("Metal1", share, low.width, "segment_width_um", what)
+        for box in (draw.Box(low.x0, low.y0, low.x1, bottom.y0), draw.Box(high.x0, top.y1, high.x1, high.y1)):
+            count = draw.cut_array(cell, "Via1", box.grow(-draw.enclosure("Via1")))
+            check_cuts("Via1", share, count, "segment_width_um and pad_length_um", what)
         for side, net, head in (("bottom", ends[column][0], low), ("top", ends[column][1], high)):
-            entry = sides[side].setdefault(net, {"net": net, "x0": head.x0, "x1": head.x1, "heads": []})
+            entry = sides[side].setdefault(net, {"net": net, "x0": head.x0, "x1": head.x1, "heads": [],
+                                                 "role": role})
             entry["x0"], entry["x1"] = min(entry["x0"], head.x0), max(entry["x1"], head.x1)
             entry["heads"].append(head)
 
@@ -278,11 +295,19 @@ def build(values):
             else:
                 band = (pad_top + step, pad_top + step + track)
             box = draw.via_stack(cell, draw.Box(entry["x0"], band[0], entry["x1"], band[1]), "Metal3", "Metal4")
+            # the whole resistor current runs along a track to its pin or next segment
+            what = f"the track of {entry['net']} (current_ma {values['current_ma']:g})"
+            check_width("Metal4", values["current_ma"], box.height, "track_width_um", what)
+            check_cuts("Via3", values["current_ma"], count_cuts("Via3", box), "track_width_um", what)
+            share = segment_current(values, entry["role"])
             for head in entry["heads"]:
                 riser = draw.rect(cell, "Metal2", draw.Box(head.x0, min(head.y0, box.y0),
                                                            head.x1, max(head.y1, box.y1)))
-                draw.cut_array(cell, "Via2", draw.Box(riser.x0, box.y0, riser.x1, box.y1)
-                               .grow(-draw.enclosure("Via2")))
+                what = f"a riser of {entry['role']} (current_ma {values['current_ma']:g}, join {values['join']})"
+                check_width("Metal2", share, riser.width, "segment_width_um", what)
+                count = draw.cut_array(cell, "Via2", draw.Box(riser.x0, box.y0, riser.x1, box.y1)
+                                       .grow(-draw.enclosure("Via2")))
+                check_cuts("Via2", share, count, "segment_width_um and track_width_um", what)
             tracks.append({"net": entry["net"], "side": side, "level": entry["level"], "box": box,
                            "columns": len(entry["heads"])})
 

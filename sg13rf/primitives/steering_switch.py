@@ -2,12 +2,15 @@
 # steering_switch.py  base-line level switches with select inverters
 # ----------------------------------------------------------------------
 
+from collections import defaultdict
+
 import gdstk
 
 from .. import devices, draw, params, tech
+from ..density import check_cuts, check_width
 from ..netlist import Subckt
 from ..params import on_step, rule_between
-from .common import Built, cuts, overlap, span, um, union
+from .common import Built, count_cuts, cuts, overlap, span, um, union
 from .mos import Part, Placed
 
 PASS = "sg13_hv_pmos"
@@ -48,7 +51,12 @@ SCHEMA = {
     "inverter_pmos_length_um": (float, rule_between("Gat.a4", MAX_LENGTH)),
     "track_width_um":          (float, params.between(0.3, 1.0)),
     "strap_width_um":          (float, params.between(0.5, 2.0)),
+    "unit_base_current_ua":    (float, params.between(0.001, 1000.0)),
 }
+
+# A finger of weight w drives w unit devices on each side of the steering
+# array from each of its two lines.
+UNITS_PER_WEIGHT = 2
 
 
 # ---------------------------------------------------------------- circuit
@@ -105,6 +113,21 @@ def netlist(values):
                    w=um(values["inverter_pmos_width_um"]), l=um(values["inverter_pmos_length_um"]),
                    ng=1, m=1)
     return subckt
+
+
+def design_currents(values):
+    """Base currents, as if every pass device carried the full load of its line at once.
+
+    A line's load is its finger's units times the base current of one unit.
+    The inverters are static and carry none.
+    """
+    currents = defaultdict(float)
+    for finger in fingers(values):
+        load = finger["weight"] * UNITS_PER_WEIGHT * values["unit_base_current_ua"] * 1e-3
+        for line, level, _ in switches(finger):
+            currents[finger[line]] += load
+            currents[level] += load
+    return dict(currents)
 
 
 # ---------------------------------------------------------------- kit devices
@@ -212,6 +235,39 @@ class Plan:
                                              tech.rule("M1.e") + 2 * max(0.0, landing - inset)))
 
 
+# ---------------------------------------------------------------- current density
+
+def check_currents(values):
+    """Every DC wire and cut array of the pass devices against the design currents.
+
+    A pass device has a finger per unit device, so its columns carry the
+    same current whatever the unit width.
+    """
+    currents = design_currents(values)
+    track, strap = values["track_width_um"], values["strap_width_um"]
+    what = f"unit_base_current_ua {values['unit_base_current_ua']:g}"
+    joint = count_cuts("Via2", draw.Box(0, 0, strap, track))
+    for finger in fingers(values):
+        load = finger["weight"] * UNITS_PER_WEIGHT * values["unit_base_current_ua"] * 1e-3
+        part = Part("pmosHV", pass_settings(values, finger["weight"]))
+        column_ma = 2 * load / finger["weight"]
+        where = f"a pass column of {finger['name']} ({what})"
+        for column, contacts in zip(part.columns, part.column_contacts):
+            check_width("Metal1", column_ma, column.width, "unit_base_current_ua", where)
+            check_cuts("Cont", column_ma, contacts, "unit_base_current_ua", where)
+        # via1_landing draws a single cut
+        check_cuts("Via1", column_ma, 1, "unit_base_current_ua", where)
+        for line in ("output", "dump"):
+            check_width("Metal2", currents[finger[line]], track, "track_width_um", f"the {finger[line]} track ({what})")
+        for level in ("VBH", "VBL"):
+            row_ma = sum(load for _, name, _ in switches(finger) if name == level)
+            check_width("Metal2", row_ma, track, "track_width_um", f"the {level} track of {finger['name']} ({what})")
+            check_cuts("Via2", row_ma, joint, "track_width_um and strap_width_um",
+                       f"the {level} strap over the row of {finger['name']} ({what})")
+    for level in ("VBH", "VBL"):
+        check_width("Metal3", currents[level], strap, "strap_width_um", f"the {level} strap ({what})")
+
+
 # ---------------------------------------------------------------- layout
 
 def build(values):
@@ -222,6 +278,7 @@ def build(values):
                    ("nmosHV", inverter_settings(values, "nmos")), ("pmosHV", inverter_settings(values, "pmos"))]
                   + [("pmosHV", pass_settings(values, finger["weight"])) for finger in table])
     plan = Plan(values)
+    check_currents(values)
     cell = gdstk.Cell(name)
     placed, pins, rows = [], [], []
 

@@ -7,9 +7,10 @@ import itertools
 import gdstk
 
 from .. import devices, draw, params, tech
+from ..density import check_cuts, check_width
 from ..netlist import Subckt
 from ..params import on_step
-from .common import Built, cuts, overlap, span, um
+from .common import Built, count_cuts, cuts, overlap, span, um
 from .guard_ring import draw_ring
 from .mos import Part, Placed
 
@@ -70,6 +71,7 @@ SCHEMA = {
     "track_width_um":     (float, params.between(0.3, 2.0)),
     "strap_width_um":     (float, params.between(0.5, 3.0)),
     "out_strap_width_um": (float, params.between(0.5, 6.0)),
+    "reference_current_ma": (float, params.between(0.001, 10.0)),
 }
 
 
@@ -113,6 +115,13 @@ def roles(values):
     for index in range(len(values["legs"])):
         table[f"leg{index}"] = "joined" if index in joined else "tied"
     return table
+
+
+def design_currents(values):
+    """Reference into REF, ratio times it into OUT, both out at VSS."""
+    reference = values["reference_current_ma"]
+    output = values["ratio"] * reference
+    return {"REF": reference, "OUT": output, "VSS": reference + output}
 
 
 # ---------------------------------------------------------------- arrangement
@@ -270,6 +279,59 @@ class Plan:
                                              tech.rule("M1.e") + 2 * max(0.0, landing / 2 - inset)))
 
 
+# ---------------------------------------------------------------- current density
+
+def check_currents(values, unit, plan, grid, table):
+    """Every DC wire and cut array against the design currents.
+
+    Series parts are held to their whole current. The VSS straps and their
+    cuts, which share the source current, are held to an even share.
+    """
+    currents = design_currents(values)
+    unit_ma = currents["REF"] / values["ref_units"]
+    finger_ma = unit_ma / values["unit_fingers"]
+    what = (f"reference_current_ma {values['reference_current_ma']:g}, ratio {values['ratio']:g}, "
+            f"ref_units {values['ref_units']}")
+    fingers = "reference_current_ma, ref_units and unit_fingers"
+
+    # device columns: an inner column serves two fingers
+    for column, contacts in zip(unit.columns, unit.column_contacts):
+        check_width("Metal1", 2 * finger_ma, column.width, fingers, f"a source or drain column ({what})")
+        check_cuts("Cont", 2 * finger_ma, contacts, fingers, f"the contacts of a column ({what})")
+    landing = tech.rule("V1.a") + 2 * tech.rule("V1.c1")
+    for net, keys in (("OUT", "bus_width_um"), ("REF", "track_width_um"),
+                      ("VSS_low", "finger_width_um, bus_width_um and track_width_um")):
+        low, high = plan.tracks[net]
+        count = count_cuts("Via1", draw.Box(0, 0, landing, high - low))
+        check_cuts("Via1", 2 * finger_ma, count, keys, f"a column landing on the {net} track ({what})")
+
+    # row tracks and their cuts to the straps
+    out_strap, strap = values["out_strap_width_um"], values["strap_width_um"]
+    for labels in grid:
+        for net, role, keys, width, joint in (
+                ("OUT", "joined", "bus_width_um", values["bus_width_um"], out_strap),
+                ("REF", "ref", "track_width_um", values["track_width_um"], strap)):
+            row_ma = sum(1 for label in labels if table[label] == role) * unit_ma
+            check_width("Metal2", row_ma, width, keys, f"the {net} track of a row ({what})")
+            count = count_cuts("Via2", draw.Box(0, 0, joint, width))
+            check_cuts("Via2", row_ma, count, f"{keys} and {'out_' if net == 'OUT' else ''}strap_width_um",
+                       f"the {net} strap over a row ({what})")
+    low, high = plan.tracks["VSS_low"]
+    check_width("Metal2", unit_ma, high - low, "finger_width_um, bus_width_um and track_width_um",
+                f"a VSS track between two straps ({what})")
+
+    # straps, and the Metal4 bar that takes VSS to its pin from both sides
+    check_width("Metal3", currents["OUT"], out_strap, "out_strap_width_um", f"the OUT strap ({what})")
+    check_width("Metal3", currents["REF"], strap, "strap_width_um", f"the REF strap ({what})")
+    straps = len(grid[0]) + 1
+    share = currents["VSS"] / straps
+    check_width("Metal3", share, strap, "strap_width_um", f"a VSS strap at an even share ({what})")
+    check_cuts("Via3", share / len(grid), count_cuts("Via3", draw.Box(0, 0, strap, plan.finger)),
+               "strap_width_um and finger_width_um", f"a VSS strap over a row at an even share ({what})")
+    check_width("Metal4", currents["VSS"] / 2, plan.finger, "finger_width_um",
+                f"the VSS bar of the pin, fed from both sides ({what})")
+
+
 # ---------------------------------------------------------------- layout
 
 def unit_part(settings):
@@ -286,6 +348,7 @@ def build(values):
     devices.fetch([(PCELL, unit_settings(values)), (PCELL, dummy_settings(values))])
     unit, dummy = unit_part(unit_settings(values)), unit_part(dummy_settings(values))
     plan = Plan(values, unit)
+    check_currents(values, unit, plan, grid, table)
     cell = gdstk.Cell(name)
 
     # devices, one row at a time

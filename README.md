@@ -20,12 +20,13 @@ The sizes, benches and limits of each primitive are in doc/primitives.rst, and t
 
 ## Commands
 
-The two commands are the following. Both install what they need on first use: a Python 3.11 virtual environment in .venv with the pinned packages of requirements.txt, and a Python 3.12 one in .venv-pex with the pinned klayout-pex of requirements-pex.txt.
+The commands are the following. Each installs what it needs on first use: a Python 3.11 virtual environment in .venv with the pinned packages of requirements.txt, and a Python 3.12 one in .venv-pex with the pinned klayout-pex of requirements-pex.txt.
 
 | command | does |
 |---------|------|
 | `make` | builds every layout and netlist into build/, extracts them and signs off the primitives |
-| `make test` | builds and extracts every cell, runs pytest and the ring check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
+| `make test` | builds and extracts every cell, runs pytest, the ring check and the current-density check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
+| `make check-current` | builds every cell and checks the design current of each of its nets against the current-density limits of the *SG13G2 Process Specification*, section 2.15, two cells at a time (sg13rf/checks/current.py) |
 
 `make pex` writes the own extraction of every built cell, two cells at a time (`JOBS=N` sets the count). `make check-rings` checks that every npn13G2 device of every built cell lies inside a closed substrate ring. CI runs .ci/run, which checks the tools and calls `make test`.
 
