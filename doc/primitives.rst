@@ -621,7 +621,7 @@ its steps in the following order.
    that carries current, stops the check.
 3. Every metal polygon of a net is cut into a rectilinear mesh at its
    corners and at the edges of every pin, via array and terminal place, with
-   no cell longer than 2 um. Each cell is a node, joined to its neighbours
+   no cell longer than 1 um. Each cell is a node, joined to its neighbours
    by the sheet resistance of the interconnect file (section 1.1), and
    every cut joins the cells under its centre on its two metals with its own
    resistance. A terminal's current leaves the Metal1 over its contacts,
@@ -649,11 +649,13 @@ its steps in the following order.
    any cell fails.
 
 A failure is printed as in the following line, with the count of further
-places of the net on the layer that are over the limit.
+places of the net on the layer that are over the limit. The line is from a
+run of 2026-12-20 on the pair as drawn, with 3 mA given by hand to each of
+C1, C2, E1 and E2 and 0.03 mA to B1 and B2.
 
 ::
 
-    current: diffpair net E2 Metal3 at (11.00, 0.36): 1.53 mA in 0.50 um is 3.05 mA/um, limit 2.00 mA/um
+    current: diffpair net E2 Metal3 at (13.70, 0.36): 1.53 mA in 0.50 um is 3.05 mA/um, limit 2.00 mA/um (and 1 more on Metal3)
 
 The array figure is a mean, so in a long row of cuts the cuts nearest the
 feed carry more than it. A run that crosses a plate much wider than the
@@ -688,7 +690,7 @@ steering_switch  VBH and VBL straps (Metal3)                         VBH, VBL   
 
 The worst density of each net, as a fraction of its limit, is given in the
 following table, from ``make check-current`` of 2026-12-20 (all seven cells
-in 24 s with two jobs, 7 s to 14 s for a cell with current, most of it the
+in 13 s with two jobs, 5 s to 7 s for a cell with current, most of it the
 kit's deck). No cell is over a limit, and no layout was changed for it:
 the five cells build the same shapes as before the generators held their
 currents. The tail mirror's OUT strap (out_strap_width_um = 3.0) carries the
@@ -699,13 +701,13 @@ cell             net       current   worst      layer
 ===============  ========  ========  =========  ====================
 guard_ring       none                0.000
 cap_array        none                0.000
-resistor_pair    A1        3.0 mA    0.250      Metal4 (track)
-resistor_pair    A2        3.0 mA    0.250      Metal4 (track)
-resistor_pair    B1        3.0 mA    0.245      Metal4 (track)
-resistor_pair    B2        3.0 mA    0.245      Metal4 (track)
+resistor_pair    A1        3.0 mA    0.253      Metal4 (track)
+resistor_pair    A2        3.0 mA    0.253      Metal4 (track)
+resistor_pair    B1        3.0 mA    0.248      Metal4 (track)
+resistor_pair    B2        3.0 mA    0.248      Metal4 (track)
 tail_mirror      OUT       6.0 mA    1.000      Metal3 (OUT strap)
 tail_mirror      REF       0.2 mA    0.364      Metal1 (drain column)
-tail_mirror      VSS       6.2 mA    0.193      Metal3 (VSS strap)
+tail_mirror      VSS       6.2 mA    0.195      Metal3 (VSS strap)
 steering_switch  BO_base   7.04 uA   0.037      Metal1
 steering_switch  BD_base   7.04 uA   0.026      Metal1
 steering_switch  BO_f0     7.04 uA   0.019      Metal1
@@ -721,9 +723,12 @@ steering_switch  VBL       112.6 uA  0.070      Metal2
 ===============  ========  ========  =========  ====================
 
 The worst fraction of each cell is therefore 0 for guard_ring and
-cap_array, 0.250 for resistor_pair, 1.000 for tail_mirror and 0.070 for
+cap_array, 0.253 for resistor_pair, 1.000 for tail_mirror and 0.070 for
 steering_switch. diffpair and steering_quad fail the check, because their
-generators give no design currents.
+generators give no design currents. The same cells solved with mesh cells
+of 0.5 um and of 2 um (``evaluate`` of sg13rf/checks/current.py, same date)
+moved the worst figures by at most 0.7 % and 1.3 %, both in
+resistor_pair.
 
 tests/test_current.py runs the check on a layout of rppd devices written by
 tests/cases/current/make_cases.py, with the deck run once for all of its

@@ -26,7 +26,7 @@ from ..pex.network import ARRAY_GAP_UM
 
 # Longest side of a mesh cell (um). Cells are cut further at every polygon
 # corner, pin, via array and terminal place.
-CELL_UM = 2.0
+CELL_UM = 1.0
 
 # A figure is over its limit beyond this share, which only absorbs rounding.
 TOLERANCE = 1e-6
