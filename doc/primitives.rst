@@ -661,6 +661,11 @@ The array figure is a mean, so in a long row of cuts the cuts nearest the
 feed carry more than it. A run that crosses a plate much wider than the
 spread of its current averages over the whole plate. In the primitives the
 worst figures lie on tracks, straps and device columns, not at such places.
+A net's current divides over every device on it, so where only some of
+them conduct at a time, as in the steering array, the wiring next to each
+device carries less than it does at a code, while the buses and pins carry
+the whole current. The design currents of the steering switch make up for
+this by giving every pass device the full load of its line.
 
 The generators hold every DC wire and cut array to its current when they
 build, and stop with the parameter keys to change when a fixed parameter
