@@ -35,7 +35,7 @@ SIGNOFF_SCOPE := $(foreach cell,$(filter-out $(CELLS),$(SIGNOFF_CELLS)),-D $(cel
 ROW_CELLS     := $(basename $(notdir $(shell grep -l '^\[\[spec\]\]' signoff/primitives/*.toml)))
 SIGNOFF_ONLY  := $(if $(filter $(CELLS),$(ROW_CELLS)),,--only lock,drc,lvs,pex,faults)
 
-.PHONY: all tools cells pex $(CELLS:%=pex-%) signoff pictures test pytest clean check-rings
+.PHONY: all tools cells pex $(CELLS:%=pex-%) signoff pictures test pytest clean check-rings check-current
 
 all: tools
 	@$(MAKE) --no-print-directory signoff
@@ -79,6 +79,10 @@ $(CELLS:%=pex-%): pex-%: $(PEX_VENV)/stamp
 check-rings: $(BUILD_STEP)
 	$(PYTHON) -m sg13rf.checks.rings $(CELLS:%=build/gds/%.gds)
 
+# numpy's BLAS would take every core for the small solves of the check
+check-current: $(BUILD_STEP)
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m sg13rf.checks.current --jobs $(JOBS) $(CELLS)
+
 # ---------------------------------------------------------------- sign-off
 
 signoff: pex
@@ -95,6 +99,7 @@ test: $(VENV)/stamp $(PEX_VENV)/stamp
 	@$(call timed,pex,$(MAKE) --no-print-directory pex CELLS="$(ALL_CELLS)" BUILT=1)
 	@$(call timed,pytest,$(MAKE) --no-print-directory pytest)
 	@$(call timed,check-rings,$(MAKE) --no-print-directory check-rings CELLS="$(ALL_CELLS)" BUILT=1)
+	@$(call timed,check-current,$(MAKE) --no-print-directory check-current CELLS="$(ALL_CELLS)" BUILT=1)
 	@failed=0; \
 	for config in primitives vga; do \
 	    ( $(call timed,signoff $$config,signoff run signoff/$$config.toml) ) || failed=1; \

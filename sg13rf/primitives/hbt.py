@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass
 
-from .. import draw, tech
+from .. import density, draw, tech
 from .common import load_device, region_box
 
 RISER_WIDTH = 1.0
@@ -75,11 +75,11 @@ def track_space():
 def size_width(current_ma, metal):
     """Least width of a wire that carries a current, with margin, never under the minimum width."""
     least = tech.rule("M1.a") if metal == "Metal1" else tech.rule("Mn.a")
-    return max(least, tech.snap_up(current_ma * SIZING_MARGIN / tech.CURRENT_PER_UM[metal]))
+    return max(least, tech.snap_up(current_ma * SIZING_MARGIN / density.WIDTH_LIMITS[metal]))
 
 
 def cuts_needed(current_ma, cut):
-    return math.ceil(current_ma * SIZING_MARGIN / tech.CURRENT_PER_CUT[cut] - 1e-9)
+    return math.ceil(current_ma * SIZING_MARGIN / density.CUT_LIMITS[cut] - 1e-9)
 
 
 def cut_count(cut, width, height):

@@ -27,7 +27,8 @@ The commands are the following. They install what they need on first use: a Pyth
 | `make` | checks the tools, then builds every layout and netlist into build/, extracts them and signs off the primitives |
 | `make CELLS="diffpair tail_mirror"` | the same for the cells named only |
 | `make pictures` | builds the cells and writes a PNG of each, in the kit's layer colours, to build/pictures/CELL.png |
-| `make test` | builds and extracts every cell once, runs pytest and the ring check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
+| `make check-current` | builds the cells and checks the design current of each of their nets against the current-density limits of the *SG13G2 Process Specification*, section 2.15, two cells at a time (sg13rf/checks/current.py) |
+| `make test` | builds and extracts every cell once, runs pytest, the ring check and the current-density check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
 
 A cell is regenerated at a new size by editing its file in designs/ and running `make CELLS=cell`. The rules that tie the keys of each file together are given in the cell's section of doc/primitives.rst. A cell whose build fails leaves no layout, netlist or own extraction in build/, the other cells named are still built, and the build exits non-zero naming each failed cell and the reason. Two builds of the same files give byte-identical GDS.
 
