@@ -209,7 +209,7 @@ equal currents drawn at every terminal, at the typical wiring corner
        about 40 fF for all output wiring.
      - Output straps spaced or shielded from VDD, in the same order on both
        sides, with rows for the output capacitance and its match.
-     - The output tracks sit 1.06 um from the X and supply tracks, every row
+     - The output tracks sit 0.975 um from the X and supply tracks, every row
        has the same order, the base buses run over the X tracks only and the
        supply straps and bars stay at least 1 um from the outputs
        (doc/primitives.rst, section 4.1). The rows steering_out_cap and

@@ -708,7 +708,7 @@ following table, from ``make check-current`` of 2026-12-20 (all seven cells
 in 13 s with two jobs, 5 s to 7 s for a cell with current, most of it the
 kit's deck). No cell is over a limit, and no layout was changed for it:
 the five cells build the same shapes as before the generators held their
-currents. The tail mirror's OUT strap (out_strap_width_um = 3.0) carries the
+currents.
 6 mA tail at exactly the 2 mA/um limit.
 
 ===============  ========  ========  =========  ====================
@@ -1146,7 +1146,7 @@ Each row carries three Metal3 tracks: the emitter node of its side (X1 or
 X2), 2.0 um high over the emitter plates, the output of its side (OUT1 or
 OUT2) and the dump collectors (VDD). The supply track sits at the top of
 the row, against the next row's base jogs, and the output track halfway
-between the X track and the supply track, 1.06 um from each, with the same
+between the X track and the supply track, 0.975 um from each, with the same
 order in every row. The output tracks run only over the unit columns.
 
 The X and output tracks are fed from Metal4 straps in the free slot

@@ -168,8 +168,16 @@ def build(values):
         longer = max(sum(1 for c in units if c < strap_column), sum(1 for c in units if c > strap_column))
         out_width = max(out_width, size_width(longer * unit, "Metal3"))
     out_width = joint_height(design_currents(values)["OUT1"] / 2, "Via3", slot, out_width)
-    supply_units = max(sum(1 for cell in cells if cell[0] == "D") for cells in per_row.values())
-    vdd_width = joint_height(supply_units * unit / 2, "Via3", slot, size_width(supply_units * unit / 2, "Metal3"))
+    # A supply track fed from both ends splits its current unevenly, so it
+    # is sized for the dump units of the fuller half of its row.
+    middle_column = (len(grid[0]) - 1) / 2
+    supply_units = 0
+    for row in per_row:
+        dumps = [column for column, cell in enumerate(grid[row]) if cell[0] == "D" and cell[1] is not None]
+        supply_units = max(supply_units, sum(1 for c in dumps if c <= middle_column),
+                           sum(1 for c in dumps if c >= middle_column))
+    supply = values["supply_strap_um"]
+    vdd_width = joint_height(supply_units * unit, "Via3", supply, size_width(supply_units * unit, "Metal3"))
 
     # OUT sits halfway between the X bus and the supply track, which is
     # pushed up against the next row's base jogs.
@@ -266,7 +274,6 @@ def build(values):
     array = outline(hbt, ROWS, count)
     region = array.grow(values["ring_gap_um"])
     outer = draw_ring(cell, region, values["ring_width_um"])
-    supply = values["supply_strap_um"]
     if supply < size_width(currents["VDD"] / 2, "Metal4"):
         raise LayoutError(f"supply_strap_um = {supply:g} is too narrow for half of {currents['VDD']:.3g} mA")
     bar = values["supply_bar_um"]
