@@ -167,8 +167,19 @@ equal currents drawn at every terminal, at the typical wiring corner
      - Each generator sizes every DC wire and via array from the design
        current of its net, and a current-density check fails a cell over a
        limit.
-     - The current-density check of every primitive. Not built yet, tracked
-       by ``unbuilt:check:current_density``.
+     - sg13rf/checks/current.py solves each net's drawn network with the
+       design currents of its cell and fails a cell over a limit, naming the
+       net, layer and place (doc/primitives.rst, section 1.3).
+       tests/test_current.py holds a wire just under and just over each
+       limit, a via array one cut short, two nets of unequal current in both
+       orders, a missing or garbled layout or parameter file, and a wire fed
+       at its centre against the hand value. ``make check-current`` runs in
+       ``make test``, and the worst fraction of a limit in any primitive is
+       0.80 (section 1.3). The pair now carries its emitter currents on
+       Metal5 straps and TopMetal1 feeds and its collector currents on
+       0.77 um tracks and 1.6 um Metal4 straps at the centre, and the
+       steering array's supply on 3 um Metal4 straps and TopMetal1 bars.
+       The block's check comes with the block (``unbuilt:cell:vga``).
    * - R9
      - high
      - Magic extracts no wire resistance on npn13G2 nets, so sign-off could

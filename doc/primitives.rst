@@ -597,6 +597,11 @@ tail_mirror      VSS                        6.2 mA            REF and OUT togeth
 steering_switch  BO_base, BD_base           7.04 uA           weight x 2 units x unit_base_current_ua
 steering_switch  BO_f0 to BD_f3             7.04 to 56.3 uA   2 pass devices x weight x 2 units x unit_base_current_ua
 steering_switch  VBH, VBL                   112.6 uA          the sum over the pass devices on the level
+diffpair         E1, E2, C1, C2             3.0 mA            tail_ma / 2
+diffpair         B1, B2                     0.03 mA           tail_ma / 2 at a beta of 100
+steering_quad    X1, X2, VDD                6.0 mA            every unit on, 2 x 17 x side_ma / 17
+steering_quad    OUT1, OUT2                 3.0 mA            side_ma, every output unit on
+steering_quad    BO_name, BD_name           3.5 to 28 uA      2 x weight x side_ma / 17 at a beta of 100
 ===============  =========================  ================  ===================================================
 
 The base current of one unit device of the steering array is
@@ -605,7 +610,8 @@ weight w drives w unit devices on each side of the array. Every pass device
 is given the full load of its line, as if it were on, although only one of
 the two on a line of a steered finger conducts, and a net carries the sum
 over its pass devices. The inverters are static CMOS, so VDD and VSS carry
-no DC current. diffpair and steering_quad give no design currents yet.
+no DC current. The X and supply currents of the steering array count every
+unit as on, which bounds every code (the supply carries 5.3 mA at code 0).
 
 ``python -m sg13rf.checks.current CELL ...`` checks the design currents of
 built cells against the limits, and ``make check-current`` runs it on every

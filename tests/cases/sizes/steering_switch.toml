@@ -11,6 +11,7 @@ inverter_pmos_width_um  = 1.5
 inverter_pmos_length_um = 0.45
 track_width_um          = 0.35
 strap_width_um          = 0.8
+unit_base_current_ua    = 3.0
 
 [fingers]
 base = 2

@@ -16,4 +16,5 @@ bus_width_um       = 1.5
 track_width_um     = 0.6
 strap_width_um     = 1.0
 out_strap_width_um = 2.0
+reference_current_ma = 0.1
 legs               = [1, 2, 4, 8, 16]
