@@ -277,6 +277,16 @@ that day, and the Magic extractions inside the bench runs of section 1.2.3
 gave the same netlists, up to node names in steering_switch. Both sets were compared with ``python -m
 sg13rf.pex.compare --own DIR --magic DIR`` in 3 s.
 
+diffpair and steering_quad were rerun later on 2026-12-20 on their redrawn
+layouts (sections 3.1 and 4.1), and their rows in sections 1.2.1 to 1.2.3
+are from that run. ``make cells CELLS="diffpair steering_quad"`` built them,
+and ``make pex CELLS="diffpair steering_quad" JOBS=2`` extracted them in
+62 s. ``signoff extract`` wrote Magic's netlists in 5 s on the copy without
+``extracted``, with ``-D CELL=none`` for the other five cells, and ``python
+-m sg13rf.pex.compare --own build/pex --magic build/extracted diffpair
+steering_quad`` compared them in 0.6 s. The Magic extractions inside the
+bench runs of section 1.2.3 gave the same two netlists.
+
 1.2.1 Capacitance
 ^^^^^^^^^^^^^^^^^
 
@@ -286,29 +296,29 @@ The total capacitance of each net is given in the following table.
 cell             net                  own (fF)  Magic (fF)      difference
 ===============  ===================  ========  ==============  ==========
 guard_ring       VSS                  0.000     0.000           +0.0 %
-diffpair         C1                   34.178    54.955          -37.8 % *
-diffpair         C2                   34.838    54.727          -36.3 % *
-diffpair         B1                   34.674    54.470          -36.3 % *
-diffpair         B2                   34.046    54.722          -37.8 % *
-diffpair         E1                   41.324    62.984          -34.4 % *
-diffpair         E2                   41.314    62.959          -34.4 % *
-diffpair         VSS                  44.540    35.018          +27.2 % *
-steering_quad    X1                   62.398    75.987          -17.9 % *
-steering_quad    X2                   61.166    79.846          -23.4 % *
-steering_quad    OUT1                 61.419    92.953          -33.9 % *
-steering_quad    OUT2                 58.270    90.397          -35.5 % *
-steering_quad    VDD                  102.550   152.105         -32.6 % *
-steering_quad    BO_base              27.621    39.418          -29.9 % *
-steering_quad    BD_base              34.354    56.866          -39.6 % *
-steering_quad    BO_f0                30.182    51.932          -41.9 % *
-steering_quad    BD_f0                29.990    51.725          -42.0 % *
-steering_quad    BO_f1                34.183    56.596          -39.6 % *
-steering_quad    BD_f1                34.062    56.593          -39.8 % *
-steering_quad    BO_f2                42.668    66.577          -35.9 % *
-steering_quad    BD_f2                42.905    66.805          -35.8 % *
-steering_quad    BO_f3                60.160    86.612          -30.5 % *
-steering_quad    BD_f3                52.320    68.495          -23.6 % *
-steering_quad    VSS                  123.328   93.844          +31.4 % *
+diffpair         C1                   39.960    58.781          -32.0 % *
+diffpair         C2                   37.360    51.998          -28.2 % *
+diffpair         B1                   33.408    49.600          -32.6 % *
+diffpair         B2                   35.272    55.745          -36.7 % *
+diffpair         E1                   60.273    80.367          -25.0 % *
+diffpair         E2                   58.799    76.718          -23.4 % *
+diffpair         VSS                  52.144    39.942          +30.5 % *
+steering_quad    X1                   69.808    83.497          -16.4 % *
+steering_quad    X2                   70.499    83.213          -15.3 % *
+steering_quad    OUT1                 34.356    43.613          -21.2 % *
+steering_quad    OUT2                 34.145    43.544          -21.6 % *
+steering_quad    VDD                  120.798   144.980         -16.7 % *
+steering_quad    BO_base              29.856    42.808          -30.3 % *
+steering_quad    BD_base              36.213    59.298          -38.9 % *
+steering_quad    BO_f0                24.543    37.542          -34.6 % *
+steering_quad    BD_f0                24.410    37.723          -35.3 % *
+steering_quad    BO_f1                29.104    41.805          -30.4 % *
+steering_quad    BD_f1                28.642    41.132          -30.4 % *
+steering_quad    BO_f2                47.104    72.892          -35.4 % *
+steering_quad    BD_f2                39.263    54.018          -27.3 % *
+steering_quad    BO_f3                61.105    82.340          -25.8 % *
+steering_quad    BD_f3                61.404    81.618          -24.8 % *
+steering_quad    VSS                  141.644   112.558         +25.8 % *
 steering_switch  S0                   3.738     4.965           -24.7 % *
 steering_switch  S1                   5.055     6.809           -25.8 % *
 steering_switch  S2                   7.632     10.468          -27.1 % *
@@ -349,10 +359,10 @@ cap_array        VSS                  100.297   111.757         -10.3 % *
 
 Most differences come from the capacitance models of klayout-pex (2.5D) and
 Magic. klayout-pex puts the coupling between neighbouring conductors at one
-half to two thirds of Magic's value (E1 to E2 of the pair 20.8 fF against
-36.5 fF, OUT2 to VDD of the steering array 27.9 fF against 51.9 fF) and as
-much or more to the substrate (E1 to VSS 7.7 fF against 5.3 fF), so the
-signal nets are 18 % to 43 % lower in the own netlist, and VSS, which holds
+half to two thirds of Magic's value (E1 to E2 of the pair 30.8 fF against
+49.3 fF, OUT2 to X2 of the steering array 8.6 fF against 14.8 fF) and as
+much or more to the substrate (E1 to VSS 10.3 fF against 7.5 fF), so the
+signal nets are 15 % to 43 % lower in the own netlist, and VSS, which holds
 the substrate, is higher in the pair and the steering array and lower in the
 steering switch. In the tail mirror nearly all of the difference is the
 coupling between REF and VSS (345 fF against 664 fF). The conductors that
@@ -373,15 +383,26 @@ ground through 1e15 ohm. What they are in the layout was not checked.
 1.2.2 Resistance
 ^^^^^^^^^^^^^^^^
 
-Magic extracts no resistance on npn13G2 nets, so diffpair and steering_quad
-have wire resistors in the own netlist alone (4.80 ohm and 4.68 ohm equal on
-E1 and E2). The nets with wire resistors in Magic's netlists are given in
-ohm in the following table, with the number of device terminals in the own
-netlist and in Magic's.
+Magic gives the wiring of an npn13G2 terminal no resistance, and in its
+netlists every such terminal lies on the pin node of its net. Magic's
+netlists of the redrawn diffpair and steering_quad hold 5 to 8 wire
+resistors on each of E1, E2, X1, X2 and VDD, but these join only pieces
+that carry capacitors, so every device terminal is 0 ohm from its pin there. The own equal figures
+are 0.37 ohm on E1 and E2, 1.95 ohm and 1.97 ohm on C1 and C2, 11.1 ohm on
+B1 and B2, 0.45 ohm on X1 and X2, 2.21 ohm on OUT1 and OUT2, 1.37 ohm on VDD
+and 8.2 ohm to 28.4 ohm on the ten base lines of the steering array. The
+nets with wire resistors in Magic's netlists are given in ohm in the
+following table, with the number of device terminals in the own netlist and
+in Magic's.
 
 ===============  =======  =========  ===========  =============  ==========  =========  ===========  ==========
 cell             net      terminals  largest own  largest Magic  difference  equal own  equal Magic  difference
 ===============  =======  =========  ===========  =============  ==========  =========  ===========  ==========
+diffpair         E1       8/8        2.888        0              inf *       0.3705     0            inf *
+diffpair         E2       8/8        2.888        0              inf *       0.3707     0            inf *
+steering_quad    X1       34/34      4.239        0              inf *       0.4465     0            inf *
+steering_quad    X2       34/34      4.239        0              inf *       0.4465     0            inf *
+steering_quad    VDD      34/34      13.93        0              inf *       1.368      0            inf *
 steering_switch  S0       4/4        29.77        25.1           +18.6 % *   7.572      6.531        +15.9 % *
 steering_switch  S1       6/6        29.77        25.1           +18.6 % *   5.685      5.106        +11.3 % *
 steering_switch  S2       10/10      29.76        25.1           +18.6 % *   4.62       4.541        +1.7 %
@@ -467,8 +488,14 @@ copy of signoff/primitives.toml whose ``extracted`` key names the own
 netlists compared above, or the copy without the key, with which signoff
 extracts the layout with Magic. diffpair_offset and tail_mirror_match need
 the statistical models, so they were run with ``--samples 30`` (seeds 1 to
-30), as their rows are. Every figure that the benches printed is given in
-the following table.
+30), as their rows are. The rows of diffpair and steering_quad are from the
+rerun on the redrawn layouts (section 1.2), with ``signoff sim CONFIG
+diffpair_split diffpair_emitter_wiring steering_quad_fraction
+steering_quad_outputs --corner tt --samples 0 -j 2`` and ``-D CELL=none``
+for the other five cells, in 4 s on the own netlists and 11 s on Magic's.
+diffpair_offset was not rerun, because signoff sim refuses its deck without
+samples, so its rows are those of the earlier pair layout. Every figure that
+the benches printed is given in the following table.
 
 ===============================================  ===========  ===========  ===============
 figure                                           own          Magic        difference
@@ -478,25 +505,33 @@ diffpair_offset.offset_mv, highest sample        4.464        4.729        -5.6 
 diffpair_offset.offset_mv, sigma                 1.74         1.95         -10.7 % *
 diffpair_offset.offset_mv, mean - 3 sigma        -4.473       -5.812       -23.0 % *
 diffpair_offset.offset_mv, mean + 3 sigma        5.952        5.864        +1.5 %
-diffpair_split.split_pct                         -0.20359     -2.8948e-12  over 10,000 % *
-diffpair_split.split_abs_pct                     0.20359      2.8948e-12   over 10,000 % *
-steering_quad_fraction.frac_err_pct_c0           -0.43035     -0.50097     -14.1 % *
-steering_quad_fraction.frac_err_pct_c1           -1.7304      -0.47123     +267.2 % *
-steering_quad_fraction.frac_err_pct_c2           -1.0211      -0.43945     +132.4 % *
-steering_quad_fraction.frac_err_pct_c3           -1.6736      -0.40684     +311.4 % *
-steering_quad_fraction.frac_err_pct_c4           -0.23664     -0.37378     -36.7 % *
-steering_quad_fraction.frac_err_pct_c5           -0.82939     -0.34046     +143.6 % *
-steering_quad_fraction.frac_err_pct_c6           -0.62033     -0.30696     +102.1 % *
-steering_quad_fraction.frac_err_pct_c7           -0.99674     -0.27333     +264.7 % *
-steering_quad_fraction.frac_err_pct_c8           0.17683      -0.23959     -173.8 % *
-steering_quad_fraction.frac_err_pct_c9           -0.20567     -0.20576     -0.0 %
-steering_quad_fraction.frac_err_pct_c10          -0.03327     -0.17185     -80.6 % *
-steering_quad_fraction.frac_err_pct_c11          -0.3184      -0.13788     +130.9 % *
-steering_quad_fraction.frac_err_pct_c12          0.13023      -0.10385     -225.4 % *
-steering_quad_fraction.frac_err_pct_c13          -0.12825     -0.06976     +83.8 % *
-steering_quad_fraction.frac_err_pct_c14          0.19292      -0.035616    -641.7 % *
-steering_quad_fraction.frac_err_pct_c15          -0.0014907   -0.0014205   +4.9 %
-steering_quad_fraction.frac_err_max_pct          1.7304       0.50097      +245.4 % *
+diffpair_split.split_pct                         0.00038276   1.2737e-12   over 10,000 % *
+diffpair_split.split_abs_pct                     0.00038276   1.2737e-12   over 10,000 % *
+diffpair_emitter_wiring.wiring_e1_ohm            0.37039      no value     n/a
+diffpair_emitter_wiring.wiring_e2_ohm            0.37054      no value     n/a
+diffpair_emitter_wiring.wiring_max_ohm           0.37054      no value     n/a
+diffpair_emitter_wiring.wiring_diff_pct          0.039241     no value     n/a
+steering_quad_fraction.frac_err_pct_c0           -0.21808     -0.50097     -56.5 % *
+steering_quad_fraction.frac_err_pct_c1           0.17438      -0.47123     -137.0 % *
+steering_quad_fraction.frac_err_pct_c2           -0.75106     -0.43945     +70.9 % *
+steering_quad_fraction.frac_err_pct_c3           -0.39065     -0.40684     -4.0 %
+steering_quad_fraction.frac_err_pct_c4           -0.42018     -0.37378     +12.4 % *
+steering_quad_fraction.frac_err_pct_c5           -0.19938     -0.34046     -41.4 % *
+steering_quad_fraction.frac_err_pct_c6           -0.62047     -0.30696     +102.1 % *
+steering_quad_fraction.frac_err_pct_c7           -0.3975      -0.27333     +45.4 % *
+steering_quad_fraction.frac_err_pct_c8           -0.25359     -0.23959     +5.8 %
+steering_quad_fraction.frac_err_pct_c9           -0.10121     -0.20576     -50.8 % *
+steering_quad_fraction.frac_err_pct_c10          -0.33773     -0.17185     +96.5 % *
+steering_quad_fraction.frac_err_pct_c11          -0.18523     -0.13788     +34.3 % *
+steering_quad_fraction.frac_err_pct_c12          -0.19987     -0.10385     +92.5 % *
+steering_quad_fraction.frac_err_pct_c13          -0.070315    -0.06976     +0.8 %
+steering_quad_fraction.frac_err_pct_c14          -0.13532     -0.035616    +279.9 % *
+steering_quad_fraction.frac_err_pct_c15          -0.0014538   -0.0014205   +2.3 %
+steering_quad_fraction.frac_err_max_pct          0.75106      0.50097      +49.9 % *
+steering_quad_outputs.out1_cap_ff                34.356       43.613       -21.2 % *
+steering_quad_outputs.out2_cap_ff                34.145       43.544       -21.6 % *
+steering_quad_outputs.out_cap_max_ff             34.356       43.613       -21.2 % *
+steering_quad_outputs.out_cap_diff_ff            0.211        0.06939      +204.1 % *
 steering_switch_levels.level_err_max_mv          6.5279       6.5489       -0.3 %
 steering_switch_levels.level_complement_min_mv   301          301          +0.0 %
 steering_switch_levels.level_spread_mv           0.28145      0.29514      -4.6 %
@@ -530,18 +565,25 @@ tail_mirror_match.ratio_err_pct, mean + 3 sigma  1.093        1.027        +6.4 
 The sample figures of diffpair_offset and tail_mirror_match differ because
 the same seed draws other area factors in netlists of 16 and 124 devices
 (own) and 20 and 144 devices (Magic, with the dummies). The sigmas agree
-within 11 %. Of the 0.71 mV between the offset means about 0.4 mV is the own
-emitter wiring. The ratio means differ by 0.14 %, while tail_mirror_output
+within 11 %. On the earlier pair layout about 0.4 mV of the 0.71 mV between
+the offset means was the own emitter wiring (4.80 ohm and 4.68 ohm equal on
+E1 and E2). The ratio means differ by 0.14 %, while tail_mirror_output
 gives both netlists the same ratio within 0.05 %.
 
-The own netlist alone has wiring on the npn13G2 nets. E1 is 0.13 ohm above
-E2 (equal), which at 3 mA a side and about 27 ohm of emitter resistance (14
-ohm, wiring and re) gives a split of -0.23 %, close to the -0.20 % of
-diffpair_split (limit 0.5 %). Magic's netlist gives the model alone in
-steering_quad_fraction, an error that falls smoothly from -0.50 % at code 0
-to zero at code 15 (section 4.2), while the own wiring moves it from code to
-code between -1.73 % and +0.19 %, 0.27 % inside the 2.0 % limit. Which wires
-set this pattern was not analysed.
+The own netlist alone has wiring between the npn13G2 terminals and their
+pins. diffpair_emitter_wiring stopped without a value on Magic's netlist,
+because it probes each emitter as a node inside the subcircuit (xdut.e1),
+and there every emitter lies on the pin node itself. On the own netlist E2
+is 0.15 mohm above E1, which at 3 mA a side and about 25 ohm of emitter
+resistance (14 ohm, wiring, re and the model's emitter resistance) gives a
+split of +0.0003 %, about the +0.0004 % of diffpair_split (limit 0.5 %).
+Magic's netlist gives the model alone in steering_quad_fraction, an error
+that falls smoothly from -0.50 % at code 0 to zero at code 15 (section
+4.2), while the own wiring moves it from code to code between -0.75 % at
+code 2 and +0.17 % at code 1, 1.25 % inside the 2.0 % limit. Which wires set
+this pattern was not traced in these runs. steering_quad_outputs reads the
+capacitors of OUT1 and OUT2 from the netlist, so its figures are the totals
+of section 1.2.1, and out_cap_diff_ff is the difference between them.
 
 In the capacitor array cap_diff_pct comes from the wire resistance at 1 GHz,
 which lowers the capacitance to C / (1 + (2 pi f R C)^2). The own equal
