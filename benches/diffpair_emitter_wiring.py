@@ -95,6 +95,11 @@ def node_name(node):
     return f"xdut.{node}".lower()
 
 
+def probe(node, side):
+    """The voltage to print for an emitter node; one on the pin node is the pin itself."""
+    return f"v({side.lower()})" if node == side else f"v({node_name(node)})"
+
+
 def parse_values(output, names):
     """name = value pairs that ngspice's print gives, every name once."""
     values = {}
@@ -116,7 +121,7 @@ def wiring(values, nodes):
         if current <= 0:
             raise BenchError(f"side {side} carries no current ({current:g} A)")
         pin = values[f"v({side.lower()})"]
-        drops = [values[f"v({node_name(node)})"] - pin for node in nodes[side]]
+        drops = [values[probe(node, side)] - pin for node in nodes[side]]
         result[side] = sum(drops) / len(drops) / current
     return result
 
@@ -124,13 +129,14 @@ def wiring(values, nodes):
 def figures(resistance):
     first, second = resistance["E1"], resistance["E2"]
     largest = max(first, second)
+    difference = 100 * abs(first - second) / largest if largest > 0 else 0.0
     return {"wiring_e1_ohm": first, "wiring_e2_ohm": second, "wiring_max_ohm": largest,
-            "wiring_diff_pct": 100 * abs(first - second) / largest}
+            "wiring_diff_pct": difference}
 
 
 def run(header, netlist, work):
     nodes = emitter_nodes(Path(netlist).read_text())
-    probes = [f"v({node_name(node)})" for side in SIDES for node in nodes[side]]
+    probes = sorted({probe(node, side) for side in SIDES for node in nodes[side]} - {"v(e1)", "v(e2)"})
     deck = Path(work) / "emitter_wiring.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, cell=CELL, probes=" ".join(probes)))
     try:

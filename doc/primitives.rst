@@ -507,10 +507,10 @@ diffpair_offset.offset_mv, mean - 3 sigma        -4.473       -5.812       -23.0
 diffpair_offset.offset_mv, mean + 3 sigma        5.952        5.864        +1.5 %
 diffpair_split.split_pct                         0.00038276   1.2737e-12   over 10,000 % *
 diffpair_split.split_abs_pct                     0.00038276   1.2737e-12   over 10,000 % *
-diffpair_emitter_wiring.wiring_e1_ohm            0.37039      no value     n/a
-diffpair_emitter_wiring.wiring_e2_ohm            0.37054      no value     n/a
-diffpair_emitter_wiring.wiring_max_ohm           0.37054      no value     n/a
-diffpair_emitter_wiring.wiring_diff_pct          0.039241     no value     n/a
+diffpair_emitter_wiring.wiring_e1_ohm            0.37039      0            n/a
+diffpair_emitter_wiring.wiring_e2_ohm            0.37054      0            n/a
+diffpair_emitter_wiring.wiring_max_ohm           0.37054      0            n/a
+diffpair_emitter_wiring.wiring_diff_pct          0.039241     0            n/a
 steering_quad_fraction.frac_err_pct_c0           -0.21808     -0.50097     -56.5 % *
 steering_quad_fraction.frac_err_pct_c1           0.17438      -0.47123     -137.0 % *
 steering_quad_fraction.frac_err_pct_c2           -0.75106     -0.43945     +70.9 % *
@@ -571,9 +571,13 @@ E1 and E2). The ratio means differ by 0.14 %, while tail_mirror_output
 gives both netlists the same ratio within 0.05 %.
 
 The own netlist alone has wiring between the npn13G2 terminals and their
-pins. diffpair_emitter_wiring stopped without a value on Magic's netlist,
-because it probes each emitter as a node inside the subcircuit (xdut.e1),
-and there every emitter lies on the pin node itself. On the own netlist E2
+pins. On Magic's netlist every emitter lies on the pin node itself, so
+diffpair_emitter_wiring gives 0 ohm there. The first run of the bench
+stopped without a value on that netlist, because it probed such an emitter
+as a node inside the subcircuit. It now counts an emitter on the pin node
+as no drop, and the figures of Magic's netlist are from a rerun of the
+bench alone on 2026-12-20 (tests/test_bench_scripts.py holds that case).
+On the own netlist E2
 is 0.15 mohm above E1, which at 3 mA a side and about 25 ohm of emitter
 resistance (14 ohm, wiring, re and the model's emitter resistance) gives a
 split of +0.0003 %, about the +0.0004 % of diffpair_split (limit 0.5 %).

@@ -183,3 +183,19 @@ def test_output_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
     assert outputs.main() == 1
     assert "none.spice" in capsys.readouterr().err
+
+
+def test_emitter_on_pin_node_is_zero_drop(tmp_path):
+    """An emitter on the pin node itself, as Magic writes a net without wire resistance, adds no drop."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PAIR.replace("XQ3 C2 B2 E2__q3_e VSS", "XQ3 C2 B2 E2 VSS")
+                       .replace("XQ4 C2 B2 E2__q4_e VSS", "XQ4 C2 B2 E2 VSS"))
+    found = wiring.run(header(tmp_path), netlist, tmp_path)
+    assert found["wiring_e2_ohm"] == pytest.approx(0.0, abs=1e-6)
+    assert found["wiring_e1_ohm"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_no_wiring_on_either_side():
+    found = wiring.figures({"E1": 0.0, "E2": 0.0})
+    assert found["wiring_max_ohm"] == 0.0
+    assert found["wiring_diff_pct"] == 0.0
