@@ -225,7 +225,7 @@ equal currents drawn at every terminal, at the typical wiring corner
        supply straps and bars stay at least 1 um from the outputs
        (doc/primitives.rst, section 4.1). The rows steering_out_cap and
        steering_out_match of ``signoff run signoff/primitives.toml`` of
-       2026-12-20 give 34.1 fF and 0.19 fF, against 61.4 and 58.3 fF in
+       2026-12-20 give 34.4 fF and 0.21 fF, against 61.4 and 58.3 fF in
        klayout-pex before. tests/test_steering_quad.py checks the clearances
        at the shipped and a second size. The bandwidth row of the block
        waits on the block (``vga:spec:bandwidth``).
@@ -246,8 +246,8 @@ equal currents drawn at every terminal, at the typical wiring corner
        runs one npn13G2 at 176 uA and a Vce of 1.3 V at the three corners
        and holds its beta within 10 % of 815, 316 and 3150 (835, 323 and
        3151 on 2026-12-20). The beta table of doc/primitives.rst, section
-       5.1, is corrected. No ``signoff run`` has been made with this bench
-       yet.
+       5.1, is corrected. ``signoff run signoff/primitives.toml`` in
+       ``make test`` of 2026-12-20 gives the same level errors.
    * - R13
      - high
      - With about 5 ohm of emitter wiring per side and Re trimmed to a 2 dB

@@ -17,23 +17,25 @@ in designs/ by separate code, so LVS compares two independent descriptions.
 Every port is a pin shape and a text label on metal in the top cell.
 
 The primitives built so far are listed in the following table, with the
-area that signoff reports for the layout.
+area that signoff reports for the layout before and after the repairs of
+findings R8 to R11.
 
-===============  ==============================  ==========
-cell             parameter file                  area
-===============  ==============================  ==========
-guard_ring       designs/guard_ring.toml         253 um2
-diffpair         designs/diffpair.toml           1,260 um2
-steering_quad    designs/steering_quad.toml      3,202 um2
-steering_switch  designs/steering_switch.toml    1,399 um2
-resistor_pair    designs/resistor_pair.toml      1,132 um2
-tail_mirror      designs/tail_mirror.toml        4,977 um2
-cap_array        designs/cap_array.toml          5,634 um2
-===============  ==============================  ==========
+===============  ==============================  ==========  ==========
+cell             parameter file                  before      area
+===============  ==============================  ==========  ==========
+guard_ring       designs/guard_ring.toml         253 um2     253 um2
+diffpair         designs/diffpair.toml           1,260 um2   1,260 um2
+steering_quad    designs/steering_quad.toml      3,202 um2   3,582 um2
+steering_switch  designs/steering_switch.toml    1,399 um2   1,399 um2
+resistor_pair    designs/resistor_pair.toml      1,132 um2   1,132 um2
+tail_mirror      designs/tail_mirror.toml        4,977 um2   4,977 um2
+cap_array        designs/cap_array.toml          5,634 um2   5,634 um2
+===============  ==============================  ==========  ==========
 
-The areas are from ``signoff run signoff/primitives.toml`` of 2026-12-19,
-and that of resistor_pair from the run of 2026-12-20, after its pads and
-tracks were widened (section 6.2).
+The areas are from ``signoff run signoff/primitives.toml`` in ``make test``
+of 2026-12-20, and the figures before from the runs of 2026-12-19 and
+2026-12-20 before the repairs. The steering array grew by the TopMetal1
+supply bars above and below its guard ring.
 ``python -m sg13rf.build`` writes the layouts and netlists of all seven cells
 in 37 s from an empty device cache, most of it one klayout start of about
 5 s for each cell that needs new PCells, and in 1.0 s from a filled cache
@@ -89,10 +91,11 @@ The extraction takes its steps in the following order.
    a polygon port, and is reduced to a resistor between every pair of
    ports. Cuts of one layer closer than 0.5 um are one array, written as one
    resistor of the parallel value of its cuts. The metal under an array is
-   then one node, which makes the wiring read low. With a port for every
-   cut, the resistance from E1 and E2 to the pair's emitters came out 5.03
-   and 4.90 ohm against 4.80 and 4.68 ohm, 4.5 % higher, but the larger
-   cells then gave netlists that ngspice ran about 20 times slower. An element under 1e-4 of the
+   then one node, which makes the wiring read low. On the earlier pair
+   layout, with a port for every cut, the resistance from E1 and E2 to the
+   emitters came out 5.03 and 4.90 ohm against 4.80 and 4.68 ohm, 4.5 %
+   higher, but the larger cells then gave netlists that ngspice ran about
+   20 times slower. An element under 1e-4 of the
    conductance at its ends is left out, and so is a negative element under
    1 % of it, which the mesh gives now and then. A larger negative element
    stops the extraction. Where KLayout's triangulation stops on a polygon,
@@ -177,20 +180,21 @@ which gives most of its 18 % over the hand value. The wire and via scaling
 is run in ngspice at the three corners and at -40, 27 and 85 C against the
 hand values (within 0.01 %).
 
-The extraction of each cell is given in the following table, from ``make pex
-JOBS=7`` of 2026-12-20 on an 8-core machine (seven cells at once). Most of
-the time is klayout-pex's run and the deck's.
+The extraction of each cell is given in the following table, from the
+``make pex`` step of ``make test`` in CI on two cores on 2026-12-20 (two
+cells at a time, 167 s for all seven). Most of the time is klayout-pex's
+run and the deck's.
 
 ===============  =======  =========  ==========  ====
 cell             devices  resistors  capacitors  time
 ===============  =======  =========  ==========  ====
 guard_ring       0        0          0           20 s
-diffpair         16       229        27          28 s
-steering_quad    68       1,043      135         62 s
-steering_switch  72       947        151         44 s
-resistor_pair    12       110        13          22 s
-tail_mirror      124      1,792      5           62 s
-cap_array        16       146        14          22 s
+diffpair         16       236        27          33 s
+steering_quad    68       1,032      135         63 s
+steering_switch  72       947        151         47 s
+resistor_pair    12       110        13          19 s
+tail_mirror      124      1,792      5           66 s
+cap_array        16       146        14          24 s
 ===============  =======  =========  ==========  ====
 
 The deck leaves out the shorted dummy devices, which carry no current.
@@ -205,40 +209,43 @@ with each resistor scaled at each corner as ngspice scales it.
 ===============  ====  =========  ==========  ==========  ===========  ===========
 cell             net   terminals  tt          slow_hot    fast_cold    largest, tt
 ===============  ====  =========  ==========  ==========  ===========  ===========
-diffpair         E1    8          4.80 ohm    8.84 ohm    2.85 ohm     11.4 ohm
-diffpair         E2    8          4.68 ohm    8.66 ohm    2.77 ohm     11.6 ohm
-diffpair         C1    8          5.86 ohm    11.00 ohm   3.46 ohm     18.8 ohm
-diffpair         C2    8          5.78 ohm    10.88 ohm   3.40 ohm     19.0 ohm
-steering_quad    X1    34         5.52 ohm    9.70 ohm    3.32 ohm     16.1 ohm
-steering_quad    X2    34         6.79 ohm    11.49 ohm   4.12 ohm     17.4 ohm
-steering_quad    OUT1  17         5.99 ohm    10.73 ohm   3.58 ohm     22.1 ohm
-steering_quad    OUT2  17         7.29 ohm    12.56 ohm   4.41 ohm     23.4 ohm
-steering_quad    VDD   34         3.44 ohm    5.99 ohm    2.07 ohm     19.0 ohm
+diffpair         E1    8          0.371 ohm   0.757 ohm   0.204 ohm    2.89 ohm
+diffpair         E2    8          0.371 ohm   0.757 ohm   0.204 ohm    2.89 ohm
+diffpair         C1    8          1.95 ohm    4.05 ohm    1.11 ohm     11.5 ohm
+diffpair         C2    8          1.97 ohm    4.07 ohm    1.12 ohm     11.3 ohm
+steering_quad    X1    34         0.447 ohm   0.863 ohm   0.261 ohm    4.24 ohm
+steering_quad    X2    34         0.447 ohm   0.863 ohm   0.261 ohm    4.24 ohm
+steering_quad    OUT1  17         2.21 ohm    4.28 ohm    1.29 ohm     18.6 ohm
+steering_quad    OUT2  17         2.21 ohm    4.28 ohm    1.29 ohm     18.6 ohm
+steering_quad    VDD   34         1.37 ohm    2.50 ohm    0.785 ohm    13.9 ohm
 resistor_pair    A1    6          0.136 ohm   0.289 ohm   0.077 ohm    0.72 ohm
 resistor_pair    A2    6          0.123 ohm   0.270 ohm   0.068 ohm    0.64 ohm
-tail_mirror      OUT   60         0.99 ohm    1.53 ohm    0.62 ohm     8.6 ohm
+tail_mirror      OUT   60         0.88 ohm    1.35 ohm    0.547 ohm    8.3 ohm
 tail_mirror      REF   126        3.46 ohm    6.08 ohm    2.08 ohm     24.3 ohm
 ===============  ====  =========  ==========  ==========  ===========  ===========
 
-The pair's emitter wiring is about five times the 1.0 ohm that its row
-pair_emitter_wiring allows, and the two sides differ by 2.7 %. The feed is
-repaired with finding R9 of the design review (doc/design_review.rst), and
-the row stays in signoff/pending until then.
+The pair's emitter wiring was 4.80 and 4.68 ohm at tt on the earlier layout
+and is 0.371 ohm on both sides now (section 3.4.3). The steering array's X
+wiring was 5.52 and 6.79 ohm, and its output wiring 5.99 and 7.29 ohm.
 
 The rows of signoff/primitives.toml on the own extraction are given in the
-following table, from ``signoff run signoff/primitives.toml`` of 2026-12-20.
-A mismatch row gives the 3 sigma figure of its 30 samples at tt. The
-results sections of each primitive below give the figures of the runs of
-2026-12-19 on Magic's netlist, which came before the own extraction.
+following table, from ``signoff run signoff/primitives.toml`` in ``make
+test`` of 2026-12-20. A mismatch row gives the 3 sigma figure of its 30
+samples at tt. The wiring capacitance is extracted once, so the two
+output-capacitance rows hold the same figure at every corner.
 
 ========================  ============  ==========  ==========  ==========
 row                       limit         tt          slow_hot    fast_cold
 ========================  ============  ==========  ==========  ==========
-pair_offset               7.0 mV        5.95 mV
-pair_split                0.5 %         0.204 %     0.237 %     0.152 %
-steering_fraction         2.0 %         1.730 %     1.758 %     1.705 %
-switch_level_error        20 mV         6.53 mV     8.89 mV     4.78 mV
-switch_level_sense        260 mV        301.0 mV    301.1 mV    300.8 mV
+pair_offset               7.0 mV        5.60 mV
+pair_split                0.5 %         0.0004 %    0.0006 %    0.0002 %
+pair_emitter_wiring       1.0 ohm       0.371 ohm   0.757 ohm   0.204 ohm
+pair_emitter_match        1.0 %         0.039 %     0.030 %     0.043 %
+steering_fraction         2.0 %         0.751 %     0.638 %     0.858 %
+steering_out_cap          60 fF         34.36 fF    34.36 fF    34.36 fF
+steering_out_match        2.0 fF        0.211 fF    0.211 fF    0.211 fF
+switch_level_error        20 mV         0.80 mV     2.80 mV     0.15 mV
+switch_level_sense        260 mV        300.1 mV    300.3 mV    300.0 mV
 cap_value_min, max        1.8, 2.5 pF   2.076 pF    2.278 pF    1.873 pF
 cap_match                 0.15 %        0.0071 %    0.0236 %    0.0009 %
 cap_mismatch              0.3 %         0.101 %
@@ -247,11 +254,8 @@ top_shunt_match           1.5 fF        0.021 fF    0.021 fF    0.021 fF
 resistor_value_a, b       12.92, 15.18  13.93 ohm   15.11 ohm   13.00 ohm
 resistor_ratio            0.995, 1.005  1.0000      1.0000      1.0000
 resistor_ratio_mismatch   9.8 %         1.90 %
-mirror_error              4.0 %         2.49 %      3.00 %      2.22 %
+mirror_error              4.0 %         2.48 %      2.98 %      2.22 %
 mirror_mismatch           2.3 %         1.09 %
-pair_emitter_wiring       1.0 ohm       no bench
-steering_out_cap          60 fF         no bench
-steering_out_match        2.0 fF        no bench
 ========================  ============  ==========  ==========  ==========
 
 1.2 Own extraction against Magic
@@ -712,7 +716,7 @@ its steps in the following order.
 
 A failure is printed as in the following line, with the count of further
 places of the net on the layer that are over the limit. The line is from a
-run of 2026-12-20 on the pair as drawn, with 3 mA given by hand to each of
+run of 2026-12-20 on the earlier pair layout, with 3 mA given by hand to each of
 C1, C2, E1 and E2 and 0.03 mA to B1 and B2.
 
 ::
@@ -753,49 +757,51 @@ tail_mirror      VSS bar of the pin (Metal4)                         half of VSS
 steering_switch  pass device columns, their contacts and Via1        a finger's share             unit_base_current_ua
 steering_switch  line and level tracks (Metal2), their Via2 arrays   the line, the row's level    track_width_um, strap_width_um
 steering_switch  VBH and VBL straps (Metal3)                         VBH, VBL                     strap_width_um
+diffpair         collector tracks (Metal3) and their Via3 joints     a row's share of a side      tail_ma
+diffpair         collector straps (Metal4)                           half a side                  tail_ma
+steering_quad    output and supply tracks (Metal3), Via3 joints      the fuller side of a row     side_ma, x_bus_width_um
+steering_quad    X and output straps (Metal4)                        half the net                 side_ma, line_width_um
+steering_quad    supply straps (Metal4)                              half of VDD                  supply_strap_um
 ===============  ==================================================  ===========================  =============================================
 
-The worst density of each net, as a fraction of its limit, is given in the
-following table, from ``make check-current`` of 2026-12-20 (all seven cells
-in 13 s with two jobs, 5 s to 7 s for a cell with current, most of it the
-kit's deck). No cell is over a limit, and no layout was changed for it:
-the five cells build the same shapes as before the generators held their
-currents.
-6 mA tail at exactly the 2 mA/um limit.
+The worst density of each net that carries more than 0.1 mA, as a
+fraction of its limit, is given in the following table, from the
+``make check-current`` step of ``make test`` in CI on two cores on
+2026-12-20 (all seven cells in 34 s with two jobs, most of it the kit's
+deck). The base lines of the pair, the steering array and the switch carry
+at most 0.11 mA and stay under 0.08 of a limit. No cell is over a limit.
 
 ===============  ========  ========  =========  ====================
 cell             net       current   worst      layer
 ===============  ========  ========  =========  ====================
 guard_ring       none                0.000
 cap_array        none                0.000
-resistor_pair    A1        3.0 mA    0.253      Metal4 (track)
-resistor_pair    A2        3.0 mA    0.253      Metal4 (track)
-resistor_pair    B1        3.0 mA    0.248      Metal4 (track)
-resistor_pair    B2        3.0 mA    0.248      Metal4 (track)
-tail_mirror      OUT       6.0 mA    1.000      Metal3 (OUT strap)
+diffpair         E1, E2    3.0 mA    0.132      Metal1 (PCell emitter)
+diffpair         C1, C2    3.0 mA    0.625      Via3 (track to strap)
+resistor_pair    A1, A2    3.0 mA    0.253      Metal4 (track)
+resistor_pair    B1, B2    3.0 mA    0.248      Metal4 (track)
+steering_quad    X1, X2    6.0 mA    0.600      Metal4 (X strap)
+steering_quad    OUT1, 2   3.0 mA    0.795      Metal3 (output track)
+steering_quad    VDD       6.0 mA    0.707      Metal3 (supply track)
+tail_mirror      OUT       6.0 mA    0.800      Metal3 (OUT strap)
 tail_mirror      REF       0.2 mA    0.364      Metal1 (drain column)
 tail_mirror      VSS       6.2 mA    0.195      Metal3 (VSS strap)
-steering_switch  BO_base   7.04 uA   0.037      Metal1
-steering_switch  BD_base   7.04 uA   0.026      Metal1
-steering_switch  BO_f0     7.04 uA   0.019      Metal1
-steering_switch  BD_f0     7.04 uA   0.013      Metal1
-steering_switch  BO_f1     14.1 uA   0.037      Metal1
-steering_switch  BD_f1     14.1 uA   0.026      Metal1
-steering_switch  BO_f2     28.2 uA   0.037      Metal1
-steering_switch  BD_f2     28.2 uA   0.035      Metal2
-steering_switch  BO_f3     56.3 uA   0.062      Metal2
-steering_switch  BD_f3     56.3 uA   0.070      Metal2
-steering_switch  VBH       112.6 uA  0.070      Metal2
-steering_switch  VBL       112.6 uA  0.070      Metal2
+steering_switch  VBH, VBL  112.6 uA  0.070      Metal2
 ===============  ========  ========  =========  ====================
 
 The worst fraction of each cell is therefore 0 for guard_ring and
-cap_array, 0.253 for resistor_pair, 1.000 for tail_mirror and 0.070 for
-steering_switch. diffpair and steering_quad fail the check, because their
-generators give no design currents. The same cells solved with mesh cells
-of 0.5 um and of 2 um (``evaluate`` of sg13rf/checks/current.py, same date)
-moved the worst figures by at most 0.7 % and 1.3 %, both in
-resistor_pair.
+cap_array, 0.625 for diffpair, 0.253 for resistor_pair, 0.795 for
+steering_quad, 0.800 for tail_mirror and 0.070 for steering_switch. The
+tail mirror's OUT strap was widened from 3.0 um to 3.75 um for this, which
+left the cell's outline unchanged, and the steering array's supply tracks
+are sized for the dump units of the fuller half of a row, because the two
+end straps share a row's current unevenly. On the earlier layouts the
+check gave 1.000 for the mirror's OUT strap, 1.91 for the pair (Via3 at
+0.76 mA a cut, Metal4 straps at 3.75 mA/um) and 2.50 for the steering
+array (its 0.8 um VDD strap at 5.0 mA/um), with currents given by hand.
+The same cells solved with mesh cells of 0.5 um and of 2 um (``evaluate``
+of sg13rf/checks/current.py, same date) moved the worst figures by at most
+0.7 % and 1.3 %, both in resistor_pair.
 
 tests/test_current.py runs the check on a layout of rppd devices written by
 tests/cases/current/make_cases.py, with the deck run once for all of its
@@ -1351,11 +1357,11 @@ given in the following table.
 ==================  ===============  ==========  ======
 row                 figure           measured    limit
 ==================  ===============  ==========  ======
-steering_out_cap    out_cap_max_ff   34.1 fF     60 fF
-steering_out_match  out_cap_diff_ff  0.19 fF     2 fF
+steering_out_cap    out_cap_max_ff   34.4 fF     60 fF
+steering_out_match  out_cap_diff_ff  0.21 fF     2 fF
 ==================  ===============  ==========  ======
 
-OUT1 has 34.1 fF and OUT2 33.9 fF. The earlier layout, with the output
+OUT1 has 34.36 fF and OUT2 34.15 fF. The earlier layout, with the output
 track 0.25 um from a VDD track in every row and Metal5 base buses over the
 outputs of side 1 only, had 61.4 fF and 58.3 fF in klayout-pex.
 
@@ -1619,7 +1625,8 @@ currents are given in the following table. They are from ``signoff sim
 signoff/primitives.toml steering_switch_levels --corner CORNER`` of
 2026-12-20 on the own extraction (with wiring resistance and capacitance),
 and from the same command with ``--schematic`` on the schematic netlist.
-No ``signoff run`` has been made with this bench yet.
+``signoff run signoff/primitives.toml`` in ``make test`` of 2026-12-20
+gave the same figures on the own extraction.
 
 =========  ============================  ============================  ============================
 corner     level_err_max_mv              level_complement_min_mv       level_spread_mv
