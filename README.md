@@ -7,8 +7,8 @@ The primitives built so far are listed in the following table.
 | cell | devices | layout |
 |------|---------|--------|
 | guard_ring | ptap ring | closed ring of Activ, pSD, contacts and Metal1 around a region, tied to VSS |
-| diffpair | npn13G2 | 8 devices of Nx = 2 per side in ABBA and BAAB rows around one centroid, dummies at both row ends, guard ring |
-| steering_quad | npn13G2 | 68 unit devices of the cascode steering fingers (weights 2, 1, 2, 4, 8) in point-mirrored unit columns, dummies at both row ends, guard ring |
+| diffpair | npn13G2 | 8 devices of Nx = 2 per side in ABBA and BAAB rows around one centroid, emitters fed from the centre on Metal5 straps and TopMetal1 feeds, dummies at both row ends, guard ring |
+| steering_quad | npn13G2 | 68 unit devices of the cascode steering fingers (weights 2, 1, 2, 4, 8) in point-mirrored unit columns, X and outputs fed from the centre columns, supply on end straps and TopMetal1 bars, dummies at both row ends, guard ring |
 | steering_switch | sg13_hv_pmos, sg13_hv_nmos | two pass devices for each base line, widths scaled by finger weight, and an inverter for each select |
 | resistor_pair | rppd | two resistors of equal straight segments in ABBA order, joined in series or parallel, dummy segments at both ends, guard ring |
 | tail_mirror | sg13_hv_nmos | reference leg and binary-weighted output legs point-symmetric about the centre, legs joined for the ratio and the rest tied off, dummies at both ends |
@@ -16,7 +16,7 @@ The primitives built so far are listed in the following table.
 
 Every cell is signed off on the project's own extraction (sg13rf/pex), which gives every net its wire resistance and is written to build/pex/CELL.spice. The devices come from the kit's KLayout LVS deck, the wire and via resistance of every net from klayout.pex with the values of the kit's interconnect file moved to each corner's wiring extreme, and the capacitance from klayout-pex. Magic's extraction, which gives no resistance on npn13G2 nets, is kept as the comparison.
 
-The sizes, benches and limits of each primitive are in doc/primitives.rst, and the review findings of the plan with the test that covers each are in doc/design_review.rst. Every open item is a row of signoff/pending.
+Every generator sizes its DC wires and via arrays from the design currents in its parameter file, and `make check-current` holds every cell to the current-density limits. The sizes, benches and limits of each primitive are in doc/primitives.rst, and the review findings of the plan with the test that covers each are in doc/design_review.rst. Every open item is a row of signoff/pending.
 
 ## Commands
 
