@@ -178,7 +178,7 @@ equal currents drawn at every terminal, at the typical wiring corner
        0.80 (section 1.3). The pair now carries its emitter currents on
        Metal5 straps and TopMetal1 feeds and its collector currents on
        0.77 um tracks and 1.6 um Metal4 straps at the centre, and the
-       steering array's supply on 3 um Metal4 straps and TopMetal1 bars.
+       steering array's supply on 3 um TopMetal1 straps and bars.
        The block's check comes with the block (``unbuilt:cell:vga``).
    * - R9
      - high

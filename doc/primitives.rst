@@ -761,7 +761,7 @@ diffpair         collector tracks (Metal3) and their Via3 joints     a row's sha
 diffpair         collector straps (Metal4)                           half a side                  tail_ma
 steering_quad    output and supply tracks (Metal3), Via3 joints      the fuller side of a row     side_ma, x_bus_width_um
 steering_quad    X and output straps (Metal4)                        half the net                 side_ma, line_width_um
-steering_quad    supply straps (Metal4)                              half of VDD                  supply_strap_um
+steering_quad    supply stacks and straps (TopMetal1)                the fuller side of a row     supply_strap_um
 ===============  ==================================================  ===========================  =============================================
 
 The worst density of each net that carries more than 0.1 mA, as a
@@ -1213,11 +1213,12 @@ centre column over rows 0 and 1 and the X2 strap on the same column over
 rows 2 and 3. The OUT1 strap lies one column left of the centre over
 rows 0 and 1 and the OUT2 strap one column right of it over rows 2 and 3,
 so side 2 is the point mirror of side 1 in its feeds too. Each pin sits on
-its strap halfway between the two rows it joins. The supply tracks are fed
-from 3 um Metal4 straps over the dummy columns at both ends, and these join
-two TopMetal1 bars of 2.5 um above and below the guard ring, which hold the
-VDD pin. No supply strap or bar comes nearer than 1 um to an output track
-in the plane.
+its strap halfway between the two rows it joins. The supply tracks end
+over the dummy columns in via stacks (Via3, Via4 and TopVia1 through
+Metal4 and Metal5 pads 1.26 um high) under 3 um TopMetal1 straps, one at
+each end, and these join two TopMetal1 bars of 2.5 um above and below the
+guard ring, which hold the VDD pin. No supply strap or bar comes nearer
+than 1 um to an output track in the plane.
 
 Each unit column has two Metal4 base lines, one for its output devices and
 one for its dump devices. Ten Metal5 buses join the lines of each finger
@@ -1244,7 +1245,7 @@ side_ma          3.0      current of one side in mA
 x_bus_width_um   2.0      height of the X tracks, at least 2 um
 bus_width_um     0.5      width of the Metal5 base buses
 line_width_um    0.6      width of the Metal4 base lines
-supply_strap_um  3.0      width of the Metal4 supply straps
+supply_strap_um  3.0      width of the TopMetal1 supply straps
 supply_bar_um    2.5      height of the TopMetal1 supply bars
 fingers          5 rows   name and weight of each finger, in pin order
 ===============  =======  ==================================================
@@ -1285,8 +1286,9 @@ rule  condition                                            limit as shipped
 6     2F base buses of bus_width_um fit over the X         F at most 6,
       tracks, half over each side                          bus_width_um at most
                                                            0.5 um with 5 fingers
-7     the supply straps of supply_strap_um carry half of   supply_strap_um at
-      the supply current                                   least 1.88 um
+7     the supply stacks under straps of supply_strap_um    supply_strap_um at
+      hold enough cuts for the fuller half of a row, and   least 1.64 um
+      the straps carry half of the supply current          (TopMetal1 width)
 ====  ===================================================  ======================
 
 4.2 Testbench and limit

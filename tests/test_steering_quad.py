@@ -234,7 +234,7 @@ def test_missing_key(tmp_path, designs):
 @pytest.mark.parametrize("change, keys", [
     ({"line_width_um": 1.0}, "line_width_um"),
     ({"x_bus_width_um": 4.0}, "x_bus_width_um"),
-    ({"supply_strap_um": 1.0}, "supply_strap_um"),
+        ({"supply_strap_um": 0.5}, "supply_strap_um"),
     ({"bus_width_um": 1.0}, "fingers, bus_width_um"),
 ])
 def test_rule_errors_name_keys(values, change, keys):

@@ -49,7 +49,7 @@ SCHEMA = {
     "x_bus_width_um":  (float, params.between(2.0, 4.0)),
     "bus_width_um":    (float, params.between(0.3, 1.0)),
     "line_width_um":   (float, params.between(0.3, 1.0)),
-    "supply_strap_um": (float, params.between(1.0, 5.0)),
+    "supply_strap_um": (float, params.between(1.64, 5.0)),
     "supply_bar_um":   (float, params.between(1.64, 10.0)),
 }
 
@@ -185,8 +185,8 @@ def build(values):
     out_y0 = tech.snap((x_track.y1 + vdd_track.y0 - out_width) / 2)
     out_track = draw.Box(plate.x0, out_y0, plate.x1, out_y0 + out_width)
     if out_track.y0 - x_track.y1 < space or out_track.y0 < hbt.collector.y1 + space:
-        raise LayoutError(f"x_bus_width_um = {x_bus:g} and side_ma = {values['side_ma']:g}: the output and "
-                          f"supply tracks do not fit in a row pitch of {pitch_y:g} um")
+        raise LayoutError(f"x_bus_width_um = {x_bus:g}, side_ma = {values['side_ma']:g} and supply_strap_um = "
+                          f"{supply:g}: the output and supply tracks do not fit in a row pitch of {pitch_y:g} um")
 
     def row_tracks(row):
         side = "1" if row < 2 else "2"
@@ -269,13 +269,22 @@ def build(values):
         if box.width < size_width(currents[net] / 2, "Metal4"):
             raise LayoutError(f"side_ma = {values['side_ma']:g}: the {net} strap of {box.width:g} um is too narrow")
 
-    # supply: tracks across every row, straps over the end columns, and
-    # TopMetal1 bars above and below the ring join the two ends
+    # supply: tracks across every row, TopMetal1 straps over the end columns
+    # reached by a via stack at each track end, and TopMetal1 bars above and
+    # below the ring that join the two ends
     array = outline(hbt, ROWS, count)
     region = array.grow(values["ring_gap_um"])
     outer = draw_ring(cell, region, values["ring_width_um"])
-    if supply < size_width(currents["VDD"] / 2, "Metal4"):
+    if supply < size_width(currents["VDD"] / 2, "TopMetal1"):
         raise LayoutError(f"supply_strap_um = {supply:g} is too narrow for half of {currents['VDD']:.3g} mA")
+    track_end = supply_units * unit
+    try:
+        stack = joint_height(track_end, "TopVia1", supply, vdd_width)
+    except LayoutError as error:
+        raise LayoutError(f"supply_strap_um = {supply:g}: {error}") from None
+    for cut in ("Via3", "Via4"):
+        if cut_count(cut, supply, vdd_width if cut == "Via3" else stack) < cuts_needed(track_end, cut):
+            raise LayoutError(f"supply_strap_um = {supply:g}: the supply stacks hold too few {cut} cuts")
     bar = values["supply_bar_um"]
     bars = [draw.Box(outer.x0, region.y1, outer.x1, region.y1 + bar),
             draw.Box(outer.x0, region.y0 - bar, outer.x1, region.y0)]
@@ -283,17 +292,17 @@ def build(values):
         supplies.append(draw.rect(cell, "TopMetal1", box))
     for end in (0, count - 1):
         cx = hbt.center(end * pitch_x, 0)[0]
-        strap = draw.rect(cell, "Metal4", draw.Box(cx - supply / 2, bars[1].y0, cx + supply / 2, bars[0].y1))
+        strap = draw.rect(cell, "TopMetal1", draw.Box(cx - supply / 2, bars[1].y0, cx + supply / 2, bars[0].y1))
         supplies.append(strap)
         for row in range(ROWS):
             track = row_tracks(row)["VDD"]
-            joint = draw.Box(strap.x0, track.y0, strap.x1, track.y1)
-            draw.cut_array(cell, "Via3", joint.grow(-draw.enclosure("Via3")))
-        for box in bars:
-            joint = draw.Box(strap.x0, box.y0, strap.x1, box.y1)
-            draw.rect(cell, "Metal5", joint)
-            draw.cut_array(cell, "Via4", joint.grow(-draw.enclosure("Via4")))
-            draw.cut_array(cell, "TopVia1", joint.grow(-draw.enclosure("TopVia1")))
+            middle_y = tech.snap(track.center[1])
+            pad = draw.Box(strap.x0, middle_y - stack / 2, strap.x1, middle_y + stack / 2)
+            draw.rect(cell, "Metal4", pad)
+            draw.rect(cell, "Metal5", pad)
+            draw.cut_array(cell, "Via3", draw.Box(strap.x0, track.y0, strap.x1, track.y1).grow(-draw.enclosure("Via3")))
+            draw.cut_array(cell, "Via4", pad.grow(-draw.enclosure("Via4")))
+            draw.cut_array(cell, "TopVia1", pad.grow(-draw.enclosure("TopVia1")))
     for row in range(ROWS):
         track = row_tracks(row)["VDD"]
         draw.rect(cell, "Metal3", draw.Box(hbt.center(0, 0)[0] - supply / 2, track.y0,
