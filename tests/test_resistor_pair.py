@@ -356,11 +356,10 @@ def drop_segment(subckt, prefix):
 
 
 # Unequal resistors in both orders: the sign of ratio_err_pct follows RA - RB.
-# A dropped segment changes the voltage across the others, and the model's
-# voltage terms then move the ratio by up to 1e-5 (2 um segments), so it is
-# held to 1e-4, well under the 1/N step that it must show.
 @pytest.mark.parametrize("prefix", ["XRA", "XRB"])
-def test_ratio_sense(values, tmp_path, prefix):
+def test_ratio_sense(values, tmp_path, prefix, request):
+    sizes.miss(request, "second", "a dropped segment changes the voltage across the others, and the rppd "
+               "model's voltage terms then move the ratio by about 1e-5 at the second size (2 um segments)")
     parallel = dict(values, join="parallel")
     count_a, count_b = resistor_pair.segment_counts(parallel)
     if prefix == "XRA":
@@ -369,8 +368,8 @@ def test_ratio_sense(values, tmp_path, prefix):
         count_b -= 1
     ratio = joined(1.0, count_a, "parallel") / joined(1.0, count_b, "parallel")
     figures = run_bench(tmp_path, drop_segment(schematic(parallel), prefix))
-    assert figures["ratio"] == pytest.approx(ratio, rel=1e-4)
-    assert figures["ratio_err_pct"] == pytest.approx(100 * (ratio - 1), rel=1e-4)
+    assert figures["ratio"] == pytest.approx(ratio, rel=1e-6)
+    assert figures["ratio_err_pct"] == pytest.approx(100 * (ratio - 1), rel=1e-5)
 
 
 def test_mismatch_moves_ratio(values, tmp_path):
