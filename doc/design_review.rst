@@ -179,7 +179,9 @@ equal currents drawn at every terminal, at the typical wiring corner
        Metal5 straps and TopMetal1 feeds and its collector currents on
        0.77 um tracks and 1.6 um Metal4 straps at the centre, and the
        steering array's supply on 3 um TopMetal1 straps and bars.
-       The block's check comes with the block (``unbuilt:cell:vga``).
+       The fault thin_collector_tracks draws the pair's collector tracks
+       0.3 um wide and must fail the check. The block's check comes with the
+       block (``unbuilt:cell:vga``).
    * - R9
      - high
      - Magic extracts no wire resistance on npn13G2 nets, so sign-off could

@@ -803,6 +803,14 @@ The same cells solved with mesh cells of 0.5 um and of 2 um (``evaluate``
 of sg13rf/checks/current.py, same date) moved the worst figures by at most
 0.7 % and 1.3 %, both in resistor_pair.
 
+The fault thin_collector_tracks of signoff/primitives/diffpair.toml
+(tests/faults/thin_collector_tracks.patch) makes the pair's generator draw
+its collector tracks 0.3 um wide whatever the tail current, and signoff
+requires that ``make check-current`` then fails the pair on a collector
+net. A run of the patched generator on 2026-12-20 gave 2.50 mA/um on the
+Metal3 tracks and 0.50 mA a cut on their Via3 joints, 1.25 times the
+limits.
+
 tests/test_current.py runs the check on a layout of rppd devices written by
 tests/cases/current/make_cases.py, with the deck run once for all of its
 nets. It holds a straight wire on each of Metal1 to TopMetal2 at 0.995 and
