@@ -210,7 +210,7 @@ equal currents drawn at every terminal, at the typical wiring corner
      - X fed at the centre or from both ends on a bus of at least 2 um.
      - X is fed at the centre column on 2.0 um Metal3 tracks (doc/primitives.rst,
        section 4.1). The steering_fraction row of ``signoff run
-       signoff/primitives.toml`` of 2026-12-20 gives 0.75, 0.64 and 0.86 %
+       signoff/primitives.toml`` of 2026-12-20 gives 0.76, 0.65 and 0.86 %
        at tt, slow_hot and fast_cold, against 1.73, 1.76 and 1.71 % before.
        The own extraction gives 0.45 ohm from X1 and X2 to the emitters of
        their side with equal currents, against 5.5 and 6.8 ohm before. The

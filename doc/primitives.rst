@@ -182,19 +182,19 @@ hand values (within 0.01 %).
 
 The extraction of each cell is given in the following table, from the
 ``make pex`` step of ``make test`` in CI on two cores on 2026-12-20 (two
-cells at a time, 167 s for all seven). Most of the time is klayout-pex's
+cells at a time, 209 s for all seven). Most of the time is klayout-pex's
 run and the deck's.
 
 ===============  =======  =========  ==========  ====
 cell             devices  resistors  capacitors  time
 ===============  =======  =========  ==========  ====
-guard_ring       0        0          0           20 s
-diffpair         16       236        27          33 s
-steering_quad    68       1,032      135         63 s
-steering_switch  72       947        151         47 s
-resistor_pair    12       110        13          19 s
-tail_mirror      124      1,792      5           66 s
-cap_array        16       146        14          24 s
+guard_ring       0        0          0           23 s
+diffpair         16       236        27          37 s
+steering_quad    68       1,038      135         82 s
+steering_switch  72       947        151         64 s
+resistor_pair    12       110        13          24 s
+tail_mirror      124      1,792      5           82 s
+cap_array        16       146        14          21 s
 ===============  =======  =========  ==========  ====
 
 The deck leaves out the shorted dummy devices, which carry no current.
@@ -217,7 +217,7 @@ steering_quad    X1    34         0.447 ohm   0.863 ohm   0.261 ohm    4.24 ohm
 steering_quad    X2    34         0.447 ohm   0.863 ohm   0.261 ohm    4.24 ohm
 steering_quad    OUT1  17         2.21 ohm    4.28 ohm    1.29 ohm     18.6 ohm
 steering_quad    OUT2  17         2.21 ohm    4.28 ohm    1.29 ohm     18.6 ohm
-steering_quad    VDD   34         1.37 ohm    2.50 ohm    0.785 ohm    13.9 ohm
+steering_quad    VDD   34         1.13 ohm    2.05 ohm    0.655 ohm    14.0 ohm
 resistor_pair    A1    6          0.136 ohm   0.289 ohm   0.077 ohm    0.72 ohm
 resistor_pair    A2    6          0.123 ohm   0.270 ohm   0.068 ohm    0.64 ohm
 tail_mirror      OUT   60         0.88 ohm    1.35 ohm    0.547 ohm    8.3 ohm
@@ -241,9 +241,9 @@ pair_offset               7.0 mV        5.60 mV
 pair_split                0.5 %         0.0004 %    0.0006 %    0.0002 %
 pair_emitter_wiring       1.0 ohm       0.371 ohm   0.757 ohm   0.204 ohm
 pair_emitter_match        1.0 %         0.039 %     0.030 %     0.043 %
-steering_fraction         2.0 %         0.751 %     0.638 %     0.858 %
-steering_out_cap          60 fF         34.36 fF    34.36 fF    34.36 fF
-steering_out_match        2.0 fF        0.211 fF    0.211 fF    0.211 fF
+steering_fraction         2.0 %         0.757 %     0.646 %     0.862 %
+steering_out_cap          60 fF         34.41 fF    34.41 fF    34.41 fF
+steering_out_match        2.0 fF        0.210 fF    0.210 fF    0.210 fF
 switch_level_error        20 mV         0.80 mV     2.80 mV     0.15 mV
 switch_level_sense        260 mV        300.1 mV    300.3 mV    300.0 mV
 cap_value_min, max        1.8, 2.5 pF   2.076 pF    2.278 pF    1.873 pF
@@ -289,7 +289,9 @@ and ``make pex CELLS="diffpair steering_quad" JOBS=2`` extracted them in
 ``extracted``, with ``-D CELL=none`` for the other five cells, and ``python
 -m sg13rf.pex.compare --own build/pex --magic build/extracted diffpair
 steering_quad`` compared them in 0.6 s. The Magic extractions inside the
-bench runs of section 1.2.3 gave the same two netlists.
+bench runs of section 1.2.3 gave the same two netlists. steering_quad was
+extracted and compared once more, by the same commands, after its supply
+straps moved from Metal4 to TopMetal1, and its rows are from that last run.
 
 1.2.1 Capacitance
 ^^^^^^^^^^^^^^^^^
@@ -307,22 +309,22 @@ diffpair         B2                   35.272    55.745          -36.7 % *
 diffpair         E1                   60.273    80.367          -25.0 % *
 diffpair         E2                   58.799    76.718          -23.4 % *
 diffpair         VSS                  52.144    39.942          +30.5 % *
-steering_quad    X1                   69.808    83.497          -16.4 % *
-steering_quad    X2                   70.499    83.213          -15.3 % *
-steering_quad    OUT1                 34.356    43.613          -21.2 % *
-steering_quad    OUT2                 34.145    43.544          -21.6 % *
-steering_quad    VDD                  120.798   144.980         -16.7 % *
-steering_quad    BO_base              29.856    42.808          -30.3 % *
-steering_quad    BD_base              36.213    59.298          -38.9 % *
-steering_quad    BO_f0                24.543    37.542          -34.6 % *
-steering_quad    BD_f0                24.410    37.723          -35.3 % *
-steering_quad    BO_f1                29.104    41.805          -30.4 % *
-steering_quad    BD_f1                28.642    41.132          -30.4 % *
-steering_quad    BO_f2                47.104    72.892          -35.4 % *
-steering_quad    BD_f2                39.263    54.018          -27.3 % *
-steering_quad    BO_f3                61.105    82.340          -25.8 % *
-steering_quad    BD_f3                61.404    81.618          -24.8 % *
-steering_quad    VSS                  141.644   112.558         +25.8 % *
+steering_quad    X1                   69.870    83.536          -16.4 % *
+steering_quad    X2                   70.560    83.252          -15.2 % *
+steering_quad    OUT1                 34.406    43.644          -21.2 % *
+steering_quad    OUT2                 34.196    43.575          -21.5 % *
+steering_quad    VDD                  119.758   144.205         -17.0 % *
+steering_quad    BO_base              29.852    42.786          -30.2 % *
+steering_quad    BD_base              36.217    59.285          -38.9 % *
+steering_quad    BO_f0                24.597    37.752          -34.8 % *
+steering_quad    BD_f0                24.418    37.725          -35.3 % *
+steering_quad    BO_f1                29.116    41.863          -30.4 % *
+steering_quad    BD_f1                28.648    41.141          -30.4 % *
+steering_quad    BO_f2                47.113    72.886          -35.4 % *
+steering_quad    BD_f2                39.321    54.233          -27.5 % *
+steering_quad    BO_f3                61.492    82.558          -25.5 % *
+steering_quad    BD_f3                61.871    81.862          -24.4 % *
+steering_quad    VSS                  142.851   114.081         +25.2 % *
 steering_switch  S0                   3.738     4.965           -24.7 % *
 steering_switch  S1                   5.055     6.809           -25.8 % *
 steering_switch  S2                   7.632     10.468          -27.1 % *
@@ -393,7 +395,7 @@ netlists of the redrawn diffpair and steering_quad hold 5 to 8 wire
 resistors on each of E1, E2, X1, X2 and VDD, but these join only pieces
 that carry capacitors, so every device terminal is 0 ohm from its pin there. The own equal figures
 are 0.37 ohm on E1 and E2, 1.95 ohm and 1.97 ohm on C1 and C2, 11.1 ohm on
-B1 and B2, 0.45 ohm on X1 and X2, 2.21 ohm on OUT1 and OUT2, 1.37 ohm on VDD
+B1 and B2, 0.45 ohm on X1 and X2, 2.21 ohm on OUT1 and OUT2, 1.13 ohm on VDD
 and 8.2 ohm to 28.4 ohm on the ten base lines of the steering array. The
 nets with wire resistors in Magic's netlists are given in ohm in the
 following table, with the number of device terminals in the own netlist and
@@ -406,7 +408,7 @@ diffpair         E1       8/8        2.888        0              inf *       0.3
 diffpair         E2       8/8        2.888        0              inf *       0.3707     0            inf *
 steering_quad    X1       34/34      4.239        0              inf *       0.4465     0            inf *
 steering_quad    X2       34/34      4.239        0              inf *       0.4465     0            inf *
-steering_quad    VDD      34/34      13.93        0              inf *       1.368      0            inf *
+steering_quad    VDD      34/34      14           0              inf *       1.127      0            inf *
 steering_switch  S0       4/4        29.77        25.1           +18.6 % *   7.572      6.531        +15.9 % *
 steering_switch  S1       6/6        29.77        25.1           +18.6 % *   5.685      5.106        +11.3 % *
 steering_switch  S2       10/10      29.76        25.1           +18.6 % *   4.62       4.541        +1.7 %
@@ -515,27 +517,27 @@ diffpair_emitter_wiring.wiring_e1_ohm            0.37039      0            n/a
 diffpair_emitter_wiring.wiring_e2_ohm            0.37054      0            n/a
 diffpair_emitter_wiring.wiring_max_ohm           0.37054      0            n/a
 diffpair_emitter_wiring.wiring_diff_pct          0.039241     0            n/a
-steering_quad_fraction.frac_err_pct_c0           -0.21808     -0.50097     -56.5 % *
-steering_quad_fraction.frac_err_pct_c1           0.17438      -0.47123     -137.0 % *
-steering_quad_fraction.frac_err_pct_c2           -0.75106     -0.43945     +70.9 % *
-steering_quad_fraction.frac_err_pct_c3           -0.39065     -0.40684     -4.0 %
-steering_quad_fraction.frac_err_pct_c4           -0.42018     -0.37378     +12.4 % *
-steering_quad_fraction.frac_err_pct_c5           -0.19938     -0.34046     -41.4 % *
-steering_quad_fraction.frac_err_pct_c6           -0.62047     -0.30696     +102.1 % *
-steering_quad_fraction.frac_err_pct_c7           -0.3975      -0.27333     +45.4 % *
-steering_quad_fraction.frac_err_pct_c8           -0.25359     -0.23959     +5.8 %
-steering_quad_fraction.frac_err_pct_c9           -0.10121     -0.20576     -50.8 % *
-steering_quad_fraction.frac_err_pct_c10          -0.33773     -0.17185     +96.5 % *
-steering_quad_fraction.frac_err_pct_c11          -0.18523     -0.13788     +34.3 % *
-steering_quad_fraction.frac_err_pct_c12          -0.19987     -0.10385     +92.5 % *
-steering_quad_fraction.frac_err_pct_c13          -0.070315    -0.06976     +0.8 %
-steering_quad_fraction.frac_err_pct_c14          -0.13532     -0.035616    +279.9 % *
+steering_quad_fraction.frac_err_pct_c0           -0.22536     -0.50097     -55.0 % *
+steering_quad_fraction.frac_err_pct_c1           0.16806      -0.47123     -135.7 % *
+steering_quad_fraction.frac_err_pct_c2           -0.75655     -0.43945     +72.2 % *
+steering_quad_fraction.frac_err_pct_c3           -0.39532     -0.40684     -2.8 %
+steering_quad_fraction.frac_err_pct_c4           -0.42411     -0.37378     +13.5 % *
+steering_quad_fraction.frac_err_pct_c5           -0.20261     -0.34046     -40.5 % *
+steering_quad_fraction.frac_err_pct_c6           -0.62314     -0.30696     +103.0 % *
+steering_quad_fraction.frac_err_pct_c7           -0.39961     -0.27333     +46.2 % *
+steering_quad_fraction.frac_err_pct_c8           -0.25513     -0.23959     +6.5 %
+steering_quad_fraction.frac_err_pct_c9           -0.10232     -0.20576     -50.3 % *
+steering_quad_fraction.frac_err_pct_c10          -0.33853     -0.17185     +97.0 % *
+steering_quad_fraction.frac_err_pct_c11          -0.18574     -0.13788     +34.7 % *
+steering_quad_fraction.frac_err_pct_c12          -0.20013     -0.10385     +92.7 % *
+steering_quad_fraction.frac_err_pct_c13          -0.070425    -0.06976     +1.0 %
+steering_quad_fraction.frac_err_pct_c14          -0.1354      -0.035616    +280.2 % *
 steering_quad_fraction.frac_err_pct_c15          -0.0014538   -0.0014205   +2.3 %
-steering_quad_fraction.frac_err_max_pct          0.75106      0.50097      +49.9 % *
-steering_quad_outputs.out1_cap_ff                34.356       43.613       -21.2 % *
-steering_quad_outputs.out2_cap_ff                34.145       43.544       -21.6 % *
-steering_quad_outputs.out_cap_max_ff             34.356       43.613       -21.2 % *
-steering_quad_outputs.out_cap_diff_ff            0.211        0.06939      +204.1 % *
+steering_quad_fraction.frac_err_max_pct          0.75655      0.50097      +51.0 % *
+steering_quad_outputs.out1_cap_ff                34.406       43.644       -21.2 % *
+steering_quad_outputs.out2_cap_ff                34.196       43.575       -21.5 % *
+steering_quad_outputs.out_cap_max_ff             34.406       43.644       -21.2 % *
+steering_quad_outputs.out_cap_diff_ff            0.21         0.06931      +203.0 % *
 steering_switch_levels.level_err_max_mv          6.5279       6.5489       -0.3 %
 steering_switch_levels.level_complement_min_mv   301          301          +0.0 %
 steering_switch_levels.level_spread_mv           0.28145      0.29514      -4.6 %
@@ -587,8 +589,8 @@ resistance (14 ohm, wiring, re and the model's emitter resistance) gives a
 split of +0.0003 %, about the +0.0004 % of diffpair_split (limit 0.5 %).
 Magic's netlist gives the model alone in steering_quad_fraction, an error
 that falls smoothly from -0.50 % at code 0 to zero at code 15 (section
-4.2), while the own wiring moves it from code to code between -0.75 % at
-code 2 and +0.17 % at code 1, 1.25 % inside the 2.0 % limit. Which wires set
+4.2), while the own wiring moves it from code to code between -0.76 % at
+code 2 and +0.17 % at code 1, 1.24 % inside the 2.0 % limit. Which wires set
 this pattern was not traced in these runs. steering_quad_outputs reads the
 capacitors of OUT1 and OUT2 from the netlist, so its figures are the totals
 of section 1.2.1, and out_cap_diff_ff is the difference between them.
@@ -767,7 +769,7 @@ steering_quad    supply stacks and straps (TopMetal1)                the fuller 
 The worst density of each net that carries more than 0.1 mA, as a
 fraction of its limit, is given in the following table, from the
 ``make check-current`` step of ``make test`` in CI on two cores on
-2026-12-20 (all seven cells in 34 s with two jobs, most of it the kit's
+2026-12-20 (all seven cells in 37 s with two jobs, most of it the kit's
 deck). The base lines of the pair, the steering array and the switch carry
 at most 0.11 mA and stay under 0.08 of a limit. No cell is over a limit.
 
@@ -782,7 +784,7 @@ resistor_pair    A1, A2    3.0 mA    0.253      Metal4 (track)
 resistor_pair    B1, B2    3.0 mA    0.248      Metal4 (track)
 steering_quad    X1, X2    6.0 mA    0.600      Metal4 (X strap)
 steering_quad    OUT1, 2   3.0 mA    0.795      Metal3 (output track)
-steering_quad    VDD       6.0 mA    0.707      Metal3 (supply track)
+steering_quad    VDD       6.0 mA    0.693      Metal3 (supply track)
 tail_mirror      OUT       6.0 mA    0.800      Metal3 (OUT strap)
 tail_mirror      REF       0.2 mA    0.364      Metal1 (drain column)
 tail_mirror      VSS       6.2 mA    0.195      Metal3 (VSS strap)
@@ -1322,18 +1324,18 @@ percent.
 =====  ==========  ==========  ==========
 code   tt          slow_hot    fast_cold
 =====  ==========  ==========  ==========
-0      -0.22       0.03        -0.44
-1      0.18        0.42        -0.09
-2      -0.75       -0.64       -0.86
-3      -0.39       -0.26       -0.54
+0      -0.23       0.02        -0.45
+1      0.17        0.41        -0.10
+2      -0.76       -0.65       -0.86
+3      -0.40       -0.27       -0.54
 6      -0.62       -0.57       -0.68
-7      -0.40       -0.33       -0.47
-8      -0.25       -0.23       -0.32
+7      -0.40       -0.34       -0.48
+8      -0.26       -0.23       -0.32
 14     -0.14       -0.15       -0.13
 15     -0.00       -0.01       -0.00
 =====  ==========  ==========  ==========
 
-The largest errors are 0.75 %, 0.64 % and 0.86 % at tt, slow_hot and
+The largest errors are 0.76 %, 0.65 % and 0.86 % at tt, slow_hot and
 fast_cold. Part of the error comes from the 90 mV higher collector voltage
 of the dump devices. A standalone run of the same bench on the schematic
 with the outputs at 3.3 V gave 0.009 % at code 0, so the array itself
@@ -1371,7 +1373,7 @@ steering_out_cap    out_cap_max_ff   34.4 fF     60 fF
 steering_out_match  out_cap_diff_ff  0.21 fF     2 fF
 ==================  ===============  ==========  ======
 
-OUT1 has 34.36 fF and OUT2 34.15 fF. The earlier layout, with the output
+OUT1 has 34.41 fF and OUT2 34.20 fF. The earlier layout, with the output
 track 0.25 um from a VDD track in every row and Metal5 base buses over the
 outputs of side 1 only, had 61.4 fF and 58.3 fF in klayout-pex.
 
