@@ -590,8 +590,8 @@ split of +0.0003 %, about the +0.0004 % of diffpair_split (limit 0.5 %).
 Magic's netlist gives the model alone in steering_quad_fraction, an error
 that falls smoothly from -0.50 % at code 0 to zero at code 15 (section
 4.2), while the own wiring moves it from code to code between -0.76 % at
-code 2 and +0.17 % at code 1, 1.24 % inside the 2.0 % limit. Which wires set
-this pattern was not traced in these runs. steering_quad_outputs reads the
+code 2 and +0.17 % at code 1, 1.24 % inside the 2.0 % limit. The X wiring
+sets this pattern (section 4.2). steering_quad_outputs reads the
 capacitors of OUT1 and OUT2 from the netlist, so its figures are the totals
 of section 1.2.1, and out_cap_diff_ff is the difference between them.
 
@@ -1341,7 +1341,13 @@ of the dump devices. A standalone run of the same bench on the schematic
 with the outputs at 3.3 V gave 0.009 % at code 0, so the array itself
 divides exactly, and the collector voltage acts through the Early effect
 and self-heating of the model. The rest comes from the X wiring, which
-gives each unit a slightly different emitter resistance. From the X1 pin
+gives each unit a slightly different emitter resistance. The bench was run
+standalone at tt (tests/benchrun.py, 2026-12-20) on copies of the own
+netlist with some wire resistors set to 1 uohm. With the X1 and X2 wires
+alone set so, the largest error fell from 0.757 % at code 2 to 0.456 % at
+code 0, and the errors fell smoothly with the code as on Magic's netlist.
+With every signal and supply wire set so, it was 0.502 %, which is Magic's
+figure. From the X1 pin
 to the emitters of its side the own extraction gives 0.45 ohm with equal
 currents at every emitter, and 2.6 ohm to 4.2 ohm to a single emitter at
 tt. The earlier layout, with 0.5 um X tracks fed from straps at the two
