@@ -158,24 +158,20 @@ def build(values):
         raise LayoutError(f"x_bus_width_um = {x_bus:g}: the X bus runs into the base jogs")
 
     # Each output track is fed from one strap, so its longer side carries
-    # every output unit of that side of the row; supply tracks are fed from
-    # both ends.
-    per_row = {row: [cell for cell in grid[row] if cell[1] is not None] for row in range(ROWS)}
-    out_width = 0.0
-    for row, cells in per_row.items():
+    # every output unit of that side of the row. A supply track is fed from
+    # both ends and splits its current unevenly, so it is sized for the dump
+    # units of the fuller half of its row.
+    middle_column = (count - 1) / 2
+    out_units = supply_units = 0
+    for row in range(ROWS):
         strap_column = centre - 1 if row < 2 else centre + 1
-        units = [column for column, cell in enumerate(grid[row]) if cell[0] == "O" and cell[1] is not None]
-        longer = max(sum(1 for c in units if c < strap_column), sum(1 for c in units if c > strap_column))
-        out_width = max(out_width, size_width(longer * unit, "Metal3"))
-    out_width = joint_height(design_currents(values)["OUT1"] / 2, "Via3", slot, out_width)
-    # A supply track fed from both ends splits its current unevenly, so it
-    # is sized for the dump units of the fuller half of its row.
-    middle_column = (len(grid[0]) - 1) / 2
-    supply_units = 0
-    for row in per_row:
-        dumps = [column for column, cell in enumerate(grid[row]) if cell[0] == "D" and cell[1] is not None]
-        supply_units = max(supply_units, sum(1 for c in dumps if c <= middle_column),
-                           sum(1 for c in dumps if c >= middle_column))
+        outputs_at = [column for column, (role, finger, _) in enumerate(grid[row]) if finger and role == "O"]
+        dumps_at = [column for column, (role, finger, _) in enumerate(grid[row]) if finger and role == "D"]
+        out_units = max(out_units, sum(1 for c in outputs_at if c < strap_column),
+                        sum(1 for c in outputs_at if c > strap_column))
+        supply_units = max(supply_units, sum(1 for c in dumps_at if c <= middle_column),
+                           sum(1 for c in dumps_at if c >= middle_column))
+    out_width = joint_height(currents["OUT1"] / 2, "Via3", slot, size_width(out_units * unit, "Metal3"))
     supply = values["supply_strap_um"]
     vdd_width = joint_height(supply_units * unit, "Via3", supply, size_width(supply_units * unit, "Metal3"))
 
