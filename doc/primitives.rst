@@ -718,8 +718,9 @@ its steps in the following order.
 
 A failure is printed as in the following line, with the count of further
 places of the net on the layer that are over the limit. The line is from a
-run of 2026-12-20 on the earlier pair layout, with 3 mA given by hand to each of
-C1, C2, E1 and E2 and 0.03 mA to B1 and B2.
+run of 2026-12-20 on the earlier pair layout, whose generator had no
+design currents yet, so the run set 3 mA on each of C1, C2, E1 and E2 and
+0.03 mA on B1 and B2.
 
 ::
 
@@ -800,7 +801,8 @@ are sized for the dump units of the fuller half of a row, because the two
 end straps share a row's current unevenly. On the earlier layouts the
 check gave 1.000 for the mirror's OUT strap, 1.91 for the pair (Via3 at
 0.76 mA a cut, Metal4 straps at 3.75 mA/um) and 2.50 for the steering
-array (its 0.8 um VDD strap at 5.0 mA/um), with currents given by hand.
+array (its 0.8 um VDD strap at 5.0 mA/um), with the pair's and array's
+currents set in the run, because their generators had none yet.
 The same cells solved with mesh cells of 0.5 um and of 2 um (``evaluate``
 of sg13rf/checks/current.py, same date) moved the worst figures by at most
 0.7 % and 1.3 %, both in resistor_pair.

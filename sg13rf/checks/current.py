@@ -22,7 +22,7 @@ from ..density import CUT_LIMITS, WIDTH_LIMITS
 from ..pex import connect, extract, lvs
 from ..pex import stack as stacks
 from ..pex.errors import PexError
-from ..pex.network import ARRAY_GAP_UM
+from ..pex.network import cut_groups
 
 # Longest side of a mesh cell (um). Cells are cut further at every polygon
 # corner, pin, via array and terminal place.
@@ -572,14 +572,12 @@ class Layer:
 
 
 def via_arrays(cuts, dbu):
-    """Cut arrays as (outline box, cut boxes); cuts closer than ARRAY_GAP_UM are one array."""
-    half = int(round(ARRAY_GAP_UM / 2 / dbu))
-    merged = cuts.merged()
+    """Cut arrays as (outline box, cut boxes), grouped as the own extraction groups them."""
     found = []
-    for outline in merged.sized(half).sized(-half).merged().each():
-        inside = box_array(merged & kdb.Region(outline))
-        if len(inside):
-            found.append((outline.bbox(), inside))
+    for outline, inside in cut_groups(cuts, dbu):
+        boxes = box_array(inside)
+        if len(boxes):
+            found.append((outline.bbox(), boxes))
     return found
 
 

@@ -121,13 +121,18 @@ def convex_pieces(region):
     return pieces
 
 
-def via_arrays(cuts, via, dbu):
-    """Cut arrays as (convex pieces of the array outline, conductance of its cuts)."""
+def cut_groups(cuts, dbu):
+    """Each array outline with its cuts; cuts closer than ARRAY_GAP_UM are one array."""
     half = int(round(ARRAY_GAP_UM / 2 / dbu))
     merged = cuts.merged()
-    found = []
     for outline in merged.sized(half).sized(-half).merged().each():
-        inside = merged & kdb.Region(outline)
+        yield outline, merged & kdb.Region(outline)
+
+
+def via_arrays(cuts, via, dbu):
+    """Cut arrays as (convex pieces of the array outline, conductance of its cuts)."""
+    found = []
+    for outline, inside in cut_groups(cuts, dbu):
         area = sum(cut.area() for cut in inside.each()) * dbu * dbu
         if area <= 0:
             continue

@@ -2,11 +2,10 @@
 # hbt.py  npn13G2 device rows, wiring and dummies
 # ----------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass
 
 from .. import density, draw, tech
-from .common import load_device, region_box
+from .common import count_cuts, load_device, region_box
 
 RISER_WIDTH = 1.0
 TRACK_SPACE = 0.25
@@ -75,21 +74,19 @@ def track_space():
 def size_width(current_ma, metal):
     """Least width of a wire that carries a current, with margin, never under the minimum width."""
     least = tech.rule("M1.a") if metal == "Metal1" else tech.rule("Mn.a")
-    return max(least, tech.snap_up(current_ma * SIZING_MARGIN / density.WIDTH_LIMITS[metal]))
+    return max(least, density.least_width(metal, current_ma * SIZING_MARGIN))
 
 
 def cuts_needed(current_ma, cut):
-    return math.ceil(current_ma * SIZING_MARGIN / density.CUT_LIMITS[cut] - 1e-9)
+    return density.least_cuts(cut, current_ma * SIZING_MARGIN)
 
 
 def cut_count(cut, width, height):
-    """Cuts that draw.cut_array puts in a joint of the given metal overlap."""
-    size, space = draw.cut_rules(cut)
-    inner_x = width - 2 * draw.enclosure(cut)
-    inner_y = height - 2 * draw.enclosure(cut)
-    if inner_x < size - 1e-9 or inner_y < size - 1e-9:
+    """Cuts that a joint of the given metal overlap holds, none where no cut fits."""
+    size, _ = draw.cut_rules(cut)
+    if min(width, height) - 2 * draw.enclosure(cut) < size - 1e-9:
         return 0
-    return (int((inner_x - size) / (size + space) + 1e-9) + 1) * (int((inner_y - size) / (size + space) + 1e-9) + 1)
+    return count_cuts(cut, draw.Box(0, 0, width, height))
 
 
 def joint_height(current_ma, cut, width, least):
