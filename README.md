@@ -34,7 +34,7 @@ A cell is regenerated at a new size by editing its file in designs/ and running 
 
 `make CELLS=...` signs off only the cells named. Each cell's benches, rows and faults are in signoff/primitives/CELL.toml, and signoff/primitives.toml includes every one of them unless its variable is set to none, which is what `make` passes to signoff (`-D cell=none`) for the cells left out. `make test` and CI always run the whole configuration. signoff refuses a configuration with no [[spec]] row, so a run of guard_ring alone leaves out the spec check with `--only` and ends SIGNOFF PARTIAL, which is not a sign-off.
 
-`make tools` checks that the tools below are on PATH and that PDK_ROOT holds ihp-sg13g2 (.ci/tools), and both `make` and CI call it. `make pex` writes the own extraction of every built cell, two cells at a time (`JOBS=N` sets the count). `make check-rings` checks that every npn13G2 device of every built cell lies inside a closed substrate ring. CI runs .ci/run, which checks the tools and calls `make test`.
+`make tools` checks that the tools below are on PATH and that PDK_ROOT holds ihp-sg13g2 (.ci/tools), and both `make` and CI call it. `make pex` writes the own extraction of every built cell, two cells at a time (`JOBS=N` sets the count). `make check-rings` checks that every npn13G2 device of every built cell lies inside a closed substrate ring. `python3 rtl/truth_table.py` runs the exhaustive testbench of the VGA gain-code decoder and writes benches/vga_truth_table.inc, the select pins of every code that the VGA benches read, and its `--check` fails when the committed file differs. CI runs .ci/run, which checks the tools and calls `make test`.
 
 ## Tools
 
@@ -46,6 +46,8 @@ The following tools must be on PATH, with PDK_ROOT naming the folder that holds 
 | python3.12 | klayout-pex, in its own environment (found through pyenv where it is not the default) |
 | klayout | the kit's device PCells and LVS deck |
 | ngspice | benches |
+| iverilog, vvp | the testbench of the VGA gain-code decoder (rtl/) |
+| yosys | a synthesis read of the decoder RTL in the tests |
 | magic, netgen | extraction and LVS, run by signoff |
 | signoff | sign-off of DRC, LVS, extraction and the specification rows |
 | make | the build |
