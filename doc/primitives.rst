@@ -1212,6 +1212,21 @@ for every finger of even weight they share it on each side too. Within a
 finger the output device alternates between the upper and the lower row
 from column to column.
 
+Other finger lists, such as those of the VGA's parameter faults, are
+arranged by the same rules. A finger of weight 0 has no columns and no
+devices, but keeps its pins and base buses. The first finger of odd weight
+takes the centre column. The k-th further finger of odd weight places its
+odd unit column k columns right of the centre and leaves a hole column at
+the mirror position. A hole holds dummies in rows 0 and 1, and its point
+mirror holds dummies in rows 2 and 3, so the array stays point-symmetric
+and the output and dump devices of every finger still share the array
+centroid. On each side such a finger lies k / w column pitches off the
+centre for a weight w (one seventh of a pitch for f3 at 7). Without a
+finger of odd weight the centre column is a hole in all four rows and
+carries the X feeds. A hole dummy is tied to the guard ring by Metal2
+running straight up (rows 0 and 1) or down (rows 2 and 3), because the
+sideways tie of the end dummies would cross the emitter plates of its row.
+
 Each row carries three Metal3 tracks: the emitter node of its side (X1 or
 X2), 2.0 um high over the emitter plates, the output of its side (OUT1 or
 OUT2) and the dump collectors (VDD). The supply track sits at the top of
@@ -1239,10 +1254,10 @@ over each X track of rows 0 and 2 and two over rows 1 and 3, so the two
 sides see the same buses and none runs over an output track. A guard ring
 of 0.8 um encloses the array.
 
-The wires are sized with every unit at its on current, side_ma / 17, which
-bounds every code: 6.0 mA into each X pin and into VDD, and 3.0 mA into
-each output pin. The margin is 1.25 against the limits of section 1.3, as
-in the pair.
+The wires are sized with every unit at its on current, side_ma divided by
+the sum of the weights (side_ma / 17), which bounds every code: 6.0 mA
+into each X pin and into VDD, and 3.0 mA into each output pin. The margin
+is 1.25 against the limits of section 1.3, as in the pair.
 
 The parameters are listed in the following table.
 
@@ -1261,6 +1276,11 @@ supply_strap_um  3.0      width of the TopMetal1 supply straps
 supply_bar_um    2.5      height of the TopMetal1 supply bars
 fingers          5 rows   name and weight of each finger, in pin order
 ===============  =======  ==================================================
+
+The finger list is checked by the same rule in both steering cells. Its
+entries hold exactly the keys name and weight and are named base, f0, f1,
+... in this order, each once. The weights are whole numbers, from 1 to 16
+for base and from 0 to 16 for a steered finger.
 
 The pins are listed in the following table, in subcircuit order.
 
@@ -1284,21 +1304,17 @@ its keys.
 ====  ===================================================  ======================
 rule  condition                                            limit as shipped
 ====  ===================================================  ======================
-1     at most one finger has an odd weight, which takes    one odd finger (f0)
-      the centre column
-2     the weights add up to an odd number, so that a       17
-      centre column carries the X feeds
-3     two base lines of line_width_um and the straps       line_width_um at most
+1     two base lines of line_width_um and the straps       line_width_um at most
       between them fit in the column pitch                 0.80 um
-4     the X track of x_bus_width_um clears the base        x_bus_width_um at most
+2     the X track of x_bus_width_um clears the base        x_bus_width_um at most
       jogs by 0.25 um                                      2.5 um
-5     the output and supply tracks for side_ma fit         side_ma at most
+3     the output and supply tracks for side_ma fit         side_ma at most
       between the X track and the next row, and the X      4.0 mA
       and output straps carry their halves
-6     2F base buses of bus_width_um fit over the X         F at most 6,
+4     2F base buses of bus_width_um fit over the X         F at most 6,
       tracks, half over each side                          bus_width_um at most
                                                            0.5 um with 5 fingers
-7     the supply stacks under straps of supply_strap_um    supply_strap_um at
+5     the supply stacks under straps of supply_strap_um    supply_strap_um at
       hold enough cuts for the fuller half of a row, and   least 1.64 um
       the straps carry half of the supply current          (TopMetal1 width)
 ====  ===================================================  ======================
@@ -1528,9 +1544,12 @@ VSS                 M3     ground, substrate, base-finger gates
 ==================  =====  ==================================================
 
 The parameters of designs/steering_switch.toml are listed in the following
-table. The finger table drives both the layout and the netlist. Its
-steered fingers must be named f0, f1, ... in order, and each one adds a
-select pin, an inverter and a row.
+table. The finger list follows the format and the rule of
+designs/steering_quad.toml (section 4.1) and drives both the layout and the
+netlist. Each steered finger adds a select pin, an inverter and a row. A
+finger of weight 0 has no pass devices, but keeps its select pin and
+inverter, and its line pins sit on Metal2 stubs one strap_width_um long at
+the start of its row.
 
 =======================  ========  ==============================================
 key                      default   meaning
@@ -1543,13 +1562,13 @@ inverter_pmos_width_um   1.0       inverter pull-up width
 inverter_pmos_length_um  0.4       inverter pull-up length, at least Gat.a4
 track_width_um           0.4       width of the Metal2 tracks and the Metal3 jog
 strap_width_um           1.0       width of the Metal3 straps and of the pins
-fingers                  table     weight of each finger: base 2, f0 1, f1 2,
-                                   f2 4, f3 8
+fingers                  5 rows    name and weight of each finger: base 2, f0 1,
+                                   f1 2, f2 4, f3 8
 =======================  ========  ==============================================
 
 The rules that tie the keys together are listed in the following table. Both
-are checked when the floor plan is made. The finger table must also equal
-the finger list of designs/steering_quad.toml for the block, which neither
+are checked when the floor plan is made. The finger list must also equal
+the one of designs/steering_quad.toml for the block, which neither
 generator checks.
 
 ====  ===================================================  ======================

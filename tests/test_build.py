@@ -8,9 +8,11 @@ import shutil
 import subprocess
 import sys
 
+import gdstk
 import pytest
 
-from sg13rf import build, devices, netlist
+from sg13rf import build, devices, draw, netlist, params
+from sg13rf.primitives import common
 
 from conftest import ROOT
 
@@ -140,3 +142,21 @@ def test_device_cache_byte_equal(tmp_path):
     first = devices.fetch_one("ptap1", settings, tmp_path / "first")
     second = devices.fetch_one("ptap1", settings, tmp_path / "second")
     assert first.read_bytes() == second.read_bytes()
+
+
+# ---------------------------------------------------------------- netlists without layout
+
+def no_drawing(*args, **kwargs):
+    raise AssertionError("netlist() drew something")
+
+
+@pytest.mark.parametrize("cell", list(build.PRIMITIVES))
+def test_netlist_without_layout_is_build_netlist(designs, cell, monkeypatch):
+    """Every generator's netlist(values) runs with PCells, device loading and drawing cut off."""
+    module = build.PRIMITIVES[cell]
+    values = params.load(designs / f"{cell}.toml", module.SCHEMA)
+    expected = module.build(values).subckt.text()
+    for owner, name in ((devices, "fetch"), (devices, "fetch_one"), (common, "load_device"), (gdstk, "Cell"),
+                        (gdstk, "read_gds"), (draw, "rect"), (draw, "place"), (draw, "cut_array")):
+        monkeypatch.setattr(owner, name, no_drawing)
+    assert module.netlist(values).text() == expected

@@ -276,7 +276,7 @@ def test_steering_switch_currents(designs):
     values = load(designs, steering_switch)
     found = steering_switch.design_currents(values)
     unit = values["unit_base_current_ua"] * 1e-3 * steering_switch.UNITS_PER_WEIGHT
-    weights = values["fingers"]
+    weights = {finger["name"]: finger["weight"] for finger in values["fingers"]}
     steered = sum(weight for name, weight in weights.items() if name != "base")
     assert found["BO_base"] == pytest.approx(weights["base"] * unit)
     assert found["BD_base"] == pytest.approx(weights["base"] * unit)

@@ -115,6 +115,10 @@ def test_netlist_follows_placement(built, values):
         assert words[5:] == ["npn13G2", f"Nx={values['nx']}"]
 
 
+def test_netlist_is_build_netlist(built, values):
+    assert diffpair.netlist(values).text() == built.subckt.text()
+
+
 def test_netlist_counts(built, values):
     nodes = [tuple(line.split()[1:5]) for line in built.subckt.lines]
     assert nodes.count(tuple(SIDES["A"])) == values["units_per_side"]

@@ -16,8 +16,17 @@ values = sizes.values_fixture("steering_switch", steering_switch.SCHEMA)
 
 
 def steered(table):
-    """Steered finger names of a finger table, f0 first."""
-    return [f"f{index}" for index in range(len(table) - 1)]
+    """Steered finger names of a finger list, f0 first."""
+    return [finger["name"] for finger in table[1:]]
+
+
+def weights(table):
+    return {finger["name"]: finger["weight"] for finger in table}
+
+
+def with_weights(values, **changes):
+    return dict(values, fingers=[dict(finger, weight=changes.get(finger["name"], finger["weight"]))
+                                 for finger in values["fingers"]])
 
 
 def expected_ports(table):
@@ -29,9 +38,9 @@ def expected_ports(table):
 def shortened(table):
     """Drops the last steered finger and narrows the one before, so both views must change."""
     names = steered(table)
-    assert len(names) >= 2 and table[names[-2]] >= 2, "the design needs two steered fingers for this test"
-    shorter = {name: weight for name, weight in table.items() if name != names[-1]}
-    shorter[names[-2]] -= 1
+    assert len(names) >= 2 and weights(table)[names[-2]] >= 2, "the design needs two steered fingers for this test"
+    shorter = [dict(finger) for finger in table[:-1]]
+    shorter[-1]["weight"] -= 1
     return shorter
 
 
@@ -110,7 +119,7 @@ def test_ports(built, values):
 
 def test_pass_widths_follow_weights(built, values):
     unit = values["unit_width_um"]
-    for finger, weight in values["fingers"].items():
+    for finger, weight in weights(values["fingers"]).items():
         found = switches_of(built.subckt, finger)
         assert found
         for device in found:
@@ -133,6 +142,10 @@ def test_switch_senses(built, values):
     assert gates == {("BO_base", "VBH"): "VSS", ("BD_base", "VBL"): "VSS"}
 
 
+def test_netlist_is_build_netlist(built, values):
+    assert steering_switch.netlist(values).text() == built.subckt.text()
+
+
 def test_one_inverter_per_steered_finger(built, values):
     count = len(steered(values["fingers"]))
     for index in range(count):
@@ -149,10 +162,9 @@ def test_one_inverter_per_steered_finger(built, values):
 
 def test_layout_pass_devices_per_finger(built, values):
     rows = pass_references(built)
-    weights = [values["fingers"][name] for name in ["base"] + steered(values["fingers"])]
     assert [len(row) for row in rows] == [2] + [4] * len(steered(values["fingers"]))
     unit = values["unit_width_um"]
-    for row, weight in zip(rows, weights):
+    for row, weight in zip(rows, weights(values["fingers"]).values()):
         for reference in row:
             assert gate_width(reference.cell) == pytest.approx(unit * weight, rel=1e-6)
 
@@ -177,7 +189,7 @@ def test_finger_list_changes_netlist(shorter, values):
     dropped, narrowed = steered(values["fingers"])[-1], steered(table)[-1]
     assert shorter.subckt.ports == expected_ports(table)
     widths = [device["w"] for device in switches_of(shorter.subckt, narrowed)]
-    assert widths == pytest.approx([table[narrowed] * values["unit_width_um"]] * 4)
+    assert widths == pytest.approx([weights(table)[narrowed] * values["unit_width_um"]] * 4)
     assert not switches_of(shorter.subckt, dropped)
 
 
@@ -187,10 +199,77 @@ def test_finger_list_changes_layout(shorter, built, values):
     rows = pass_references(shorter)
     assert [len(row) for row in rows] == [2] + [4] * len(steered(table))
     for reference in rows[-1]:
-        assert gate_width(reference.cell) == pytest.approx(table[narrowed] * values["unit_width_um"], rel=1e-6)
+        assert gate_width(reference.cell) == pytest.approx(weights(table)[narrowed] * values["unit_width_um"],
+                                                           rel=1e-6)
     found = labels(shorter.cell)
     assert f"S{dropped[1:]}" not in found and f"BO_{dropped}" not in found and f"S{narrowed[1:]}" in found
     assert shorter.info["outline"].height < built.info["outline"].height
+
+
+# ---------------------------------------------------------------- f3 at 7 and at 0
+
+# These edit finger f3 of the shipped file as the VGA faults do: dropped_unit
+# takes it from 8 to 7, dropped_finger to 0.
+
+@pytest.fixture(scope="module")
+def shipped(designs):
+    values = params.load(designs / "steering_switch.toml", steering_switch.SCHEMA)
+    assert "f3" in steered(values["fingers"]), "the shipped file needs a finger f3 for these cases"
+    return values
+
+
+@pytest.fixture(scope="module")
+def seven(shipped):
+    values = with_weights(shipped, f3=7)
+    return values, steering_switch.build(values)
+
+
+@pytest.fixture(scope="module")
+def zero(shipped):
+    values = with_weights(shipped, f3=0)
+    return values, steering_switch.build(values)
+
+
+def test_seven(seven):
+    values, built = seven
+    assert built.subckt.text() == steering_switch.netlist(values).text()
+    unit = values["unit_width_um"]
+    found = switches_of(built.subckt, "f3")
+    assert len(found) == 4
+    assert all(device["ng"] == 7 and device["w"] == pytest.approx(7 * unit) for device in found)
+    row = pass_references(built)[steered(values["fingers"]).index("f3") + 1]
+    assert len(row) == 4
+    for reference in row:
+        assert gate_width(reference.cell) == pytest.approx(7 * unit, rel=1e-6)
+
+
+def test_zero_netlist(zero, shipped):
+    """No pass devices for f3, but its inverter and every port stay."""
+    values, built = zero
+    assert built.subckt.text() == steering_switch.netlist(values).text()
+    assert built.subckt.ports == expected_ports(shipped["fingers"])
+    assert not switches_of(built.subckt, "f3")
+    inverter = [device for device in devices(built.subckt) if device["drain"] == "SB3"]
+    assert sorted(device["model"] for device in inverter) == ["sg13_hv_nmos", "sg13_hv_pmos"]
+    assert all(device["gate"] == "S3" for device in inverter)
+    for finger in steered(values["fingers"]):
+        if finger != "f3":
+            assert len(switches_of(built.subckt, finger)) == 4
+    assert "BO_f3" not in steering_switch.design_currents(values)
+
+
+def test_zero_layout(zero, shipped):
+    """The row of f3 keeps its inverter and its pins; its line pins sit on stubs with no device."""
+    values, built = zero
+    rows = pass_references(built)
+    assert [len(row) for row in rows] == [2] + [4] * (len(steered(values["fingers"])) - 1)
+    assert not [entry for entry in built.info["devices"] if entry["finger"] == "f3"]
+    assert built.info["inverters"] == steered(values["fingers"])
+    inverters = [reference for reference in built.cell.references if reference.cell.name.startswith("nmosHV")]
+    assert len(inverters) == len(steered(values["fingers"]))
+    found = labels(built.cell)
+    assert set(expected_ports(shipped["fingers"])) <= set(found)
+    assert found["S3"] == found["BO_f3"] == found["BD_f3"] == "Metal2"
 
 
 # ---------------------------------------------------------------- rules between keys
@@ -224,6 +303,9 @@ def test_inverter_wider_than_unit_fails(values, kind):
 
 # ---------------------------------------------------------------- parameter file
 
+FINGER = r'^\s*\{{ name = "{}",\s*weight = \d+ \}},$'
+
+
 def edit(designs, folder, pattern, text):
     source = (designs / "steering_switch.toml").read_text()
     assert re.search(pattern, source, re.MULTILINE), pattern
@@ -235,7 +317,7 @@ def edit(designs, folder, pattern, text):
 @pytest.mark.parametrize("key", list(steering_switch.SCHEMA))
 def test_missing_key(designs, tmp_path, key):
     if key == "fingers":
-        path = edit(designs, tmp_path, r"^# weight.*\n\[fingers\]\n(.*\n)*", "")
+        path = edit(designs, tmp_path, r"^# weight.*\nfingers = \[\n(.*\n)*?\]\n", "")
     else:
         path = edit(designs, tmp_path, rf"^{key}\s*=.*\n", "")
     with pytest.raises(params.ParamError, match="missing key") as caught:
@@ -249,10 +331,11 @@ def test_missing_key(designs, tmp_path, key):
     (r"^pass_length_um\s*=.*$", "pass_length_um = 0.39", "pass_length_um"),
     (r"^inverter_nmos_length_um\s*=.*$", "inverter_nmos_length_um = 0.44", "inverter_nmos_length_um"),
     (r"^track_width_um\s*=.*$", "track_width_um = 0.29", "track_width_um"),
-    (r"^f2\s*=.*$", "f2   = 4.0", "fingers"),
-    (r"^f2\s*=.*$", "f2   = 0", "fingers"),
-    (r"^f2\s*=.*$", "f4   = 4", "fingers"),
-    (r"^base\s*=.*\n", "", "fingers"),
+    (FINGER.format("f2"), '    { name = "f2", weight = 4.0 },', "fingers"),
+    (FINGER.format("f2"), '    { name = "f2", weight = 17 },', "fingers"),
+    (FINGER.format("f2"), '    { name = "f4", weight = 4 },', "fingers"),
+    (FINGER.format("base") + "\n", "", "fingers"),
+    (FINGER.format("base"), '    { name = "base", weight = 0 },', "fingers"),
 ])
 def test_bad_value_names_key(designs, tmp_path, pattern, text, key):
     path = edit(designs, tmp_path, pattern, text)
@@ -265,14 +348,16 @@ def test_bad_value_names_key(designs, tmp_path, pattern, text, key):
 @pytest.mark.parametrize("pattern, text", [
     (r"^pass_length_um\s*=.*$", "pass_length_um = 0.4"),
     (r"^inverter_nmos_length_um\s*=.*$", "inverter_nmos_length_um = 0.45"),
-    (r"^f3\s*=.*$", "f3   = 16"),
+    (FINGER.format("f3"), '    { name = "f3", weight = 16 },'),
+    (FINGER.format("f3"), '    { name = "f3", weight = 0 },'),
+    (FINGER.format("base"), '    { name = "base", weight = 1 },'),
 ])
 def test_value_at_limit(designs, tmp_path, pattern, text):
     params.load(edit(designs, tmp_path, pattern, text), steering_switch.SCHEMA)
 
 
 def test_garbled_file(designs, tmp_path):
-    path = edit(designs, tmp_path, r"^f1\s*=.*$", "f1 = = 2")
+    path = edit(designs, tmp_path, FINGER.format("f1"), '    { name = "f1", weight = = 2 },')
     with pytest.raises(params.ParamError, match="cannot be read") as caught:
         params.load(path, steering_switch.SCHEMA)
     assert str(path) in str(caught.value)

@@ -53,6 +53,25 @@ def centroid(placements, role):
     return hbt_centroid(placements, lambda placement: placement["role"] == role, f"role {role}")
 
 
+# ---------------------------------------------------------------- netlist
+
+def netlist(values):
+    """Devices row by row in the order that build() places them."""
+    subckt = Subckt(values["cell"], PORTS)
+    counts = {"A": 0, "B": 0, "D": 0}
+    side = {"A": "1", "B": "2"}
+    for roles in arrangement(values["units_per_side"], values["rows"], values["dummies_per_end"]):
+        for role in roles:
+            counts[role] += 1
+            if role == "D":
+                subckt.add(f"XD{counts['D']}", ["VSS", "VSS", "VSS", "VSS"], "npn13G2", Nx=values["nx"])
+                continue
+            s = side[role]
+            subckt.add(f"XQ{counts['A'] + counts['B']}", ["C" + s, "B" + s, "E" + s, "VSS"],
+                       "npn13G2", Nx=values["nx"])
+    return subckt
+
+
 # ---------------------------------------------------------------- layout
 
 def build(values):
@@ -109,7 +128,6 @@ def build(values):
     row_x1 = max(plate.x1 + (columns - 1) * pitch_x, strap_x[columns - 1] + span)
 
     cell = gdstk.Cell(name)
-    subckt = Subckt(name, PORTS)
     placements = []
     counts = {"A": 0, "B": 0, "D": 0}
     side = {"A": "1", "B": "2"}
@@ -135,12 +153,9 @@ def build(values):
             placements.append({"role": role, "dummy": role == "D", "row": row, "column": column,
                                "center": hbt.center(ox, oy), "origin": (ox, oy)})
             if role == "D":
-                subckt.add(f"XD{counts['D']}", ["VSS", "VSS", "VSS", "VSS"], "npn13G2", Nx=values["nx"])
                 tie_dummy(cell, hbt, ox, oy)
                 continue
             s = side[role]
-            subckt.add(f"XQ{counts['A'] + counts['B']}", ["C" + s, "B" + s, "E" + s, "VSS"],
-                       "npn13G2", Nx=values["nx"])
             connect(cell, hbt.collector, tracks["C" + s].moved(0, -oy), ox, oy, "up")
             connect(cell, hbt.base, tracks["B" + s].moved(0, -oy), ox, oy, "down")
             emitter_stack(cell, plate.moved(ox, oy), emitter_strap("E" + s, row).moved(ox, 0))
@@ -191,7 +206,7 @@ def build(values):
     info = {"placements": placements, "ring": outer, "region": region, "array": array,
             "pitch": (pitch_x, pitch_y), "area_um2": outer.width * outer.height,
             "counts": counts, "currents": currents}
-    return Built(cell, subckt, info=info)
+    return Built(cell, netlist(values), info=info)
 
 
 def emitter_stack(cell, plate, strap):

@@ -147,7 +147,10 @@ def chains(row, join):
     return ends
 
 
-def netlist(values, row):
+def netlist(values, row=None):
+    """Segments in row order; the row is worked out from values when not given."""
+    if row is None:
+        row = arrangement(values)
     subckt = Subckt(values["cell"], PORTS)
     size = {"w": um(values["segment_width_um"]), "l": um(values["segment_length_um"]), "b": 0, "m": 1}
     ends = chains(row, values["join"])

@@ -2,40 +2,17 @@
 # steering_quad.py  cascode current-steering npn13G2 array
 # ----------------------------------------------------------------------
 
-import re
-
 import gdstk
 
 from .. import draw, params, tech
 from ..netlist import Subckt
 from .common import Built
+from .fingers import check_fingers
 from .guard_ring import draw_ring
 from .hbt import BETA_MIN, RISER_WIDTH, LayoutError, centroid, connect, cut_count, cuts_needed, emitter_via
 from .hbt import joint_height, load, outline, ring_pin_and_ties, size_width, tie_dummy, track_space
 
 ROWS = 4
-NAME = re.compile(r"[a-z][a-z0-9]*")
-
-
-def check_fingers(fingers):
-    if not fingers:
-        return "must list at least one finger"
-    names = []
-    for finger in fingers:
-        if not isinstance(finger, dict) or sorted(finger) != ["name", "weight"]:
-            return f"entries need exactly the keys name and weight, not {finger!r}"
-        name, weight = finger["name"], finger["weight"]
-        if not isinstance(name, str) or not NAME.fullmatch(name):
-            return f"has a bad finger name {name!r}"
-        if not isinstance(weight, int) or isinstance(weight, bool) or weight < 1:
-            return f"finger {name} needs a whole weight of at least 1, not {weight!r}"
-        names.append(name)
-    if len(set(names)) != len(names):
-        return f"names a finger twice: {names}"
-    odd = [f["name"] for f in fingers if f["weight"] % 2]
-    if len(odd) > 1:
-        return f"has more than one finger of odd weight ({', '.join(odd)}), so no common centroid exists"
-    return None
 
 
 SCHEMA = {
@@ -77,22 +54,31 @@ def ports(fingers):
 # ---------------------------------------------------------------- arrangement
 
 def columns(fingers):
-    """Finger of each unit column; every finger holds mirror pairs of columns."""
-    total = sum(f["weight"] for f in fingers)
-    order = [None] * total
+    """Finger of each unit column, None for a hole; the columns of every finger pair up about the centre.
+
+    The first finger of odd weight takes the centre column. The k-th further
+    one puts its odd unit k columns right of the centre and leaves a hole at
+    the mirror column. Without a finger of odd weight the centre is a hole.
+    A finger of weight 0 has no column.
+    """
+    used = [f for f in fingers if f["weight"]]
+    odd = [f["name"] for f in used if f["weight"] % 2]
+    singles = odd[1:]
+    need = {f["name"]: f["weight"] // 2 for f in used}
+    pairs = sum(need.values())
+    total = 2 * (pairs + len(singles)) + 1
     middle = (total - 1) // 2
-    for finger in fingers:
-        if finger["weight"] % 2:
-            order[middle] = finger["name"]
-    pairs = total // 2
-    need = {f["name"]: f["weight"] // 2 for f in fingers}
+    order = [None] * total
+    order[middle] = odd[0] if odd else None
+    for step, name in enumerate(singles, start=1):
+        order[middle + step] = name
     given = {name: 0 for name in need}
 
     # nearest pair first, each pair to the finger furthest behind its share
     for index in range(pairs):
         name = max(need, key=lambda n: (need[n] * (index + 1) / pairs - given[n], need[n]))
         given[name] += 1
-        left = middle - 1 - index if total % 2 else middle - index
+        left = middle - 1 - len(singles) - index
         order[left] = order[total - 1 - left] = name
     return order
 
@@ -102,22 +88,45 @@ def arrangement(fingers, dummies_per_end):
 
     A unit column holds O and D of one finger on side 1, one above the other,
     and the point mirror of each device is the same finger and role on side 2.
+    A hole holds dummies on side 1 and at its mirror on side 2.
     """
     order = columns(fingers)
     total = len(order)
     grid = [[None] * total for _ in range(ROWS)]
+    dummy = ("D", None, 0)
     units = {}
     for column, name in enumerate(order):
+        mirror = total - 1 - column
+        if name is None:
+            grid[0][column] = grid[1][column] = grid[3][mirror] = grid[2][mirror] = dummy
+            continue
         unit = units.get(name, 0)
         units[name] = unit + 1
         top, bottom = ("O", "D") if unit % 2 == 0 else ("D", "O")
-        mirror = total - 1 - column
         grid[0][column] = (top, name, 1)
         grid[1][column] = (bottom, name, 1)
         grid[3][mirror] = (top, name, 2)
         grid[2][mirror] = (bottom, name, 2)
-    dummy = ("D", None, 0)
     return [[dummy] * dummies_per_end + row + [dummy] * dummies_per_end for row in grid]
+
+
+# ---------------------------------------------------------------- netlist
+
+def netlist(values):
+    """Devices row by row in the order that build() places them."""
+    fingers = values["fingers"]
+    subckt = Subckt(values["cell"], ports(fingers))
+    index = 0
+    for row, roles in enumerate(arrangement(fingers, values["dummies_per_end"])):
+        for column, (role, finger, side) in enumerate(roles):
+            if finger is None:
+                subckt.add(f"XD{row}_{column}", ["VSS"] * 4, "npn13G2", Nx=values["nx"])
+                continue
+            index += 1
+            collector = f"OUT{side}" if role == "O" else "VDD"
+            subckt.add(f"XQ{index}", [collector, f"B{role}_{finger}", f"X{side}", "VSS"], "npn13G2",
+                       Nx=values["nx"])
+    return subckt
 
 
 # ---------------------------------------------------------------- layout
@@ -125,22 +134,19 @@ def arrangement(fingers, dummies_per_end):
 def build(values):
     name = values["cell"]
     fingers = values["fingers"]
-    total = sum(finger["weight"] for finger in fingers)
-    if total % 2 == 0:
-        raise LayoutError(f"fingers: the weights add up to {total}; the sum must be odd, so that a centre "
-                          "unit column carries the X feeds")
+    units = sum(finger["weight"] for finger in fingers)
     hbt = load(values["nx"])
     pitch_x, pitch_y = hbt.pitch_x, hbt.pitch_y
     line = values["line_width_um"]
     space = track_space()
-    unit = values["side_ma"] / total
+    unit = values["side_ma"] / units
     currents = design_currents(values)
     plate = hbt.plate
 
     grid = arrangement(fingers, values["dummies_per_end"])
     count = len(grid[0])
     dummies = values["dummies_per_end"]
-    centre = dummies + (total - 1) // 2
+    centre = dummies + (count - 2 * dummies - 1) // 2
 
     # base lines, two a unit column, and the free slot between them
     offset = hbt.activ.width / 2 - hbt.bar - space - line
@@ -190,10 +196,8 @@ def build(values):
         return {net: track.moved(0, -row * pitch_y) for net, track in tracks.items()}
 
     cell = gdstk.Cell(name)
-    subckt = Subckt(name, ports(fingers))
     placements = []
     lines = {}
-    index = 0
     top = hbt.activ.y1 - hbt.bar
     bottom = hbt.activ.y0 + hbt.bar - (ROWS - 1) * pitch_y
     first_plate = plate.x0 + dummies * pitch_x
@@ -208,16 +212,13 @@ def build(values):
             ox = column * pitch_x
             draw.place(cell, hbt.cell, (ox, oy))
             placements.append({"role": role, "finger": finger, "side": side, "dummy": finger is None,
+                               "hole": finger is None and dummies <= column < count - dummies,
                                "row": row, "column": column, "center": hbt.center(ox, oy),
                                "origin": (ox, oy)})
             if finger is None:
-                subckt.add(f"XD{row}_{column}", ["VSS"] * 4, "npn13G2", Nx=values["nx"])
                 tie_dummy(cell, hbt, ox, oy)
                 continue
-            index += 1
             collector = f"OUT{side}" if role == "O" else "VDD"
-            base = f"B{role}_{finger}"
-            subckt.add(f"XQ{index}", [collector, base, f"X{side}", "VSS"], "npn13G2", Nx=values["nx"])
             connect(cell, hbt.collector, tracks[collector].moved(0, -oy), ox, oy, "up")
             emitter_via(cell, hbt, tracks[f"X{side}"].moved(0, -oy), ox, oy)
 
@@ -331,13 +332,41 @@ def build(values):
         draw.pin(cell, "Metal5", draw.Box(bus_x0, box.y0, bus_x0 + 2 * bus, box.y1), bus_name)
 
     # guard ring around every device
-    ring_pin_and_ties(cell, hbt, placements, region, outer)
+    ring_pin_and_ties(cell, hbt, [p for p in placements if not p["hole"]], region, outer)
+    tie_holes(cell, hbt, placements, region, outer)
     drawn = draw.Box(outer.x0, bars[1].y0, outer.x1, bars[0].y1)
 
     info = {"placements": placements, "ring": outer, "region": region, "array": array,
             "pitch": (pitch_x, pitch_y), "area_um2": drawn.width * drawn.height, "currents": currents,
             "outputs": outputs, "supplies": supplies, "centre_column": centre}
-    return Built(cell, subckt, info=info)
+    return Built(cell, netlist(values), info=info)
+
+
+def tie_holes(cell, hbt, placements, region, outer):
+    """Metal2 from each hole dummy straight up (side 1) or down (side 2) to the ring, Via1 onto it.
+
+    The end dummies reach the ring sideways on Metal2, which from a hole
+    would cross the emitter plates of the row. A hole fills both rows of its
+    side in its column, so the run up or down meets no other net.
+    """
+    runs = {}
+    for placement in placements:
+        if placement["hole"]:
+            ox, oy = placement["origin"]
+            body = draw.Box(hbt.plate.x0, hbt.base.y0, hbt.plate.x1, hbt.collector.y1).moved(ox, oy)
+            runs.setdefault((placement["column"], placement["row"] < ROWS // 2), []).append(body)
+
+    # one run and one landing for the two dummies of a hole
+    for (_, up), bodies in runs.items():
+        x0, x1 = bodies[0].x0, bodies[0].x1
+        if up:
+            link = draw.Box(x0, min(body.y0 for body in bodies), x1, outer.y1)
+            landing = draw.Box(x0, region.y1, x1, outer.y1)
+        else:
+            link = draw.Box(x0, outer.y0, x1, max(body.y1 for body in bodies))
+            landing = draw.Box(x0, outer.y0, x1, region.y0)
+        draw.rect(cell, "Metal2", link)
+        draw.cut_array(cell, "Via1", landing.grow(-draw.enclosure("Via1")))
 
 
 def finger_centroid(placements, finger, role, side=None):

@@ -11,11 +11,11 @@ from ..density import check_cuts, check_width
 from ..netlist import Subckt
 from ..params import on_step, rule_between
 from .common import Built, count_cuts, cuts, overlap, span, um, union
+from .fingers import check_fingers, steered
 from .mos import Part, Placed
 
 PASS = "sg13_hv_pmos"
 PULL_DOWN = "sg13_hv_nmos"
-MAX_WEIGHT = 16
 MAX_LENGTH = 2.0
 
 
@@ -25,24 +25,9 @@ class LayoutError(ValueError):
 
 # ---------------------------------------------------------------- parameters
 
-def finger_table(table):
-    if "base" not in table:
-        return "must hold the base finger 'base'"
-    steered = [name for name in table if name != "base"]
-    expected = [f"f{index}" for index in range(len(steered))]
-    if not steered:
-        return "must hold at least one steered finger 'f0'"
-    if steered != expected:
-        return f"must name the steered fingers {', '.join(expected)} in order, not {', '.join(steered)}"
-    for name, weight in table.items():
-        if not isinstance(weight, int) or isinstance(weight, bool) or not 1 <= weight <= MAX_WEIGHT:
-            return f"finger '{name}' must have an integer weight from 1 to {MAX_WEIGHT}, not {weight!r}"
-    return None
-
-
 SCHEMA = {
     "cell":                    (str, None),
-    "fingers":                 (dict, finger_table),
+    "fingers":                 (list, check_fingers),
     "unit_width_um":           (float, params.all_of(params.between(1.0, 10.0), on_step)),
     "pass_length_um":          (float, rule_between("Gat.a4", MAX_LENGTH)),
     "inverter_nmos_width_um":  (float, params.all_of(params.between(0.5, 4.0), on_step)),
@@ -63,24 +48,20 @@ UNITS_PER_WEIGHT = 2
 
 def fingers(values):
     """Base finger first, then f0, f1, ..., each with its nets."""
-    table = values["fingers"]
-    names = ["base"] + sorted((name for name in table if name != "base"), key=lambda name: int(name[1:]))
-    result = []
-    for name in names:
-        steered = name != "base"
-        result.append({
-            "name":       name,
-            "weight":     table[name],
-            "select":     f"S{name[1:]}" if steered else None,
-            "complement": f"SB{name[1:]}" if steered else None,
-            "output":     f"BO_{name}",
-            "dump":       f"BD_{name}",
-        })
+    base = values["fingers"][0]
+    result = [{"name": "base", "weight": base["weight"], "select": None, "complement": None,
+               "output": "BO_base", "dump": "BD_base"}]
+    for finger in steered(values["fingers"]):
+        name = finger["name"]
+        result.append({"name": name, "weight": finger["weight"], "select": finger["select"],
+                       "complement": "SB" + name[1:], "output": f"BO_{name}", "dump": f"BD_{name}"})
     return result
 
 
 def switches(finger):
-    """Pass devices of a finger as (line, level, gate), in layout order."""
+    """Pass devices of a finger as (line, level, gate), in layout order; none at weight 0."""
+    if finger["weight"] == 0:
+        return []
     if finger["select"] is None:
         return [("output", "VBH", "VSS"), ("dump", "VBL", "VSS")]
     select, complement = finger["select"], finger["complement"]
@@ -248,6 +229,8 @@ def check_currents(values):
     what = f"unit_base_current_ua {values['unit_base_current_ua']:g}"
     joint = count_cuts("Via2", draw.Box(0, 0, strap, track))
     for finger in fingers(values):
+        if not switches(finger):
+            continue
         load = finger["weight"] * UNITS_PER_WEIGHT * values["unit_base_current_ua"] * 1e-3
         part = Part("pmosHV", pass_settings(values, finger["weight"]))
         column_ma = 2 * load / finger["weight"]
@@ -276,15 +259,15 @@ def build(values):
     tie = tech.rule("NBL.a")
     devices.fetch([("ptap1", tie_settings(tie)), ("ntap1", tie_settings(tie)),
                    ("nmosHV", inverter_settings(values, "nmos")), ("pmosHV", inverter_settings(values, "pmos"))]
-                  + [("pmosHV", pass_settings(values, finger["weight"])) for finger in table])
+                  + [("pmosHV", pass_settings(values, finger["weight"])) for finger in table if switches(finger)])
     plan = Plan(values)
     check_currents(values)
     cell = gdstk.Cell(name)
     placed, pins, rows = [], [], []
 
-    # pass devices
+    # pass devices; a finger of weight 0 has none, but keeps its row and inverter
     for row, finger in enumerate(table):
-        part = Part("pmosHV", pass_settings(values, finger["weight"]))
+        part = Part("pmosHV", pass_settings(values, finger["weight"])) if switches(finger) else None
         x, oy = plan.pass_x, row * plan.pitch
         entries = []
         for line, level, gate in switches(finger):
@@ -295,7 +278,7 @@ def build(values):
                            "activ": device.activ})
             x = device.activ.x1 + plan.device_space
         rows.append({"finger": finger, "oy": oy, "entries": entries, "part": part,
-                     "end": entries[-1]["device"].activ.x1})
+                     "end": entries[-1]["device"].activ.x1 if entries else plan.pass_x})
 
     # ntap strips reach the longest row, so they are drawn in one more run
     end = max(row["end"] for row in rows)
@@ -307,8 +290,9 @@ def build(values):
     for row in rows:
         finger, oy = row["finger"], row["oy"]
         entries = row["entries"]
-        implant = union([entry["device"].box(box) for entry in entries for box in row["part"].implant])
-        draw.rect(cell, "pSD", implant)
+        if entries:
+            implant = union([entry["device"].box(box) for entry in entries for box in row["part"].implant])
+            draw.rect(cell, "pSD", implant)
         wire_channels(cell, plan, finger, oy, entries, row["end"], pins)
         groups = wire_gates(cell, plan, finger, oy, entries)
 
@@ -361,6 +345,11 @@ def shifted(y_range, oy):
 def wire_channels(cell, plan, finger, oy, entries, end, pins):
     """Sources to the level tracks, drains to the line tracks; lines end in pins."""
     reach = {}
+
+    # a finger of weight 0 keeps its line pins, on stubs as long as a pin
+    if not entries:
+        for net in ("output", "dump"):
+            reach[net] = (plan.pass_x, plan.pass_x + plan.strap)
     for entry in entries:
         for index, column in enumerate(entry["device"].columns()):
             net = entry["level"] if index % 2 == 0 else entry["line"]
@@ -412,8 +401,8 @@ def draw_inverter(cell, plan, finger, oy, groups, pins):
     """Inverter of one finger: drains joined on Metal2, complement down a Metal3 jog."""
     nmos = Placed(cell, plan.nmos, 0.0, oy)
     pmos = Placed(cell, plan.pmos, plan.pmos_x, oy)
-    select = next(group for group in groups if group["gate"] == finger["select"])
-    complement = next(group for group in groups if group["gate"] == finger["complement"])
+    select = next((group for group in groups if group["gate"] == finger["select"]), None)
+    complement = next((group for group in groups if group["gate"] == finger["complement"]), None)
 
     # gates onto the select track, which runs from the left edge
     size = tech.rule("V1.a")
@@ -422,7 +411,11 @@ def draw_inverter(cell, plan, finger, oy, groups, pins):
         strip = gate_strip(cell, plan, device.gates(), oy)
         draw.rect(cell, "Via1", square(strip.center[0], sum(select_band) / 2, size / 2))
     left = -tech.rule("NW.c1")
-    draw.rect(cell, "Metal2", span((left, select["strip"].x1), select_band))
+    if select:
+        right = select["strip"].x1
+    else:
+        right = tech.snap_up(max(strip.x1, strip.center[0] + size / 2 + draw.enclosure("Via1")))
+    draw.rect(cell, "Metal2", span((left, right), select_band))
     pins.append(("Metal2", span((left, 0.0), select_band), finger["select"]))
 
     # drains, jog and complement track
@@ -430,6 +423,9 @@ def draw_inverter(cell, plan, finger, oy, groups, pins):
     first = via1_landing(cell, nmos.columns()[-1].center[0], y)
     last = via1_landing(cell, pmos.columns()[0].center[0], y)
     link = draw.rect(cell, "Metal2", draw.Box(first.x0, y - plan.track / 2, last.x1, y + plan.track / 2))
+    if complement is None:
+        # no pass devices, so the complement ends at the drains
+        return nmos, pmos
     band = shifted(plan.complement_track, oy)
     track = draw.rect(cell, "Metal2", span((plan.jog[0], complement["strip"].x1), band))
     jog = draw.rect(cell, "Metal3", span(plan.jog, (band[0], link.y1)))

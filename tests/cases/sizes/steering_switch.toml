@@ -13,8 +13,9 @@ track_width_um          = 0.35
 strap_width_um          = 0.8
 unit_base_current_ua    = 3.0
 
-[fingers]
-base = 2
-f0   = 1
-f1   = 2
-f2   = 4
+fingers = [
+    { name = "base", weight = 2 },
+    { name = "f0",   weight = 1 },
+    { name = "f1",   weight = 2 },
+    { name = "f2",   weight = 4 },
+]
