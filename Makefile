@@ -7,7 +7,8 @@ PYTHON311 ?= python3.11
 VENV      := .venv
 PYTHON    := $(VENV)/bin/python
 PEX_VENV  := .venv-pex
-ALL_CELLS := $(basename $(notdir $(wildcard designs/*.toml)))
+BLOCKS    := vga
+ALL_CELLS := $(filter-out $(BLOCKS),$(basename $(notdir $(wildcard designs/*.toml))))
 CELLS     ?= $(ALL_CELLS)
 
 # klayout-pex installs on Python 3.12 only. Under pyenv that version is
@@ -35,7 +36,7 @@ SIGNOFF_SCOPE := $(foreach cell,$(filter-out $(CELLS),$(SIGNOFF_CELLS)),-D $(cel
 ROW_CELLS     := $(basename $(notdir $(shell grep -l '^\[\[spec\]\]' signoff/primitives/*.toml)))
 SIGNOFF_ONLY  := $(if $(filter $(CELLS),$(ROW_CELLS)),,--only lock,drc,lvs,pex,faults)
 
-.PHONY: all tools cells pex $(CELLS:%=pex-%) signoff pictures test pytest clean check-rings check-current
+.PHONY: all tools cells blocks pex $(CELLS:%=pex-%) signoff pictures test pytest clean check-rings check-current
 
 all: tools
 	@$(MAKE) --no-print-directory signoff
@@ -60,6 +61,10 @@ $(PEX_VENV)/stamp: requirements-pex.txt
 
 cells: $(VENV)/stamp
 	$(PYTHON) -m sg13rf.build $(CELLS)
+
+# the blocks' netlists, written from designs/BLOCK.toml by the primitives' writers
+blocks: $(VENV)/stamp
+	$(PYTHON) -m sg13rf.build $(BLOCKS)
 
 pictures: $(BUILD_STEP) $(VENV)/stamp
 	$(PYTHON) -m sg13rf.views.pictures $(CELLS)
@@ -95,7 +100,7 @@ pytest: $(VENV)/stamp
 
 # every cell is built once, and the later steps use those files
 test: $(VENV)/stamp $(PEX_VENV)/stamp
-	@$(call timed,cells,$(MAKE) --no-print-directory cells CELLS="$(ALL_CELLS)")
+	@$(call timed,cells,$(MAKE) --no-print-directory cells blocks CELLS="$(ALL_CELLS)")
 	@$(call timed,pex,$(MAKE) --no-print-directory pex CELLS="$(ALL_CELLS)" BUILT=1)
 	@$(call timed,pytest,$(MAKE) --no-print-directory pytest)
 	@$(call timed,check-rings,$(MAKE) --no-print-directory check-rings CELLS="$(ALL_CELLS)" BUILT=1)

@@ -57,8 +57,8 @@ while code < 16
   foreach finger base f0 f1 f2 f3
     let output = v(xdut.bo_$finger)
     let dump = v(xdut.bd_$finger)
-    echo "bo_$finger""_v_c$&code = $&output"
-    echo "bd_$finger""_v_c$&code = $&dump"
+    echo "bo_{$finger}_v_c$&code = $&output"
+    echo "bd_{$finger}_v_c$&code = $&dump"
     let split = abs(output - dump)
     if split < split_min
       let split_min = split
@@ -88,8 +88,12 @@ while code < 16
 
   * node levels at full gain
   if code = 15
-    foreach node outp outn xdut.vbh xdut.vbl xdut.vcm xdut.x1 xdut.x2 xdut.e1 xdut.e2 xdut.t xdut.base1 xdut.ref
+    foreach node outp outn
       let level = v($node)
+      echo "level_$node = $&level"
+    end
+    foreach node vbh vbl vcm x1 x2 e1 e2 t base1 base2 ref
+      let level = v(xdut.$node)
       echo "level_$node = $&level"
     end
   end

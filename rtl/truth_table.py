@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DECODER = ROOT / "rtl" / "vga_decoder.v"
 TESTBENCH = ROOT / "rtl" / "vga_decoder_tb.v"
-DESIGN = ROOT / "designs" / "steering_quad.toml"
+DESIGN = ROOT / "designs" / "vga.toml"
 TABLE = ROOT / "benches" / "vga_truth_table.inc"
 
 CODES = 16

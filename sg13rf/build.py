@@ -7,7 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import params
+from . import netlist, params
+from .blocks import vga
 from .primitives import (cap_array, diffpair, guard_ring, resistor_pair, steering_quad, steering_switch,
                          tail_mirror)
 
@@ -21,6 +22,11 @@ PRIMITIVES = {
     "cap_array":       cap_array,
 }
 
+# blocks have a netlist only, until their layouts are drawn
+BLOCKS = {
+    "vga": vga,
+}
+
 
 def outputs(name, out="build"):
     """Layout, netlist and own extraction of a cell."""
@@ -29,7 +35,7 @@ def outputs(name, out="build"):
 
 
 def build_cell(name, designs="designs", out="build"):
-    if name not in PRIMITIVES:
+    if name not in PRIMITIVES and name not in BLOCKS:
         raise params.ParamError(f"no generator for cell '{name}'")
 
     # An old layout must not outlive a failed build, where signoff or the
@@ -37,6 +43,8 @@ def build_cell(name, designs="designs", out="build"):
     for path in outputs(name, out):
         path.unlink(missing_ok=True)
 
+    if name in BLOCKS:
+        return build_block(name, designs, out)
     module = PRIMITIVES[name]
     values = params.load(Path(designs) / f"{name}.toml", module.SCHEMA)
     if values["cell"] != name:
@@ -47,9 +55,29 @@ def build_cell(name, designs="designs", out="build"):
     return built
 
 
+def build_block(name, designs, out):
+    """The block's netlist, written under a temporary name first."""
+    module = BLOCKS[name]
+    source = Path(designs) / f"{name}.toml"
+    values = module.load(source)
+    if values["cell"] != name:
+        raise params.ParamError(f"{source}: key 'cell' is '{values['cell']}', not '{name}'")
+    subckts = module.netlist(values, source)
+    spice = outputs(name, out)[1]
+    partial = spice.with_name(spice.name + ".partial")
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        netlist.write(partial, f"{name}.spice  written by sg13rf.build from {source}", subckts)
+        partial.replace(spice)
+    except BaseException:
+        partial.unlink(missing_ok=True)
+        raise
+    return module.Built(values, subckts)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="build cells from designs/")
-    parser.add_argument("cells", nargs="*", default=list(PRIMITIVES))
+    parser.add_argument("cells", nargs="*", default=[*PRIMITIVES, *BLOCKS])
     parser.add_argument("--designs", default="designs")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
@@ -62,7 +90,8 @@ def main(argv=None):
             failed[name] = f"{type(error).__name__}: {error}"
             print(f"build {name}: {error}", file=sys.stderr)
             continue
-        print(f"built {name}: {built.info['area_um2']:.0f} um2 in {time.monotonic() - start:.1f} s")
+        size = f"{built.info['area_um2']:.0f} um2" if "area_um2" in built.info else "netlist"
+        print(f"built {name}: {size} in {time.monotonic() - start:.1f} s")
 
     if failed:
         print(f"build failed for {len(failed)} of {len(args.cells)} cells:", file=sys.stderr)

@@ -16,7 +16,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "decoder" / "truth_table_read.sp"
 TREE_FILES = ("rtl/vga_decoder.v", "rtl/vga_decoder_tb.v", "rtl/truth_table.py",
-              "designs/steering_quad.toml", "benches/vga_truth_table.inc")
+              "designs/vga.toml", "benches/vga_truth_table.inc")
 ENTRY = re.compile(r"^\.csparam s_c(\d+)\s+=\s+(\d+)$", re.MULTILINE)
 READ_BACK = re.compile(r"^s_c(\d+) = (\S+)$", re.MULTILINE)
 PIN = re.compile(r"^select c(\d+) s(\d) = (\S+)$", re.MULTILINE)
@@ -89,7 +89,7 @@ def test_testbench_passes_every_code(designs):
     table = truth_table.parse(output)
 
     fingers = {finger["name"]: finger["weight"]
-               for finger in tomllib.loads((designs / "steering_quad.toml").read_text())["fingers"]}
+               for finger in tomllib.loads((designs / "vga.toml").read_text())["fingers"]}
     for code, pins in enumerate(table):
         steered = sum(fingers[f"f{bit}"] for bit in range(truth_table.PINS) if pins >> bit & 1)
         assert steered == code, f"code {code} selects {pins:04b}"
@@ -107,7 +107,7 @@ def test_swapped_bits_fail_testbench(tmp_path):
 
 def fingers_file(folder, weights):
     entries = ",\n".join(f'    {{ name = "{name}", weight = {weight} }}' for name, weight in weights.items())
-    path = folder / "steering_quad.toml"
+    path = folder / "vga.toml"
     path.write_text(f"fingers = [\n{entries},\n]\n")
     return path
 

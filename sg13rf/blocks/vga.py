@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------
+# vga.py  current-steering VGA assembled from the primitives
+# ----------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+from .. import params
+from ..netlist import Subckt
+from ..primitives import cap_array, diffpair, fingers, resistor_pair, steering_quad, steering_switch, tail_mirror
+from ..primitives.hbt import BETA_MIN
+
+PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "S0", "S1", "S2", "S3"]
+INTERNAL = ["X1", "X2", "E1", "E2", "T", "VBH", "VBL", "VCM", "BASE1", "BASE2", "REF"]
+SELECTS = [port for port in PORTS if port.startswith("S")]
+
+SCHEMA = {
+    "cell":         (str, None),
+    "tail_ma":      (float, params.between(0.5, 20.0)),
+    "reference_ma": (float, params.between(0.01, 2.0)),
+    "fingers":      (list, fingers.check_fingers),
+}
+
+# Every instance, its primitive and the keys that the block sets in it
+PARTS = {
+    "pair":          (diffpair,        ("tail_ma",)),
+    "degeneration":  (resistor_pair,   ("current_ma",)),
+    "coupling":      (cap_array,       ()),
+    "bias":          (resistor_pair,   ("current_ma",)),
+    "steering":      (steering_quad,   ("side_ma", "fingers")),
+    "switch":        (steering_switch, ("fingers", "unit_base_current_ua")),
+    "load":          (resistor_pair,   ("current_ma",)),
+    "tail":          (tail_mirror,     ("ratio", "reference_current_ma")),
+    "ladder_top":    (resistor_pair,   ("current_ma",)),
+    "ladder_bottom": (resistor_pair,   ("current_ma",)),
+    "decoupling":    (cap_array,       ()),
+}
+
+# Instance pins by net; a pin left out joins the net of its own name.
+# Side 1 (INP) steers into OUTN, so the block does not invert.
+WIRING = {
+    "pair":          {"C1": "X1", "C2": "X2", "B1": "BASE1", "B2": "BASE2"},
+    "degeneration":  {"A1": "E1", "A2": "T", "B1": "E2", "B2": "T"},
+    "coupling":      {"T1": "BASE1", "B1": "INP", "T2": "BASE2", "B2": "INN"},
+    "bias":          {"A1": "VCM", "A2": "BASE1", "B1": "VCM", "B2": "BASE2"},
+    "steering":      {"OUT1": "OUTN", "OUT2": "OUTP"},
+    "switch":        {},
+    "load":          {"A1": "VDD", "A2": "OUTN", "B1": "VDD", "B2": "OUTP"},
+    "tail":          {"OUT": "T"},
+    "ladder_top":    {"A1": "VDD", "A2": "VBH", "B1": "VBH", "B2": "VBL"},
+    "ladder_bottom": {"A1": "VBL", "A2": "VCM", "B1": "VCM", "B2": "REF"},
+    "decoupling":    {"T1": "VBH", "B1": "VSS", "T2": "VBL", "B2": "VSS", "T3": "VCM", "B3": "VSS"},
+}
+
+GROUPS = {"coupling": 2, "decoupling": 3}
+
+
+def set_by_block(block):
+    """Keys of each instance that follow the block's tail, reference and fingers."""
+    side = block["tail_ma"] / 2
+    units = sum(finger["weight"] for finger in block["fingers"])
+    reference = block["reference_ma"]
+    return {
+        "pair":          {"tail_ma": block["tail_ma"]},
+        "degeneration":  {"current_ma": side},
+        "coupling":      {},
+        "bias":          {"current_ma": side / BETA_MIN},
+        "steering":      {"side_ma": side, "fingers": block["fingers"]},
+        "switch":        {"fingers": block["fingers"], "unit_base_current_ua": 1e3 * side / units / BETA_MIN},
+        "load":          {"current_ma": side},
+        "tail":          {"ratio": block["tail_ma"] / reference, "reference_current_ma": reference},
+        "ladder_top":    {"current_ma": reference},
+        "ladder_bottom": {"current_ma": reference},
+        "decoupling":    {},
+    }
+
+
+# ---------------------------------------------------------------- parameters
+
+def load(path):
+    """Block and instance values of a designs/vga.toml, each instance checked by its primitive."""
+    path = Path(path)
+    if not path.is_file():
+        raise params.ParamError(f"{path}: parameter file does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise params.ParamError(f"{path}: cannot be read: {error}") from None
+
+    tables = {key: data.pop(key) for key in list(data) if key in PARTS}
+    values = params.check(data, SCHEMA, str(path))
+    steered = [finger["name"] for finger in values["fingers"][1:]]
+    if len(steered) != len(SELECTS):
+        raise params.ParamError(f"{path}: key 'fingers' lists {len(steered)} steered fingers, but the block has "
+                                f"the {len(SELECTS)} selects {', '.join(SELECTS)}")
+    if sum(finger["weight"] for finger in values["fingers"]) < 1:
+        raise params.ParamError(f"{path}: key 'fingers' holds no unit device")
+
+    block_keys = set_by_block(values)
+    for part, (module, keys) in PARTS.items():
+        where = f"{path} [{part}]"
+        if part not in tables:
+            raise params.ParamError(f"{path}: missing table [{part}]")
+        table = tables[part]
+        if not isinstance(table, dict):
+            raise params.ParamError(f"{path}: [{part}] must be a table, not {table!r}")
+        for key in ("cell", *keys):
+            if key in table:
+                raise params.ParamError(f"{where}: key '{key}' is set by the block; remove it here")
+        values[part] = params.check(dict(table, cell=f"{values['cell']}_{part}", **block_keys[part]),
+                                    module.SCHEMA, where)
+        if part in GROUPS and values[part]["groups"] != GROUPS[part]:
+            raise params.ParamError(f"{where}: key 'groups' must be {GROUPS[part]}, not {values[part]['groups']}")
+    return values
+
+
+# ---------------------------------------------------------------- netlist
+
+def instance_netlists(values, path="designs/vga.toml"):
+    """The subcircuit of every instance, written by its primitive."""
+    found = {}
+    for part, (module, _) in PARTS.items():
+        try:
+            found[part] = module.netlist(values[part])
+        except (ValueError, KeyError) as error:
+            if part == "tail" and isinstance(error, tail_mirror.RatioError):
+                raise params.ParamError(f"{path}: keys 'tail_ma' = {values['tail_ma']:g} and 'reference_ma' = "
+                                        f"{values['reference_ma']:g} need a mirror ratio that [tail] cannot "
+                                        f"make: {error}") from None
+            raise params.ParamError(f"{path} [{part}]: {error}") from None
+    return found
+
+
+def netlist(values, path="designs/vga.toml"):
+    """Instance subcircuits first, then the block."""
+    children = instance_netlists(values, path)
+    lines = [net for finger in values["fingers"] for net in (f"BO_{finger['name']}", f"BD_{finger['name']}")]
+    known = set(PORTS) | set(INTERNAL) | set(lines)
+    top = Subckt(values["cell"], PORTS)
+    for part, child in children.items():
+        nodes = [WIRING[part].get(pin, pin) for pin in child.ports]
+        stray = [node for node in nodes if node not in known]
+        if stray:
+            raise params.ParamError(f"{path} [{part}]: pins {', '.join(stray)} of {child.name} join no net "
+                                    "of the block")
+        top.add(f"X{part}", nodes, child.name)
+    return [*children.values(), top]
+
+
+class Built:
+    """A block built as a netlist only."""
+
+    def __init__(self, values, subckts):
+        self.values = values
+        self.subckts = subckts
+        self.info = {"instances": [subckt.name for subckt in subckts[:-1]]}
