@@ -36,7 +36,7 @@ SIGNOFF_SCOPE := $(foreach cell,$(filter-out $(CELLS),$(SIGNOFF_CELLS)),-D $(cel
 ROW_CELLS     := $(basename $(notdir $(shell grep -l '^\[\[spec\]\]' signoff/primitives/*.toml)))
 SIGNOFF_ONLY  := $(if $(filter $(CELLS),$(ROW_CELLS)),,--only lock,drc,lvs,pex,faults)
 
-.PHONY: all tools cells blocks pex $(CELLS:%=pex-%) signoff pictures test pytest clean check-rings check-current
+.PHONY: all tools cells blocks vga pex $(CELLS:%=pex-%) signoff pictures test pytest clean check-rings check-current
 
 all: tools
 	@$(MAKE) --no-print-directory signoff
@@ -92,6 +92,10 @@ check-current: $(BUILD_STEP)
 
 signoff: pex
 	signoff run signoff/primitives.toml $(SIGNOFF_SCOPE) $(SIGNOFF_ONLY)
+
+# the VGA on its schematic, every row at every corner and its faults
+vga: tools blocks
+	signoff run signoff/vga.toml
 
 # ---------------------------------------------------------------- tests
 

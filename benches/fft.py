@@ -12,7 +12,8 @@ from measure import (MeasureError, arguments, available_dbm, compression_point, 
 
 OPTIONS = (("--frequency", 1e9, "test frequency, Hz"),
            ("--periods", 4, "whole periods at the end of each record"),
-           ("--resistance", 100.0, "total source resistance, ohm"))
+           ("--resistance", 100.0, "total source resistance, ohm"),
+           ("--agreement", 0.2, "largest difference of the transient and .ac gains, dB"))
 
 POWER_MATCH_DB = 0.05
 
@@ -27,7 +28,7 @@ def amplitude(path, time, vectors, name, frequency, periods):
     return peak
 
 
-def figures(folder, frequency, periods, resistance):
+def figures(folder, frequency, periods, resistance, agreement=0.2):
     path = folder / "powers.data"
     _, vectors = read(path, scale="index")
     asked = vector(vectors, "power_dbm", path)
@@ -63,6 +64,12 @@ def figures(folder, frequency, periods, resistance):
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
+    # A transient that disagrees with the .ac gain at small signal is not
+    # trusted for compression either, so no figure is given.
+    if abs(gain_tran - gain_ac) > agreement:
+        raise MeasureError(f"the small-signal transient gain {gain_tran:.3f} dB and the .ac gain {gain_ac:.3f} dB "
+                           f"differ by more than {agreement:g} dB")
+
     found = {"ip1db_dbm": compression_point(powers, gains),
              "gain_tran_db": gain_tran,
              "gain_ac_db": gain_ac,
@@ -78,7 +85,7 @@ def figures(folder, frequency, periods, resistance):
 def main(argv=None):
     options = arguments("Figures of the VGA compression bench.", OPTIONS).parse_args(argv)
     return post("fft", lambda: figures(run_folder(options.dir), options.frequency, options.periods,
-                                       options.resistance))
+                                       options.resistance, options.agreement))
 
 
 if __name__ == "__main__":

@@ -40,13 +40,14 @@ The findings R1 to R7 are listed in the following table.
        -18.6 dBm at tt with Re halved, only 0.6 dB past the limit. Extracted
        emitter wiring adds to Re in both cases, so it is budgeted as part of
        Re and the row is judged on the extracted netlist.
-     - Compression bench on the schematic at the three corners, with and
-       without the halved_degeneration patch, then the halved_degeneration
-       fault entry on the extracted netlist. Not built yet, tracked by
-       ``vga:spec:p1db/schematic``, ``vga:spec:p1db`` and
-       ``unbuilt:fault:halved_degeneration``. The pair is the diffpair
-       primitive (designs/diffpair.toml), signed off alone in
-       signoff/primitives.toml. No row limits the code-15 gain.
+     - ``signoff run signoff/vga.toml`` of 2026-12-20 on the schematic
+       gives -15.86, -15.80 and -16.06 dBm at tt, slow_hot and fast_cold
+       with Re = 11.80 ohm, and the halved_degeneration fault gives -19.06,
+       -18.63 and -19.78 dBm, caught at every corner (doc/vga.rst, sections
+       5 and 7). Re was trimmed with the pair's own extraction in the block
+       (doc/vga.rst, section 1.2). The rows on the extracted netlist wait
+       for the block's layout (``vga:spec:p1db``). No row limits the
+       code-15 gain, which is 2.27 dB at tt.
    * - R2
      - high
      - Removing one unit device from finger f3 changes the range by under
@@ -60,11 +61,13 @@ The findings R1 to R7 are listed in the following table.
        codes 7 and 8 give the same gain, and must fail gain_monotonic. Both
        patch the parameter file and have a build step that regenerates the
        layout and the netlist.
-     - The dropped_finger and dropped_unit fault entries. Not built yet,
-       tracked by ``unbuilt:fault:dropped_finger`` and
-       ``unbuilt:fault:dropped_unit``. A single device missing from the
-       layout alone is left to the block's LVS, which comes with the
-       block's layout (``unbuilt:cell:vga``).
+     - The dropped_finger and dropped_unit fault entries of
+       signoff/vga.toml, whose build step writes the netlist again. The run
+       of 2026-12-20 gives a range of 13.07, 13.06 and 13.08 dB with f3
+       dropped and a smallest step of at most 2e-7 dB with f3 at weight 7,
+       both caught at every corner on the schematic. A single device
+       missing from the layout alone is left to the block's LVS, which
+       comes with the block's layout (``unbuilt:cell:vga``).
    * - R3
      - medium
      - The mismatch budget left out the HBT mismatch of the kit (an area
@@ -74,10 +77,10 @@ The findings R1 to R7 are listed in the following table.
        10 to 30 % of seeds. With one device per side it is about 0.6 dB.
      - 8 pair devices per side, which brings the 3 sigma gain difference to
        about 0.2 dB by the plan's estimate.
-     - The gain_mismatch row (30 samples, 3 sigma, at most 0.5 dB) and a
-       300-sample run with a fresh seed. Not built yet. The row is tracked by
-       ``vga:spec:gain_mismatch`` and ``vga:spec:gain_mismatch/schematic``,
-       and no pending row tracks the 300-sample run. At primitive level the
+     - The gain_mismatch row (30 samples, 3 sigma, at most 0.5 dB) gives
+       0.105 dB on the schematic in the run of 2026-12-20. The row on the
+       extracted netlist is tracked by ``vga:spec:gain_mismatch``. No
+       300-sample run was made, and no pending row tracks it. At primitive level the
        pair_offset row of signoff/primitives.toml (benches/diffpair_offset.sp)
        holds the 3 sigma input offset over 30 samples to 7.0 mV, which
        doc/primitives.rst derives from a 0.10 dB share of the budget, and a
@@ -95,19 +98,27 @@ The findings R1 to R7 are listed in the following table.
        its own inverter. benches/steering_switch_levels.sp prints both base
        levels of every finger at every code, and the rows
        switch_level_error and switch_level_sense of signoff/primitives.toml
-       hold them within 20 mV and in the right sense at every corner. The
-       block's op bench and its LVS of the port list come with the block
-       (``vga:spec:supply_current``, ``unbuilt:cell:vga``), and the level
-       shifter with ``unbuilt:cell:decoder_stdcell``.
+       hold them within 20 mV and in the right sense at every corner.
+       benches/vga_op.sp prints both base levels of every finger of the
+       block at every code and the least distance of a pair
+       (base_split_min_v, 0.293 to 0.303 V in the run of 2026-12-20). It
+       has no row yet, because a row on a block without a layout fails.
+       tests/test_vga.py holds every level to VBH or VBL at tt and fails a
+       netlist whose S0 complement is tied to S0. The LVS of the port list
+       comes with the layout (``unbuilt:cell:vga``), and the level shifter
+       with ``unbuilt:cell:decoder_stdcell``.
    * - R5
      - medium
      - The supply current at ff, bcs rppd and 85 C is about 7.4 to 7.5 mA,
        not 7.0 mA, which leaves about 0.5 mA to the 8 mA limit.
      - Reference and ladder current of at most 0.25 mA. The supply_current
        row is run at -40, 27 and 85 C at every corner.
-     - The supply_current row with its temperature sweep. Not built yet,
-       tracked by ``vga:spec:supply_current`` and
-       ``vga:spec:supply_current/schematic``.
+     - The supply_current row with its temperature sweep. The chain that
+       makes VBH, VBL, VCM and the mirror reference draws 0.219 mA at tt.
+       The run of 2026-12-20 on the schematic gives at most 7.013 mA
+       (fast_cold, 27 C), and 6.28, 6.25 and 6.19 mA at tt at -40, 27 and
+       85 C (doc/vga.rst, section 5). The row on the extracted netlist is
+       tracked by ``vga:spec:supply_current``.
    * - R6
      - medium
      - A 1 pF coupling capacitor with 2 kohm bias resistors and about 60 fF
@@ -116,15 +127,14 @@ The findings R1 to R7 are listed in the following table.
        halved_degeneration fault at slow_hot.
      - 2 pF and 5 kohm (16 MHz high-pass corner), under 0.1 dB loss at
        1 GHz. The compression bench reports the source-to-pin loss.
-     - The input-network loss printed by the compression bench, compared
-       with the hand value. Not built yet. It has no row of its own and comes
-       with the compression bench, tracked by ``vga:spec:p1db/schematic``
-       and ``vga:spec:p1db``. The cap_array primitive (doc/primitives.rst,
-       section 8) found that the fix holds for the source-to-pin loss only
-       (0.08 dB from the 5 kohm resistors). The 2 pF capacitor against the
-       60 fF at the base is a divider of 0.26 dB more, and 0.37 dB with the
-       array's own 27 fF of top-plate shunt, so the bench must print the
-       pin-to-base loss as well.
+     - The compression bench prints both losses. The run of 2026-12-20 gives
+       0.104, 0.123 and 0.097 dB from source to pin and 0.312, 0.332 and
+       0.287 dB from pin to base at tt, slow_hot and fast_cold. The hand
+       value of the pin-to-base divider is 0.25 dB with 60 fF at the base,
+       so the base carries about 75 fF (doc/vga.rst, section 6). The fix
+       holds for the source-to-pin loss only, as the cap_array primitive
+       found (doc/primitives.rst, section 8). Both losses are inside the
+       p1db figure, which is taken at the source.
    * - R7
      - medium
      - The CI budget is 56 of the 60 minutes allowed on two cores, 30 of
@@ -264,9 +274,10 @@ equal currents drawn at every terminal, at the typical wiring corner
        0.757 and 0.204 ohm and at most 0.043 % at tt, slow_hot and
        fast_cold. The bench agrees with a solve of the extracted network
        within 1 % and with the hand value of 0.32 ohm within 12 % at tt
-       (doc/primitives.rst, section 3.4.3). The block's fault waits on the
-       block (``unbuilt:fault:halved_degeneration``), and its expected
-       figure is recomputed on the own extraction then.
+       (doc/primitives.rst, section 3.4.3). The block's halved_degeneration
+       fault is caught on the schematic at every corner by 0.63 dB or more
+       (run of 2026-12-20, doc/vga.rst, section 7). Its figure on the own
+       extraction comes with the block's layout (``vga:spec:p1db``).
    * - R14
      - medium
      - The interconnect file gives typical values with no temperature
@@ -287,9 +298,11 @@ equal currents drawn at every terminal, at the typical wiring corner
        schematic leaves the clean own netlist in place, so signoff cannot
        run the fault.
      - Every fault's build step reruns the own extraction.
-     - The faults of the block are not built yet, tracked by
-       ``unbuilt:fault:halved_degeneration``, ``unbuilt:fault:dropped_finger``,
-       ``unbuilt:fault:dropped_unit`` and ``unbuilt:fault:removed_guard_ring``.
+     - The three parameter faults of the block write the netlist again in
+       their build step (``make blocks``). The block has no layout and no
+       own extraction yet, so the extraction joins the build step with the
+       layout, and removed_guard_ring is tracked by
+       ``unbuilt:fault:removed_guard_ring``.
        The primitives' fault removed_guard_ring is judged by the ring check,
        which reads the layout only.
    * - R16

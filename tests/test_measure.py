@@ -365,6 +365,23 @@ def test_cubic_compression_point(tmp_path):
     assert len([name for name in found if name.startswith("compression_c")]) == len(POWERS)
 
 
+@pytest.mark.parametrize("offset, agrees", [(0.19, True), (-0.19, True), (0.21, False), (-0.21, False)])
+def test_transient_must_agree_with_ac(tmp_path, offset, agrees):
+    """The .ac gain moved by offset dB against the cubic's small-signal transient gain."""
+    folder = cubic_folder(tmp_path)
+    hpin = A1 * 10 ** (offset / 20)
+    write_data(folder / "ac.data", "frequency", [FREQUENCY],
+               {"hpin": np.array([hpin + 0j]), "hsrc": np.array([0.5 + 0.01j]),
+                "hbase": np.array([0.9 * np.exp(-0.1j)])})
+    code, found, stderr = run_script("fft", folder)
+    if agrees:
+        assert code == 0, stderr
+        assert found["gain_diff_abs_db"] < 0.2
+    else:
+        assert code != 0 and not found
+        assert "differ by more than 0.2 dB" in stderr
+
+
 @pytest.mark.parametrize("offset, agrees", [(0.04, True), (-0.06, False), (0.06, False)])
 def test_listed_power_against_measured(tmp_path, offset, agrees):
     folder = cubic_folder(tmp_path)

@@ -1,0 +1,295 @@
+.. ----------------------------------------------------------------------
+.. vga.rst  current-steering VGA datasheet, schematic level
+.. ----------------------------------------------------------------------
+
+Current-Steering VGA
+====================
+
+1 Design
+--------
+
+The VGA is a degenerated npn13G2 pair whose collector currents are steered
+by a cascode array between the rppd loads and VDD. A side carries the same
+current at every code, and the share that reaches the load is (2 + code) /
+17, so the gain spans 20log10(17/2) = 18.59 dB in steps of at least
+20log10(17/16) = 0.53 dB. The block is written by sg13rf/blocks/vga.py from
+designs/vga.toml, and every instance is a primitive whose own netlist
+writer makes its subcircuit. The netlist is build/spice/vga.spice, written
+by ``make blocks``. The layout is not drawn yet.
+
+The ports are listed in the following table.
+
+=========  =========  ==============================================
+port       direction  description
+=========  =========  ==============================================
+VDD        supply     3.3 V
+VSS        supply     ground, substrate and every guard ring
+INP, INN   input      RF input, AC-coupled inside the block
+OUTP, OUTN output     RF output, DC level about 3.21 V
+S0 to S3   input      finger selects, 3.3 V logic, S3 the heaviest
+=========  =========  ==============================================
+
+The instances are listed in the following table with the nets that they
+join and their values at tt and 27 C. The resistor values are from an
+operating point of each subcircuit with 0.1 V across each resistor, run
+on 2026-12-20.
+
+=============  ===============  ====================================  ==========================
+instance       primitive        nets                                  value
+=============  ===============  ====================================  ==========================
+pair           diffpair         BASE1, BASE2 to X1, X2; E1, E2        8 npn13G2 Nx = 2 a side
+degeneration   resistor_pair    E1 to T, E2 to T                      11.80 ohm a side
+coupling       cap_array        INP to BASE1, INN to BASE2            8 units of 13 x 13 um a side
+bias           resistor_pair    VCM to BASE1, VCM to BASE2            5.155 kohm a side
+steering       steering_quad    X1 to OUTN or VDD, X2 to OUTP or VDD  17 units a side and role
+switch         steering_switch  VBH, VBL to the 10 base lines         4 um a unit, S inverters
+load           resistor_pair    VDD to OUTN, VDD to OUTP              31.22 ohm a side
+tail           tail_mirror      REF to T                              ratio 30
+ladder_top     resistor_pair    VDD to VBH, VBH to VBL                2.468 and 1.410 kohm
+ladder_bottom  resistor_pair    VBL to VCM, VCM to REF                4.584 and 2.116 kohm
+decoupling     cap_array        VBH, VBL and VCM to VSS               4 units each
+=============  ===============  ====================================  ==========================
+
+Side 1 (INP) steers into OUTN, so the block does not invert. The bottom
+plates of the coupling capacitors are on the pins, which the source
+drives, and the top plates on the bases.
+
+1.1 Bias
+~~~~~~~~
+
+One resistor chain from VDD sets VBH, VBL and VCM and ends in the diode
+of the tail mirror, so the ladder current is also the mirror reference
+(0.219 mA at the top of the chain at tt). Every level is a ratio of rppd
+values below VDD, less the part that the mirror's gate voltage takes, so
+the rppd corners move the currents and hardly the levels. The base
+currents of the cascodes and the pair are drawn from the chain, which
+lowers the reference most at slow_hot, where beta is lowest. The
+tail and the chain together draw 6.24 mA at tt (plan: 6.25 mA).
+
+The levels at code 15 are listed in the following table, from the op
+bench in ``signoff run signoff/vga.toml`` of 2026-12-20 (schematic, on two
+cores). The plan's table is in the architecture, section 1.2.
+
+========  ===========  ============  ============  =================
+node      tt, 27 C     tt, -40 C     tt, 85 C      fast_cold, -40 C
+========  ===========  ============  ============  =================
+OUTP      3.206 V      3.205 V       3.207 V       3.204 V
+VBH       2.759 V      2.769 V       2.751 V       2.765 V
+VBL       2.460 V      2.471 V       2.451 V       2.462 V
+X1, X2    1.952 V      1.902 V       1.998 V       1.902 V
+VCM       1.489 V      1.503 V       1.479 V       1.478 V
+BASE1     1.471 V      1.493 V       1.452 V       1.473 V
+E1, E2    0.662 V      0.625 V       0.700 V       0.609 V
+T         0.626 V      0.589 V       0.665 V       0.571 V
+REF       1.057 V      1.065 V       1.051 V       1.028 V
+========  ===========  ============  ============  =================
+
+1.2 Degeneration
+~~~~~~~~~~~~~~~~
+
+The degeneration was trimmed with the pair's own extraction in place of
+its schematic, because the emitter wiring adds to Re. For that study the
+subcircuit vga_pair of the block netlist was replaced by
+build/pex/diffpair.spice (0.371 ohm of wiring a side at tt), and the
+compression bench was run by ngspice at the three corners outside
+signoff on 2026-12-20. The results are listed in the following table.
+
+==================  =============  =================  ==================  =================
+segment length      Re a side      tt                 slow_hot            fast_cold
+==================  =============  =================  ==================  =================
+0.68 um             13.7 ohm       -14.66 dBm         -14.53 dBm          -14.88 dBm
+0.55 um (shipped)   11.80 ohm      -15.49 dBm         -15.29 dBm          -15.75 dBm
+==================  =============  =================  ==================  =================
+
+With 0.55 um segments the margin to the -18 dBm limit is 2.2 dB or more
+at every corner, the margin that the plan asks for, and the code-15 gain
+is 0.8 dB higher than with 0.68 um.
+
+2 Parameter file
+----------------
+
+designs/vga.toml holds the block's keys and one table for each instance.
+The table holds that primitive's own keys, and the keys listed in the
+following table are set by the block. A table that sets one of them, an
+unknown key, a missing table, or a value that the primitive refuses fails
+the build, and the error names the table and the key.
+
+==================  ==================================  ====================================
+key                 meaning                             sets
+==================  ==================================  ====================================
+tail_ma             tail current                        pair tail_ma, steering side_ma
+                                                        (half), degeneration and load
+                                                        current_ma (half), tail ratio
+reference_ma        chain current into the mirror       tail reference_current_ma and
+                                                        ratio (tail_ma / reference_ma),
+                                                        ladder current_ma
+fingers             base, then f0 to f3, with weights   steering and switch fingers, switch
+                                                        unit_base_current_ua
+==================  ==================================  ====================================
+
+Further rules:
+
+1. fingers must hold exactly the four steered fingers f0 to f3 that
+   S0 to S3 select, and at least one unit in all.
+2. tail_ma / reference_ma must be a sum of the mirror's legs over its
+   ref_units, else the build names tail_ma and reference_ma.
+3. coupling must have 2 groups and decoupling 3 (VBH, VBL, VCM).
+4. A failed build leaves no netlist behind.
+
+3 Decoder
+---------
+
+rtl/vga_decoder.v maps the 4-bit gain code to S3 to S0. The finger weights
+are binary, so code bit N drives SN. rtl/vga_decoder_tb.v checks all 16
+codes against the weights of designs/vga.toml, and rtl/truth_table.py runs
+it with Icarus Verilog and writes benches/vga_truth_table.inc, which the
+op and codes benches read. tests/test_decoder.py runs the testbench, checks
+that the committed table is current and plants a decoder with two bits
+swapped, which must fail.
+
+4 Benches
+---------
+
+Every bench drives the block from one ideal source split evenly about
+ground by two controlled sources, behind two 50 ohm resistors, and loads
+the output with 200 fF between OUTP and OUTN. The benches are listed in
+the following table.
+
+=========================  ==================  ===================================================
+deck                       post script         figures
+=========================  ==================  ===================================================
+benches/vga_op.sp          none                idd_ma, vce_max_v, node levels, both base levels
+                                               of every finger at every code, base_split_min_v
+benches/vga_codes.sp       benches/codes.py    range_db, step_min_db, phase_spread_deg (5 GHz),
+                                               bw_min_ghz, gain_max_db, gain at every code
+benches/vga_compression.sp benches/fft.py      ip1db_dbm, gain_tran_db, gain_ac_db, their
+                                               difference, loss_source_pin_db, loss_pin_base_db
+benches/vga_pair.sp        none                gain_delta_db of two instances, code 15, 1 GHz
+benches/vga_noise.sp       benches/noise.py    nf_db from 1 to 5 GHz at code 15
+=========================  ==================  ===================================================
+
+The compression bench runs 13 transients at 1 GHz (-40 dBm, then -24 to
+-10 dBm), each for 6 ns on a fixed 20 ps step, and fft.py takes the
+fundamental of the last 4 periods with numpy's FFT. fft.py refuses to give
+figures when the small-signal transient gain and the .ac gain differ by
+more than 0.2 dB. The noise bench runs the source resistors noiseless, and
+noise.py adds their noise at 290 K from the source-to-output gain, so
+nf_db is referred to 290 K at every corner temperature.
+
+The post scripts share benches/measure.py, and tests/test_measure.py
+checks them on a pure sine, on y = a1 x + a3 x^3, on a single RC pole, on
+a matched attenuator simulated in ngspice and on missing, truncated and
+garbled files.
+
+5 Results on the schematic
+--------------------------
+
+The figures of ``signoff run signoff/vga.toml`` of 2026-12-20 on two cores
+(taskset, 6 min 33 s) are listed in the following table. They are from
+the schematic, so the rows stay open until the layout is extracted.
+
+=================  =========  ============  ============  ============  ===========
+row                limit      tt            slow_hot      fast_cold     status
+=================  =========  ============  ============  ============  ===========
+gain_range         >= 15 dB   18.590 dB     18.581 dB     18.593 dB     met
+gain_monotonic     >= 0.1 dB  0.529 dB      0.528 dB      0.530 dB      met
+phase_spread       <= 6 deg   0.053 deg     0.064 deg     0.043 deg     met
+bandwidth          >= 8 GHz   11.31 GHz     10.16 GHz     12.59 GHz     met
+p1db               >= -18     -15.86 dBm    -15.80 dBm    -16.06 dBm    met
+gain_mismatch      <= 0.5 dB  0.105 dB (3 sigma of 30 samples at tt)    met
+noise_figure       <= 12 dB   3.09 dB       4.04 dB       2.19 dB       met (stretch)
+=================  =========  ============  ============  ============  ===========
+
+The supply current and the largest Vce are also run at -40, 27 and 85 C
+at every corner. They are listed in the following table.
+
+===================  ==========  ==========  ==========  ==========  ==========  ==========
+corner               idd -40 C   idd 27 C    idd 85 C    Vce -40 C   Vce 27 C    Vce 85 C
+===================  ==========  ==========  ==========  ==========  ==========  ==========
+tt                   6.283 mA    6.246 mA    6.195 mA    1.398 V     1.348 V     1.302 V
+slow_hot             5.643 mA    5.542 mA    5.442 mA    1.402 V     1.360 V     1.320 V
+fast_cold            7.002 mA    7.013 mA    7.001 mA    1.398 V     1.344 V     1.304 V
+===================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The limits are 8 mA and 1.6 V. Further figures of the same run are listed
+in the following table.
+
+==================================  ===========  ===========  ===========
+figure                              tt           slow_hot     fast_cold
+==================================  ===========  ===========  ===========
+gain at code 15, 1 GHz              2.27 dB      1.42 dB      3.12 dB
+gain at code 0, 1 GHz               -16.32 dB    -17.16 dB    -15.47 dB
+transient minus .ac gain            -0.006 dB    -0.006 dB    -0.006 dB
+source-to-pin loss, 1 GHz           0.104 dB     0.123 dB     0.097 dB
+pin-to-base loss, 1 GHz             0.312 dB     0.332 dB     0.287 dB
+base lines apart, least (op)        0.298 V      0.293 V      0.303 V
+==================================  ===========  ===========  ===========
+
+The r3_cmc model of rppd prints a vmax warning for every resistor whose
+ends sit more than about 1.5 V above its substrate terminal, which in
+this block is every resistor above VCM. The kit's model card sets no vmax
+of its own, the warning changes no result, and it is left as printed.
+
+6 Hand checks
+-------------
+
+Each kind of figure was compared once with a hand calculation, listed in
+the following table. The simulated values are from the run of section 5
+at tt, 27 C.
+
+=====================  ==========================================================  ===========  ===========
+figure                 hand calculation                                            hand         simulated
+=====================  ==========================================================  ===========  ===========
+gain, code 15, 1 GHz   RL / (Re + RE + VT / I_side), RL = 31.22, Re = 11.80,       2.61 dB      2.27 dB
+                       RE = 7.13 x 4 / 2 / 8 = 1.78, VT / 3.012 mA = 8.59 ohm,
+                       less 0.31 dB pin-to-base, 0.03 dB load pole, 2 alphas
+range                  20log10(17 / 2)                                             18.588 dB    18.590 dB
+bandwidth              1 / (2 pi RL C), C = 400 fF of load and the plan's 46 fF    11.43 GHz    11.31 GHz
+                       of the 17 output devices a side
+FFT gain               .ac gain at 1 GHz from the pins                             2.272 dB     2.266 dB
+supply current         loads (3.3 - 3.206) / 31.22 twice, plus the chain           6.243 mA     6.243 mA
+                       (3.3 - 2.759) / 2.468 k
+noise figure, 1 GHz    1 + [2 (Re + RE + rb + re / 2) + 2 RL / A^2 + bias] / 100,  2.91 dB      3.09 dB
+                       rb = 7.0 ohm a side (rbx + rbi of 8 devices), A = 1.41,
+                       with the pin-to-base loss and base shot noise
+pin-to-base loss       2.03 pF against 5.155 kohm and 60 fF at the base            0.25 dB      0.31 dB
+=====================  ==========================================================  ===========  ===========
+
+The gain comes out 0.34 dB under the hand value, which leaves out the
+ideality of the model's emitter junction and the current that the
+cascode node and the base resistance divert. The loss implies about 75 fF
+at the base, where the hand value takes the 60 fF of the review.
+
+7 Faults
+--------
+
+Each fault patches designs/vga.toml in a copy, and its build step writes
+the netlist again (``make blocks``). The faulted figures of the run of
+section 5 are listed in the following table. Every fault fails its row at
+every corner.
+
+====================  =================  ===========  ===========  ===========  ========
+fault                 row (limit)        tt           slow_hot     fast_cold    caught
+====================  =================  ===========  ===========  ===========  ========
+halved_degeneration   p1db (>= -18)      -19.06 dBm   -18.63 dBm   -19.78 dBm   yes
+dropped_finger        gain_range (>= 15) 13.07 dB     13.06 dB     13.08 dB     yes
+dropped_unit          gain_monotonic     4e-8 dB      3e-8 dB      2e-7 dB      yes
+====================  =================  ===========  ===========  ===========  ========
+
+halved_degeneration doubles the parallel segments of the degeneration, so
+Re halves and the emitter wiring is unchanged. On the schematic there is
+no wiring, so the margin of 0.63 dB at slow_hot will shrink by the
+0.37 ohm that the pair's extraction adds once the block is extracted.
+dropped_finger gives finger f3 weight 0, and dropped_unit weight 7. The
+steering array then fills the unpaired column of f3 with a dummy column.
+
+8 Open points
+-------------
+
+1. The layout, its extraction and every row on the extracted netlist wait
+   for the block's layout, so the rows stay in signoff/pending.
+2. base_split_min_v has no row yet, because a row on a block without a
+   layout fails. tests/test_vga.py holds it to VBH - VBL at every code at
+   tt, and fails a netlist whose S0 complement is tied to S0.
+3. The decoder's ngspice d_cosim bench is not written.
+4. No 300-sample mismatch run was made.

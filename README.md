@@ -16,6 +16,8 @@ The primitives built so far are listed in the following table.
 
 Every cell is signed off on the project's own extraction (sg13rf/pex), which gives every net its wire resistance and is written to build/pex/CELL.spice. The devices come from the kit's KLayout LVS deck, the wire and via resistance of every net from klayout.pex with the values of the kit's interconnect file moved to each corner's wiring extreme, and the capacitance from klayout-pex. Magic's extraction, which gives no resistance on npn13G2 nets, is kept as the comparison.
 
+The VGA exists as a netlist so far. sg13rf/blocks/vga.py writes it to build/spice/vga.spice from designs/vga.toml, with every instance's subcircuit written by its primitive: the pair with its degeneration, the steering array with its switches, the loads, the coupling capacitors with their bias resistors, the tail mirror, and one resistor chain with its decoupling that makes VBH, VBL, VCM and the mirror reference. Its benches, the figures they gave on the schematic and the hand check of each kind of figure are in doc/vga.rst. The layout is not drawn yet.
+
 Every generator sizes its DC wires and via arrays from the design currents in its parameter file, and `make check-current` holds every cell to the current-density limits. The sizes, benches and limits of each primitive are in doc/primitives.rst, and the review findings of the plan with the test that covers each are in doc/design_review.rst. Every open item is a row of signoff/pending.
 
 ## Commands
@@ -26,11 +28,13 @@ The commands are the following. They install what they need on first use: a Pyth
 |---------|------|
 | `make` | checks the tools, then builds every layout and netlist into build/, extracts them and signs off the primitives |
 | `make CELLS="diffpair tail_mirror"` | the same for the cells named only |
+| `make blocks` | writes the VGA netlist from designs/vga.toml |
+| `make vga` | writes the VGA netlist and runs `signoff run` on signoff/vga.toml (about 7 minutes on two cores) |
 | `make pictures` | builds the cells and writes a PNG of each, in the kit's layer colours, to build/pictures/CELL.png |
 | `make check-current` | builds the cells and checks the design current of each of their nets against the current-density limits of the *SG13G2 Process Specification*, section 2.15, two cells at a time (sg13rf/checks/current.py) |
-| `make test` | builds and extracts every cell once, runs pytest, the ring check and the current-density check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
+| `make test` | builds and extracts every cell once, writes the VGA netlist, runs pytest, the ring check and the current-density check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
 
-A cell is regenerated at a new size by editing its file in designs/ and running `make CELLS=cell`. The rules that tie the keys of each file together are given in the cell's section of doc/primitives.rst. A cell whose build fails leaves no layout, netlist or own extraction in build/, the other cells named are still built, and the build exits non-zero naming each failed cell and the reason. Two builds of the same files give byte-identical GDS.
+A cell is regenerated at a new size by editing its file in designs/ and running `make CELLS=cell`, and the VGA by editing designs/vga.toml and running `make blocks`. Its tail current, chain current and finger list set the matching keys of its instances, and the rules of the file are in doc/vga.rst, section 2. The rules that tie the keys of each file together are given in the cell's section of doc/primitives.rst. A cell whose build fails leaves no layout, netlist or own extraction in build/, the other cells named are still built, and the build exits non-zero naming each failed cell and the reason. Two builds of the same files give byte-identical GDS.
 
 `make CELLS=...` signs off only the cells named. Each cell's benches, rows and faults are in signoff/primitives/CELL.toml, and signoff/primitives.toml includes every one of them unless its variable is set to none, which is what `make` passes to signoff (`-D cell=none`) for the cells left out. `make test` and CI always run the whole configuration. signoff refuses a configuration with no [[spec]] row, so a run of guard_ring alone leaves out the spec check with `--only` and ends SIGNOFF PARTIAL, which is not a sign-off.
 
