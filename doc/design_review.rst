@@ -276,8 +276,10 @@ equal currents drawn at every terminal, at the typical wiring corner
        within 1 % and with the hand value of 0.32 ohm within 12 % at tt
        (doc/primitives.rst, section 3.4.3). The block's halved_degeneration
        fault is caught on the schematic at every corner by 0.63 dB or more
-       (run of 2026-12-20, doc/vga.rst, section 7). Its figure on the own
-       extraction comes with the block's layout (``vga:spec:p1db``).
+       (run of 2026-12-20, doc/vga.rst, section 7). With the pair's own
+       extraction in the block netlist it gives -18.63, -17.98 and
+       -19.40 dBm, caught at tt and fast_cold only. Its figure on the
+       block's own extraction comes with the layout (``vga:spec:p1db``).
    * - R14
      - medium
      - The interconnect file gives typical values with no temperature

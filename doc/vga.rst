@@ -278,8 +278,11 @@ dropped_unit          gain_monotonic     4e-8 dB      3e-8 dB      2e-7 dB      
 
 halved_degeneration doubles the parallel segments of the degeneration, so
 Re halves and the emitter wiring is unchanged. On the schematic there is
-no wiring, so the margin of 0.63 dB at slow_hot will shrink by the
-0.37 ohm that the pair's extraction adds once the block is extracted.
+no wiring. With the pair's own extraction in place, as in the study of
+section 1.2, the faulted figures are -18.63, -17.98 and -19.40 dBm at tt,
+slow_hot and fast_cold (ngspice outside signoff, 2026-12-20), so the
+fault is still caught at tt and fast_cold and misses at slow_hot by
+0.02 dB.
 dropped_finger gives finger f3 weight 0, and dropped_unit weight 7. The
 steering array then fills the unpaired column of f3 with a dummy column.
 
