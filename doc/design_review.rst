@@ -114,7 +114,8 @@ The findings R1 to R7 are listed in the following table.
      - Reference and ladder current of at most 0.25 mA. The supply_current
        row is run at -40, 27 and 85 C at every corner.
      - The supply_current row with its temperature sweep. The chain that
-       makes VBH, VBL, VCM and the mirror reference draws 0.219 mA at tt.
+       makes VBH, VBL, VCM and the mirror reference draws 0.219 mA at tt
+       and at most 0.241 mA (fast_cold, 85 C).
        The run of 2026-12-20 on the schematic gives at most 7.013 mA
        (fast_cold, 27 C), and 6.28, 6.25 and 6.19 mA at tt at -40, 27 and
        85 C (doc/vga.rst, section 5). The row on the extracted netlist is

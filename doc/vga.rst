@@ -59,7 +59,9 @@ drives, and the top plates on the bases.
 
 One resistor chain from VDD sets VBH, VBL and VCM and ends in the diode
 of the tail mirror, so the ladder current is also the mirror reference
-(0.219 mA at the top of the chain at tt). Every level is a ratio of rppd
+(0.219 mA at the top of the chain at tt, and at most 0.241 mA at
+fast_cold and 85 C from the VBH level of the op bench and the chain's
+bcs resistance). Every level is a ratio of rppd
 values below VDD, less the part that the mirror's gate voltage takes, so
 the rppd corners move the currents and hardly the levels. The base
 currents of the cascodes and the pair are drawn from the chain, which
