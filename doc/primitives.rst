@@ -1567,9 +1567,8 @@ fingers                  5 rows    name and weight of each finger: base 2, f0 1,
 =======================  ========  ==============================================
 
 The rules that tie the keys together are listed in the following table. Both
-are checked when the floor plan is made. The finger list must also equal
-the one of designs/steering_quad.toml for the block, which neither
-generator checks.
+are checked when the floor plan is made. In the VGA both steering cells
+take the one finger list of designs/vga.toml.
 
 ====  ===================================================  ======================
 rule  condition                                            limit as shipped
