@@ -9,6 +9,7 @@ import subprocess
 import pytest
 
 import benchrun
+import sizes
 from sg13rf import build, params
 from sg13rf.blocks import vga
 from sg13rf.primitives import fingers, tail_mirror
@@ -21,14 +22,26 @@ FAULTS = ROOT / "tests" / "faults"
 TRUTH_TABLE = ROOT / "benches" / "vga_truth_table.inc"
 
 
-@pytest.fixture(scope="module")
-def source(designs):
-    return designs / "vga.toml"
+# the shipped file and the second size of tests/cases/sizes
+@pytest.fixture(scope="module", params=list(sizes.FOLDERS))
+def source(request):
+    return sizes.FOLDERS[request.param] / "vga.toml"
 
 
 @pytest.fixture(scope="module")
 def values(source):
     return vga.load(source)
+
+
+# the faults patch the shipped file
+@pytest.fixture(scope="module")
+def shipped(designs):
+    return designs / "vga.toml"
+
+
+@pytest.fixture(scope="module")
+def shipped_values(shipped):
+    return vga.load(shipped)
 
 
 @pytest.fixture(scope="module")
@@ -169,10 +182,9 @@ def test_selects_are_the_steered_fingers(values):
     (r"^tail_ma\s*=.*$", 'tail_ma = "six"', "'tail_ma'"),
     (r"^reference_ma\s*=.*$", "reference_ma = 0.0", "'reference_ma'"),
     (r'^    \{ name = "f3".*\n', "", "'fingers'"),
-    (r'^    \{ name = "f3",\s*weight = 8 \},', '    { name = "f3", weight = 17 },', "'fingers'"),
-    (r'^    \{ name = "f0",\s*weight = 1 \},', '    { name = "f1", weight = 1 },', "'fingers'"),
-    (r'^    \{ name = "f3",\s*weight = 8 \},', '    { name = "f3", weight = 8 },\n    { name = "f4", weight = 8 },',
-     "'fingers'"),
+    (r'^    \{ name = "f3",.*\},', '    { name = "f3", weight = 17 },', "'fingers'"),
+    (r'^    \{ name = "f0",.*\},', '    { name = "f1", weight = 1 },', "'fingers'"),
+    (r'^(    \{ name = "f3",.*\},)', r'\1\n    { name = "f4", weight = 8 },', "'fingers'"),
     (r"^\[pair\]$", "[pair]\ntail_ma = 6.0", "[pair]: key 'tail_ma' is set by the block"),
     (r"^\[load\]$", '[load]\ncell = "mine"', "[load]: key 'cell' is set by the block"),
     (r"^\[switch\]$", "[switch]\nunit_base_current_ua = 2.0", "[switch]: key 'unit_base_current_ua'"),
@@ -223,7 +235,8 @@ def test_missing_or_garbled_file(tmp_path, body, named):
 def test_failed_block_build_leaves_no_netlist(tmp_path, source):
     folder = tmp_path / "designs"
     folder.mkdir()
-    (folder / "vga.toml").write_text(source.read_text().replace("tail_ma      = 6.0", "tail_ma      = 7.3"))
+    (folder / "vga.toml").write_text(re.sub(r"^tail_ma\s*=.*$", "tail_ma = 7.3", source.read_text(),
+                                            flags=re.MULTILINE))
     out = tmp_path / "build"
     spice = build.outputs("vga", out)[1]
     spice.parent.mkdir(parents=True)
@@ -232,8 +245,11 @@ def test_failed_block_build_leaves_no_netlist(tmp_path, source):
     assert not list(out.rglob("vga.*"))
 
 
-def test_block_build_writes_the_netlist(tmp_path, designs, subckts):
-    build.build_cell("vga", designs, tmp_path)
+def test_block_build_writes_the_netlist(tmp_path, source, subckts):
+    folder = tmp_path / "designs"
+    folder.mkdir()
+    shutil.copy(source, folder / "vga.toml")
+    build.build_cell("vga", folder, tmp_path)
     text = (tmp_path / "spice" / "vga.spice").read_text()
     assert text.startswith("* vga.spice  written by sg13rf.build from")
     for subckt in subckts:
@@ -242,8 +258,9 @@ def test_block_build_writes_the_netlist(tmp_path, designs, subckts):
 
 # ---------------------------------------------------------------- faults
 
-def test_halved_degeneration_halves_the_resistors(tmp_path, source, values):
-    faulted = vga.load(patched(tmp_path, source, "halved_degeneration"))
+def test_halved_degeneration_halves_the_resistors(tmp_path, shipped, shipped_values):
+    values = shipped_values
+    faulted = vga.load(patched(tmp_path, shipped, "halved_degeneration"))
     clean, half = values["degeneration"], faulted["degeneration"]
     assert clean["join"] == half["join"] == "parallel"
     assert half["segments_per_unit"] == 2 * clean["segments_per_unit"]
@@ -255,8 +272,9 @@ def test_halved_degeneration_halves_the_resistors(tmp_path, source, values):
 
 
 @pytest.mark.parametrize("fault, weight", [("dropped_finger", 0), ("dropped_unit", 7)])
-def test_finger_faults_build(tmp_path, source, values, fault, weight):
-    path = patched(tmp_path, source, fault)
+def test_finger_faults_build(tmp_path, shipped, shipped_values, fault, weight):
+    values = shipped_values
+    path = patched(tmp_path, shipped, fault)
     faulted = vga.load(path)
     assert [f["weight"] for f in faulted["fingers"]][-1] == weight
     assert faulted["fingers"][:-1] == values["fingers"][:-1]
@@ -304,7 +322,8 @@ def test_op_base_levels_complementary(op_figures, values):
             assert dump == pytest.approx(low if selected else high, abs=0.02), (finger, code)
 
 
-def test_op_fails_an_open_complement(tmp_path, subckts):
+def test_op_fails_an_open_complement(tmp_path, shipped_subckts):
+    subckts = shipped_subckts
     """The complement of S0 tied to S0, so both lines of f0 take both levels (finding R4)."""
     text = block_text(subckts)
     switch = next(subckt for subckt in subckts if subckt.name.endswith("_switch"))
@@ -314,14 +333,21 @@ def test_op_fails_an_open_complement(tmp_path, subckts):
     assert figures["base_split_min_v"] < 0.2
 
 
-def test_pair_bench_zero_without_mismatch(tmp_path, subckts):
+@pytest.fixture(scope="module")
+def shipped_subckts(shipped_values, shipped):
+    return vga.netlist(shipped_values, shipped)
+
+
+def test_pair_bench_zero_without_mismatch(tmp_path, shipped_subckts):
+    subckts = shipped_subckts
     edits = [(line, line.replace("_mismatch", "")) for line in
              (benchrun.BENCHES / "vga_pair.sp").read_text().splitlines() if line.startswith(".lib")]
     figures = run_bench(tmp_path, "vga_pair", block_text(subckts), edits=edits)
     assert abs(figures["gain_delta_db"]) < 1e-9
 
 
-def test_pair_bench_sees_mismatch(tmp_path, subckts):
+def test_pair_bench_sees_mismatch(tmp_path, shipped_subckts):
+    subckts = shipped_subckts
     figures = run_bench(tmp_path, "vga_pair", block_text(subckts), seed=7)
     assert figures["gain_delta_db"] != 0.0
     assert abs(figures["gain_delta_db"]) < 1.0
