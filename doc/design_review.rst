@@ -101,10 +101,12 @@ The findings R1 to R7 are listed in the following table.
        hold them within 20 mV and in the right sense at every corner.
        benches/vga_op.sp prints both base levels of every finger of the
        block at every code and the least distance of a pair
-       (base_split_min_v, 0.293 to 0.303 V in the run of 2026-12-20). It
-       has no row yet, because a row on a block without a layout fails.
-       tests/test_vga.py holds every level to VBH or VBL at tt and fails a
-       netlist whose S0 complement is tied to S0. The LVS of the port list
+       (base_split_min_v, 0.293 to 0.303 V in the run of 2026-12-20). Its
+       post script benches/levels.py refuses every op run in which a
+       selected line is not at least 0.2 V above the other at some code,
+       so supply_current and hbt_soa fail with the reason.
+       tests/test_vga.py runs it on a netlist whose S0 complement is tied
+       to S0, which it refuses. The LVS of the port list
        comes with the layout (``unbuilt:cell:vga``), and the level shifter
        with ``unbuilt:cell:decoder_stdcell``.
    * - R5

@@ -160,7 +160,7 @@ the following table.
 =========================  ==================  ===================================================
 deck                       post script         figures
 =========================  ==================  ===================================================
-benches/vga_op.sp          none                idd_ma, vce_max_v, node levels, both base levels
+benches/vga_op.sp          benches/levels.py   idd_ma, vce_max_v, node levels, both base levels
                                                of every finger at every code, base_split_min_v
 benches/vga_codes.sp       benches/codes.py    range_db, step_min_db, phase_spread_deg (5 GHz),
                                                bw_min_ghz, gain_max_db, gain at every code
@@ -174,12 +174,16 @@ The compression bench runs 13 transients at 1 GHz (-40 dBm, then -24 to
 -10 dBm), each for 6 ns on a fixed 20 ps step, and fft.py takes the
 fundamental of the last 4 periods with numpy's FFT. fft.py refuses to give
 figures when the small-signal transient gain and the .ac gain differ by
-more than 0.2 dB. The noise bench runs the source resistors noiseless, and
+more than 0.2 dB. levels.py reads the base levels that the op bench
+printed and refuses the run unless, at every code of the decoder's truth
+table, the selected line of every finger sits at least 0.2 V above the
+other (finding R4). A refused run voids its figures, so the rows of that
+bench fail with the reason. The noise bench runs the source resistors noiseless, and
 noise.py adds their noise at 290 K from the source-to-output gain, so
 nf_db is referred to 290 K at every corner temperature.
 
-The post scripts share benches/measure.py, and tests/test_measure.py
-checks them on a pure sine, on y = a1 x + a3 x^3, on a single RC pole, on
+The post scripts share benches/measure.py, and tests/test_measure.py and
+tests/test_levels.py check them on a pure sine, on y = a1 x + a3 x^3, on a single RC pole, on
 a matched attenuator simulated in ngspice and on missing, truncated and
 garbled files.
 
@@ -293,8 +297,9 @@ steering array then fills the unpaired column of f3 with a dummy column.
 
 1. The layout, its extraction and every row on the extracted netlist wait
    for the block's layout, so the rows stay in signoff/pending.
-2. base_split_min_v has no row yet, because a row on a block without a
-   layout fails. tests/test_vga.py holds it to VBH - VBL at every code at
-   tt, and fails a netlist whose S0 complement is tied to S0.
+2. The base levels have no row of their own, because a row on a block
+   without a layout fails. levels.py holds them in every op run instead,
+   and tests/test_vga.py runs it on a netlist whose S0 complement is tied
+   to S0, which it refuses.
 3. The decoder's ngspice d_cosim bench is not written.
 4. No 300-sample mismatch run was made.

@@ -5,6 +5,7 @@
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -295,18 +296,38 @@ def block_text(subckts):
 
 
 def run_bench(folder, bench, text, **options):
+    """Figures of one bench run; its output is kept as run.log for the post script."""
     edits = list(options.pop("edits", ()))
     deck = (benchrun.BENCHES / f"{bench}.sp").read_text()
     if ".include vga_truth_table.inc" in deck:
         edits.append((".include vga_truth_table.inc", f".include {TRUTH_TABLE}"))
     result, figures = benchrun.run(folder, bench, "vga", text, edits=edits, **options)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    (folder / "run.log").write_text(result.stdout)
     return figures
 
 
+def levels(folder):
+    """Return code and output of benches/levels.py on a run folder."""
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "levels.py"), "--dir", str(folder)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return run.returncode, run.stdout + run.stderr
+
+
 @pytest.fixture(scope="module")
-def op_figures(tmp_path_factory, subckts):
-    return run_bench(tmp_path_factory.mktemp("op"), "vga_op", block_text(subckts))
+def op_run(tmp_path_factory, subckts):
+    folder = tmp_path_factory.mktemp("op")
+    return folder, run_bench(folder, "vga_op", block_text(subckts))
+
+
+@pytest.fixture(scope="module")
+def op_figures(op_run):
+    return op_run[1]
+
+
+def test_op_levels_accepted(op_run):
+    status, output = levels(op_run[0])
+    assert status == 0, output
 
 
 def test_op_base_levels_complementary(op_figures, values):
@@ -331,6 +352,8 @@ def test_op_fails_an_open_complement(tmp_path, shipped_subckts):
     assert broken != switch.text()
     figures = run_bench(tmp_path, "vga_op", text.replace(switch.text(), broken))
     assert figures["base_split_min_v"] < 0.2
+    status, output = levels(tmp_path)
+    assert status != 0 and "finger f0 at code" in output, output
 
 
 @pytest.fixture(scope="module")
