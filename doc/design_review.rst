@@ -106,7 +106,8 @@ The findings R1 to R7 are listed in the following table.
        selected line is not at least 0.2 V above the other at some code,
        so supply_current and hbt_soa fail with the reason.
        tests/test_vga.py runs it on a netlist whose S0 complement is tied
-       to S0, which it refuses. The LVS of the port list
+       to S0, which it refuses. The fault tied_complement gates every pass
+       device by its select and fails gain_range at 5.06 to 5.17 dB. The LVS of the port list
        comes with the layout (``unbuilt:cell:vga``), and the level shifter
        with ``unbuilt:cell:decoder_stdcell``.
    * - R5

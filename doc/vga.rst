@@ -269,10 +269,14 @@ at the base, where the hand value takes the 60 fF of the review.
 7 Faults
 --------
 
-Each fault patches designs/vga.toml in a copy, and its build step writes
-the netlist again (``make blocks``). The faulted figures of the run of
-section 5 are listed in the following table. Every fault fails its row at
-every corner.
+Each fault patches a copy of the project, and its build step writes the
+netlist again (``make blocks``). The first three patch designs/vga.toml.
+tied_complement patches the switch generator so that every pass device of
+a steered finger is gated by its select, which is the failure of finding
+R4 (its op runs are refused by levels.py as well). The faulted figures of
+``signoff run signoff/vga.toml`` of 2026-12-20 are listed in the following
+table, tied_complement from the run with ``--only faults`` that followed
+it. Every fault fails its row at every corner.
 
 ====================  =================  ===========  ===========  ===========  ========
 fault                 row (limit)        tt           slow_hot     fast_cold    caught
@@ -280,6 +284,7 @@ fault                 row (limit)        tt           slow_hot     fast_cold    
 halved_degeneration   p1db (>= -18)      -19.06 dBm   -18.63 dBm   -19.78 dBm   yes
 dropped_finger        gain_range (>= 15) 13.07 dB     13.06 dB     13.08 dB     yes
 dropped_unit          gain_monotonic     4e-8 dB      3e-8 dB      2e-7 dB      yes
+tied_complement       gain_range (>= 15) 5.17 dB      5.06 dB      5.12 dB      yes
 ====================  =================  ===========  ===========  ===========  ========
 
 halved_degeneration doubles the parallel segments of the degeneration, so

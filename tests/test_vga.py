@@ -289,6 +289,15 @@ def test_fault_patches_say_they_are_deliberate():
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
 
 
+@pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
+def test_fault_patch_applies_to_the_tree(patch):
+    if not shutil.which("patch"):
+        pytest.fail("patch is not on PATH")
+    run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(FAULTS / patch)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
 # ---------------------------------------------------------------- benches
 
 def block_text(subckts):
