@@ -19,15 +19,15 @@ by ``make blocks``. The layout is not drawn yet.
 
 The ports are listed in the following table.
 
-=========  =========  ==============================================
-port       direction  description
-=========  =========  ==============================================
-VDD        supply     3.3 V
-VSS        supply     ground, substrate and every guard ring
-INP, INN   input      RF input, AC-coupled inside the block
-OUTP, OUTN output     RF output, DC level about 3.21 V
-S0 to S3   input      finger selects, 3.3 V logic, S3 the heaviest
-=========  =========  ==============================================
+==========  =========  ==============================================
+port        direction  description
+==========  =========  ==============================================
+VDD         supply     3.3 V
+VSS         supply     ground, substrate and every guard ring
+INP, INN    input      RF input, AC-coupled inside the block
+OUTP, OUTN  output     RF output, DC level about 3.21 V
+S0 to S3    input      finger selects, 3.3 V logic, S3 the heaviest
+==========  =========  ==============================================
 
 The instances are listed in the following table with the nets that they
 join and their values at tt and 27 C. The resistor values are from an
@@ -157,18 +157,18 @@ ground by two controlled sources, behind two 50 ohm resistors, and loads
 the output with 200 fF between OUTP and OUTN. The benches are listed in
 the following table.
 
-=========================  ==================  ===================================================
-deck                       post script         figures
-=========================  ==================  ===================================================
-benches/vga_op.sp          benches/levels.py   idd_ma, vce_max_v, node levels, both base levels
-                                               of every finger at every code, base_split_min_v
-benches/vga_codes.sp       benches/codes.py    range_db, step_min_db, phase_spread_deg (5 GHz),
-                                               bw_min_ghz, gain_max_db, gain at every code
-benches/vga_compression.sp benches/fft.py      ip1db_dbm, gain_tran_db, gain_ac_db, their
-                                               difference, loss_source_pin_db, loss_pin_base_db
-benches/vga_pair.sp        none                gain_delta_db of two instances, code 15, 1 GHz
-benches/vga_noise.sp       benches/noise.py    nf_db from 1 to 5 GHz at code 15
-=========================  ==================  ===================================================
+==========================  ==================  ===================================================
+deck                        post script         figures
+==========================  ==================  ===================================================
+benches/vga_op.sp           benches/levels.py   idd_ma, vce_max_v, node levels, both base levels
+                                                of every finger at every code, base_split_min_v
+benches/vga_codes.sp        benches/codes.py    range_db, step_min_db, phase_spread_deg (5 GHz),
+                                                bw_min_ghz, gain_max_db, gain at every code
+benches/vga_compression.sp  benches/fft.py      ip1db_dbm, gain_tran_db, gain_ac_db, their
+                                                difference, loss_source_pin_db, loss_pin_base_db
+benches/vga_pair.sp         none                gain_delta_db of two instances, code 15, 1 GHz
+benches/vga_noise.sp        benches/noise.py    nf_db from 1 to 5 GHz at code 15
+==========================  ==================  ===================================================
 
 The compression bench runs 13 transients at 1 GHz (-40 dBm, then -24 to
 -10 dBm), each for 6 ns on a fixed 20 ps step, and fft.py takes the
@@ -192,7 +192,9 @@ garbled files.
 
 The figures of ``signoff run signoff/vga.toml`` of 2026-12-20 on two cores
 (taskset, 6 min 33 s) are listed in the following table. They are from
-the schematic, so the rows stay open until the layout is extracted.
+the schematic, so the rows stay open until the layout is extracted. The
+gain_mismatch figure is 3 sigma of 30 samples, which signoff draws at tt
+only.
 
 =================  =========  ============  ============  ============  ===========
 row                limit      tt            slow_hot      fast_cold     status
@@ -202,7 +204,7 @@ gain_monotonic     >= 0.1 dB  0.529 dB      0.528 dB      0.530 dB      met
 phase_spread       <= 6 deg   0.053 deg     0.064 deg     0.043 deg     met
 bandwidth          >= 8 GHz   11.31 GHz     10.16 GHz     12.59 GHz     met
 p1db               >= -18     -15.86 dBm    -15.80 dBm    -16.06 dBm    met
-gain_mismatch      <= 0.5 dB  0.105 dB (3 sigma of 30 samples at tt)    met
+gain_mismatch      <= 0.5 dB  0.105 dB      not run       not run       met
 noise_figure       <= 12 dB   3.09 dB       4.04 dB       2.19 dB       met (stretch)
 =================  =========  ============  ============  ============  ===========
 
@@ -278,14 +280,14 @@ R4 (its op runs are refused by levels.py as well). The faulted figures of
 table, tied_complement from the run with ``--only faults`` that followed
 it. Every fault fails its row at every corner.
 
-====================  =================  ===========  ===========  ===========  ========
-fault                 row (limit)        tt           slow_hot     fast_cold    caught
-====================  =================  ===========  ===========  ===========  ========
-halved_degeneration   p1db (>= -18)      -19.06 dBm   -18.63 dBm   -19.78 dBm   yes
-dropped_finger        gain_range (>= 15) 13.07 dB     13.06 dB     13.08 dB     yes
-dropped_unit          gain_monotonic     4e-8 dB      3e-8 dB      2e-7 dB      yes
-tied_complement       gain_range (>= 15) 5.17 dB      5.06 dB      5.12 dB      yes
-====================  =================  ===========  ===========  ===========  ========
+====================  ===================  ===========  ===========  ===========  ========
+fault                 row (limit)          tt           slow_hot     fast_cold    caught
+====================  ===================  ===========  ===========  ===========  ========
+halved_degeneration   p1db (>= -18)        -19.06 dBm   -18.63 dBm   -19.78 dBm   yes
+dropped_finger        gain_range (>= 15)   13.07 dB     13.06 dB     13.08 dB     yes
+dropped_unit          gain_monotonic       4e-8 dB      3e-8 dB      2e-7 dB      yes
+tied_complement       gain_range (>= 15)   5.17 dB      5.06 dB      5.12 dB      yes
+====================  ===================  ===========  ===========  ===========  ========
 
 halved_degeneration doubles the parallel segments of the degeneration, so
 Re halves and the emitter wiring is unchanged. On the schematic there is
