@@ -109,13 +109,19 @@ def vector(vectors, name, path, complex_=False):
 
 # ---------------------------------------------------------------- interpolation
 
+def paired(first, second, what, least):
+    """first as floats and second as given, one-dimensional, of one length of at least least."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second)
+    if first.ndim != 1 or first.shape != second.shape:
+        raise MeasureError(f"the {what} differ in length")
+    if len(first) < least:
+        raise MeasureError(f"the {what} hold {len(first)} points, {least} or more needed")
+    return first, second
+
+
 def check_sweep(freq, values, least=1):
-    freq = np.asarray(freq, dtype=float)
-    values = np.asarray(values)
-    if freq.ndim != 1 or freq.shape != values.shape:
-        raise MeasureError("the sweep and its values differ in length")
-    if len(freq) < least:
-        raise MeasureError(f"the sweep has {len(freq)} points, {least} needed")
+    freq, values = paired(freq, values, "sweep and its values", least)
     if np.any(freq <= 0):
         raise MeasureError("the sweep holds a frequency that is not positive")
     if np.any(np.diff(freq) <= 0):
@@ -195,12 +201,8 @@ def code_figures(gains_db, phases_deg, bandwidths_hz):
 def fundamental(time, y, frequency, periods):
     """Peak amplitude and phase in degrees (y = A cos(2 pi f t + phase), t from
     zero) of the component at frequency, over the last whole periods."""
-    time = np.asarray(time, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if time.ndim != 1 or time.shape != y.shape:
-        raise MeasureError("the record's time and values differ in length")
-    if len(time) < 2:
-        raise MeasureError(f"the record has {len(time)} samples")
+    time, y = paired(time, y, "record's time and values", 2)
+    y = y.astype(float)
     if periods < 1 or int(periods) != periods:
         raise MeasureError(f"{periods} is not a whole count of periods")
     periods = int(periods)
@@ -247,12 +249,8 @@ def available_dbm(amplitude, resistance):
 
 def compression_point(power_dbm, gain_db, drop_db=1.0):
     """Input power where the gain falls drop_db below the first (small-signal) gain."""
-    power = np.asarray(power_dbm, dtype=float)
-    gain = np.asarray(gain_db, dtype=float)
-    if power.ndim != 1 or power.shape != gain.shape:
-        raise MeasureError("the powers and gains differ in count")
-    if len(power) < 2:
-        raise MeasureError(f"{len(power)} power given, two or more needed")
+    power, gain = paired(power_dbm, gain_db, "powers and gains", 2)
+    gain = gain.astype(float)
     if np.any(np.diff(power) <= 0):
         raise MeasureError("the input powers do not rise")
     drop = gain[0] - gain

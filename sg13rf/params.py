@@ -17,14 +17,18 @@ class ParamError(ValueError):
 
 def load(path, schema):
     """Read a designs/*.toml file against a schema of key: (type, check or None)."""
+    return check(read(path), schema, str(path))
+
+
+def read(path):
+    """The tables of a parameter file, unchecked."""
     path = Path(path)
     if not path.is_file():
         raise ParamError(f"{path}: parameter file does not exist")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ParamError(f"{path}: cannot be read: {error}") from None
-    return check(data, schema, str(path))
 
 
 def check(data, schema, where):

@@ -11,6 +11,9 @@ import pytest
 from sg13rf import params, tech
 from sg13rf.primitives import hbt, steering_quad
 
+import fingercases
+from fingercases import with_weights
+
 SECOND_SIZE = Path(__file__).parent / "cases" / "sizes" / "steering_quad.toml"
 
 
@@ -33,10 +36,6 @@ def devices(built, **match):
 def distance(a, b):
     return max(abs(a[0] - b[0]), abs(a[1] - b[1]))
 
-
-def with_weights(values, **weights):
-    return dict(values, fingers=[dict(finger, weight=weights.get(finger["name"], finger["weight"]))
-                                 for finger in values["fingers"]])
 
 
 def units(subckt, finger, role, side):
@@ -265,23 +264,7 @@ def test_zero_weight_has_no_column(values):
 # These edit finger f3 of the shipped file as the VGA faults do: dropped_unit
 # takes it from 8 to 7 (two odd weights, an even sum), dropped_finger to 0.
 
-@pytest.fixture(scope="module")
-def shipped(designs):
-    values = params.load(designs / "steering_quad.toml", steering_quad.SCHEMA)
-    assert "f3" in [f["name"] for f in values["fingers"]], "the shipped file needs a finger f3 for these cases"
-    return values
-
-
-@pytest.fixture(scope="module")
-def seven(shipped):
-    values = with_weights(shipped, f3=7)
-    return values, steering_quad.build(values)
-
-
-@pytest.fixture(scope="module")
-def zero(shipped):
-    values = with_weights(shipped, f3=0)
-    return values, steering_quad.build(values)
+shipped, seven, zero = fingercases.fault_fixtures(steering_quad)
 
 
 def test_seven_netlist(seven):

@@ -10,6 +10,7 @@ import pytest
 from sg13rf import draw, params, tech
 from sg13rf.primitives import steering_switch
 
+import fingercases
 import sizes
 
 values = sizes.values_fixture("steering_switch", steering_switch.SCHEMA)
@@ -23,10 +24,6 @@ def steered(table):
 def weights(table):
     return {finger["name"]: finger["weight"] for finger in table}
 
-
-def with_weights(values, **changes):
-    return dict(values, fingers=[dict(finger, weight=changes.get(finger["name"], finger["weight"]))
-                                 for finger in values["fingers"]])
 
 
 def expected_ports(table):
@@ -211,23 +208,7 @@ def test_finger_list_changes_layout(shorter, built, values):
 # These edit finger f3 of the shipped file as the VGA faults do: dropped_unit
 # takes it from 8 to 7, dropped_finger to 0.
 
-@pytest.fixture(scope="module")
-def shipped(designs):
-    values = params.load(designs / "steering_switch.toml", steering_switch.SCHEMA)
-    assert "f3" in steered(values["fingers"]), "the shipped file needs a finger f3 for these cases"
-    return values
-
-
-@pytest.fixture(scope="module")
-def seven(shipped):
-    values = with_weights(shipped, f3=7)
-    return values, steering_switch.build(values)
-
-
-@pytest.fixture(scope="module")
-def zero(shipped):
-    values = with_weights(shipped, f3=0)
-    return values, steering_switch.build(values)
+shipped, seven, zero = fingercases.fault_fixtures(steering_switch)
 
 
 def test_seven(seven):

@@ -2,9 +2,6 @@
 # vga.py  current-steering VGA assembled from the primitives
 # ----------------------------------------------------------------------
 
-import tomllib
-from pathlib import Path
-
 from .. import params
 from ..netlist import Subckt
 from ..primitives import cap_array, diffpair, fingers, resistor_pair, steering_quad, steering_switch, tail_mirror
@@ -79,22 +76,13 @@ def set_by_block(block):
 
 def load(path):
     """Block and instance values of a designs/vga.toml, each instance checked by its primitive."""
-    path = Path(path)
-    if not path.is_file():
-        raise params.ParamError(f"{path}: parameter file does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise params.ParamError(f"{path}: cannot be read: {error}") from None
-
+    data = params.read(path)
     tables = {key: data.pop(key) for key in list(data) if key in PARTS}
     values = params.check(data, SCHEMA, str(path))
-    steered = [finger["name"] for finger in values["fingers"][1:]]
-    if len(steered) != len(SELECTS):
-        raise params.ParamError(f"{path}: key 'fingers' lists {len(steered)} steered fingers, but the block has "
-                                f"the {len(SELECTS)} selects {', '.join(SELECTS)}")
-    if sum(finger["weight"] for finger in values["fingers"]) < 1:
-        raise params.ParamError(f"{path}: key 'fingers' holds no unit device")
+    selects = [finger["select"] for finger in fingers.steered(values["fingers"])]
+    if selects != SELECTS:
+        raise params.ParamError(f"{path}: key 'fingers' gives the selects {', '.join(selects)}, but the block has "
+                                f"{', '.join(SELECTS)}")
 
     block_keys = set_by_block(values)
     for part, (module, keys) in PARTS.items():
