@@ -13,6 +13,11 @@ VGA operating point at every gain code
 .param vdd = 3.3
 .csparam supply = {vdd}
 
+* Every node is tied to ground through 1e12 ohm, the size of the default
+* gmin, because without it the operating point at a 4 mA tail fails to
+* converge at tt and 85 C (gmin and source stepping both fail).
+.option rshunt=1e12
+
 * ---------------------------------------------------------------- supply, source and load
 
 Vdd  vdd 0 {vdd}

@@ -16,6 +16,18 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
+def spiceinit(folder, kit=None):
+    """The run folder's start-up file: the kit's, where its models are used, and one thread.
+
+    ngspice runs two OpenMP threads unless num_threads is set, whatever
+    OMP_NUM_THREADS says, and the thread count changes the iterations of a
+    hard operating point (the VGA's op bench at a 4 mA tail converged on two
+    threads and failed on one, as signoff runs it).
+    """
+    text = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text() if kit else ""
+    (Path(folder) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
 def run(folder, bench, cell, netlist_text, library=None, seed=None, edits=(), timeout=120):
     """Run benches/BENCH.sp in folder on netlist_text; returns the run and its figures.
 
@@ -26,7 +38,7 @@ def run(folder, bench, cell, netlist_text, library=None, seed=None, edits=(), ti
         pytest.fail("ngspice is not on PATH")
     kit = tech.kit_root()
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    spiceinit(folder, kit)
     (folder / f"{cell}.spice").write_text(netlist_text)
 
     deck = (BENCHES / f"{bench}.sp").read_text()
@@ -43,7 +55,7 @@ def run(folder, bench, cell, netlist_text, library=None, seed=None, edits=(), ti
         deck = deck.replace(old, new)
     (folder / "bench.sp").write_text(deck)
 
-    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name)
     result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=timeout)
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}

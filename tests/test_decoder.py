@@ -13,6 +13,8 @@ from pathlib import Path
 
 import pytest
 
+import benchrun
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "decoder" / "truth_table_read.sp"
 TREE_FILES = ("rtl/vga_decoder.v", "rtl/vga_decoder_tb.v", "rtl/truth_table.py",
@@ -224,9 +226,8 @@ def test_parse_refuses(case):
 
 def run_deck(deck, folder):
     need("ngspice")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    return subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                          env=environment, timeout=60)
+    benchrun.spiceinit(folder)
+    return subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=60)
 
 
 def test_deck_reads_table(tmp_path):

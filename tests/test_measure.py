@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import benchrun
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES_DIR = ROOT / "tests" / "cases" / "measure"
@@ -268,8 +270,9 @@ def test_non_uniform_grid_fails(error, uniform):
 def ngspice(deck, folder):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
+    benchrun.spiceinit(folder)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            timeout=TIMEOUT_S, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                            timeout=TIMEOUT_S)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M), result.stdout + result.stderr
 

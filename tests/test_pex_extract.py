@@ -15,6 +15,7 @@ from sg13rf.pex.__main__ import extract_cell
 from sg13rf.pex.errors import PexError
 from sg13rf.primitives import diffpair
 
+import benchrun
 import generators
 
 EPSILON_0 = 8.8541878128e-3
@@ -185,6 +186,7 @@ def test_emitter_wiring_bench_against_network(pair, tmp_path):
     models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
     header = tmp_path / "header.spice"
     header.write_text(f".lib {models / 'cornerHBT.lib'} hbt_typ\n.temp 27\n.param wire_corner=0\n")
+    benchrun.spiceinit(tmp_path)
     found = bench.run(header, folder / "pex" / "diffpair.spice", tmp_path)
 
     Resistor = namedtuple("Resistor", "a b ohm")

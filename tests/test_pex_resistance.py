@@ -13,6 +13,7 @@ from sg13rf.pex import connect, extract, network, resistance
 from sg13rf.pex import stack as stacks
 from sg13rf.pex.errors import PexError
 
+import benchrun
 import generators
 
 
@@ -54,6 +55,32 @@ def test_straight_wire_is_sheet_times_squares(drawn, stack, name):
     resistors, case = network_of(drawn, stack, name, [("near", "A"), ("far", "B")])
     expected = stack.conductors[case.info["layer"]].sheet_ohm * case.info["length"] / case.info["width"]
     assert within(resistance.between(resistors, "A", "B"), expected, 0.01)
+
+
+def test_failed_mesh_falls_back_to_square_counting(drawn, stack, monkeypatch):
+    class Failing:
+        def extract(self, *args):
+            raise RuntimeError("triangulation failed")
+
+    monkeypatch.setattr(network.kpex.RExtractor, "tesselation_extractor", lambda *args: Failing())
+    nets, cases = drawn
+    case = cases["metal3_wire"]
+    notes = []
+    ports = [port(layer, box, node) for tap, node in (("near", "A"), ("far", "B")) for layer, box in case.taps[tap]]
+    resistors = network.extract(case.net, extract.net_geometry(nets[case.net], []), ports, stack, 0.001, notes)
+    expected = stack.conductors["Metal3"].sheet_ohm * case.info["length"] / case.info["width"]
+    assert within(resistance.between(resistors, "A", "B"), expected, 0.01)
+    assert len(notes) == 1
+    assert notes[0].startswith(f"net {case.net}: Metal3 polygon at ") and "square counting" in notes[0]
+
+
+def test_printed_note_names_the_cell(monkeypatch, capsys):
+    from sg13rf.pex import __main__ as command
+    result = extract.Extracted("diffpair", [])
+    result.notes = ["net VSS: Metal1 polygon at (0,0;1,1) um by square counting"]
+    monkeypatch.setattr(command, "extract_cell", lambda cell, build: result)
+    assert command.main(["diffpair"]) == 0
+    assert "  note: diffpair: net VSS: Metal1 polygon" in capsys.readouterr().out
 
 
 def test_via_array_is_cut_resistance_over_count(drawn, stack):
@@ -222,6 +249,7 @@ def test_corner_scaling_in_ngspice(stack, tmp_path, corner, temperature):
         "X1 a 0 c 0 scaled", "Ia 0 a 1", "Ic 0 c 1",
         ".control", "op", "echo wire_ohm = $&v(a)", "echo via_ohm = $&v(c)", ".endc", ".end", ""])
     (tmp_path / "deck.sp").write_text(deck)
+    benchrun.spiceinit(tmp_path)
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     figures = dict(re.findall(r"^(\w+_ohm) = (\S+)$", run.stdout, re.MULTILINE))
     assert set(figures) == {"wire_ohm", "via_ohm"}, run.stdout + run.stderr

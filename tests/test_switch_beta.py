@@ -9,6 +9,7 @@ import subprocess
 
 import pytest
 
+import benchrun
 from sg13rf import tech
 
 # operating point of finding R12: Nx = 1, Ic = 176 uA, Vce = 1.3 V
@@ -49,10 +50,10 @@ def beta(folder, section, temp):
         pytest.fail("ngspice is not on PATH")
     kit = tech.kit_root()
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    benchrun.spiceinit(folder, kit)
     (folder / "beta.sp").write_text(DECK.format(section=section, temp=temp))
 
-    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name)
     result = subprocess.run(["ngspice", "-b", "beta.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=60)
     found = BETA.findall(result.stdout)

@@ -334,6 +334,41 @@ def op_figures(op_run):
     return op_run[1]
 
 
+# the shipped file at a 4 mA tail, whose operating point once failed at tt and 85 C
+TAIL_4MA = ROOT / "tests" / "cases" / "sizes" / "vga_tail_4ma.toml"
+LEVEL_NODES = ("outp", "outn", "vbh", "vbl", "vcm", "x1", "x2", "e1", "e2", "t", "base1", "base2", "ref")
+
+
+def op_names(values):
+    """Every figure that the op bench prints."""
+    names = {"idd_ma", "vce_max_v", "base_split_min_v"}
+    names |= {f"{figure}_c{code}" for figure in ("idd_ma", "vce_max_v") for code in (0, 15)}
+    names |= {f"level_{node}" for node in LEVEL_NODES}
+    names |= {f"{line}_{finger['name']}_v_c{code}" for line in ("bo", "bd") for finger in values["fingers"]
+              for code in range(16)}
+    return names
+
+
+def test_op_gives_every_figure(op_run, values):
+    folder, figures = op_run
+    assert set(figures) == op_names(values)
+    assert "error" not in (folder / "run.log").read_text().lower()
+
+
+def test_op_at_4ma_tail_and_85c(tmp_path):
+    values = vga.load(TAIL_4MA)
+    assert values["tail_ma"] == 4.0
+    text = block_text(vga.netlist(values, TAIL_4MA))
+    figures = run_bench(tmp_path, "vga_op", text, edits=[(".param vdd = 3.3\n", ".param vdd = 3.3\n.temp 85\n")])
+    output = (tmp_path / "run.log").read_text()
+    assert "Doing analysis at TEMP = 85" in output
+    assert "error" not in output.lower(), output[-2000:]
+    assert set(figures) == op_names(values)
+    assert 4.0 < figures["idd_ma"] < 4.5
+    status, output = levels(tmp_path)
+    assert status == 0, output
+
+
 def test_op_levels_accepted(op_run):
     status, output = levels(op_run[0])
     assert status == 0, output
