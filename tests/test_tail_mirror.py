@@ -380,9 +380,6 @@ def test_finger_just_under_vss_tracks_fails(values):
         vss_plan(values, narrowest_finger(values) - 0.01)
 
 
-@pytest.mark.xfail(strict=False, reason="tail_mirror.Plan compares the VSS track with two landings without a "
-                                       "tolerance, so a finger exactly at the limit fails on rounding "
-                                       "(3.98 um at the second size leaves 0.58 um and is refused)")
 def test_finger_at_vss_tracks_plans(values):
     plan = vss_plan(values, narrowest_finger(values))
     assert plan.tracks["VSS_low"][1] > 0

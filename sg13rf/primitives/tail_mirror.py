@@ -263,11 +263,12 @@ class Plan:
         self.side_clear = tech.snap_up(max(values["ring_gap_um"], tech.rule("TGO.a") + tech.rule("TGO.b")))
 
         # device tracks
-        vss = (finger - bus - track - 3 * space) / 2
-        if vss < 2 * landing:
+        # Snapped before the comparison, so a finger exactly at the limit is not
+        # refused on float rounding, and snapped down, so the spaces keep Mn.e.
+        vss = tech.snap_down((finger - bus - track - 3 * space) / 2)
+        if vss < tech.snap(2 * landing):
             raise LayoutError(f"finger_width_um {finger:g} leaves {vss:.2f} um for each VSS track; "
                               f"widen the fingers or narrow bus_width_um and track_width_um")
-        vss = tech.snap(vss)
         self.tracks = {"VSS_low": (0.0, vss)}
         self.tracks["OUT"] = (tech.snap(vss + space), tech.snap(vss + space + bus))
         self.tracks["REF"] = (tech.snap(self.tracks["OUT"][1] + space), tech.snap(self.tracks["OUT"][1] + space + track))
@@ -459,7 +460,7 @@ def build(values):
     outline = draw.bounding_box(cell)
     pitch_x = tech.snap(unit.activ.width + plan.device_space)
     info = {"placements": placements, "grid": grid, "roles": table, "plan": plan, "ring": ring,
-            "outline": outline, "area_um2": outline.width * outline.height, "pitch_x": pitch_x,
+            "outline": outline, "pitch_x": pitch_x,
             "center": (cx, tech.snap((rows[0]["oy"] + last + plan.finger) / 2)),
             "joined": joined_legs(values["legs"], values["ref_units"], values["ratio"])}
     return Built(cell, netlist(values), info=info)
