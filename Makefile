@@ -23,12 +23,26 @@ export PYTHONPATH := $(CURDIR)
 # step name, command: runs it and prints its time
 timed = start=$$SECONDS; $(2); status=$$?; echo "==== $(1) took $$((SECONDS - start)) s"; exit $$status
 
+# configuration name: signoff run with its arguments, then the specification
+# table that the run left, and signoff's exit status
+signoff_run = (status=0; signoff run signoff/$(1).toml $(2) || status=$$?; \
+              table=build/signoff/$(1)/spec/table.md; \
+              if [ -f $$table ]; then echo; echo "$$table"; cat $$table; \
+              else echo "signoff left no $$table"; fi; exit $$status)
+
 # BUILT=1 uses the cells already built in this run instead of building them again
 BUILD_STEP := $(if $(BUILT),,cells)
 
 # cells that signoff/primitives.toml can leave out, and those left out
 SIGNOFF_CELLS := $(filter-out none,$(basename $(notdir $(wildcard signoff/primitives/*.toml))))
 SIGNOFF_SCOPE := $(foreach cell,$(filter-out $(CELLS),$(SIGNOFF_CELLS)),-D $(cell)=none)
+
+# A sign-off file without its design would drop the cell from the sign-off
+# through -D CELL=none, so the build stops instead.
+UNDESIGNED := $(filter-out $(ALL_CELLS),$(SIGNOFF_CELLS))
+ifneq ($(UNDESIGNED),)
+$(error $(foreach cell,$(UNDESIGNED),signoff/primitives/$(cell).toml has no designs/$(cell).toml;) restore the design file or remove the sign-off file)
+endif
 
 # signoff refuses an analog configuration without a [[spec]] row, so cells
 # that have none (guard_ring) are run without the spec check, which makes
@@ -91,11 +105,11 @@ check-current: $(BUILD_STEP)
 # ---------------------------------------------------------------- sign-off
 
 signoff: pex
-	signoff run signoff/primitives.toml $(SIGNOFF_SCOPE) $(SIGNOFF_ONLY)
+	@$(call signoff_run,primitives,$(SIGNOFF_SCOPE) $(SIGNOFF_ONLY))
 
 # the VGA on its schematic, every row at every corner and its faults
 vga: tools blocks
-	signoff run signoff/vga.toml
+	@$(call signoff_run,vga)
 
 # ---------------------------------------------------------------- tests
 
@@ -111,7 +125,7 @@ test: $(VENV)/stamp $(PEX_VENV)/stamp
 	@$(call timed,check-current,$(MAKE) --no-print-directory check-current CELLS="$(ALL_CELLS)" BUILT=1)
 	@failed=0; \
 	for config in primitives vga; do \
-	    ( $(call timed,signoff $$config,signoff run signoff/$$config.toml) ) || failed=1; \
+	    ( $(call timed,signoff $$config,$(call signoff_run,$$config)) ) || failed=1; \
 	done; \
 	exit $$failed
 

@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import shutil
 import sys
 import time
 from pathlib import Path
 
-from . import netlist, params
+from . import draw, netlist, params
 from .blocks import vga
 from .primitives import (cap_array, diffpair, guard_ring, resistor_pair, steering_quad, steering_switch,
                          tail_mirror)
@@ -34,14 +35,27 @@ def outputs(name, out="build"):
     return [out / "gds" / f"{name}.gds", out / "spice" / f"{name}.spice", out / "pex" / f"{name}.spice"]
 
 
+def derived(name, out="build"):
+    """Files that later steps make from a cell's layout: its picture and the extraction's and current check's folders."""
+    out = Path(out)
+    return [out / "pictures" / f"{name}.png", out / "pex" / name, out / "current" / name]
+
+
+def remove_outputs(name, out="build"):
+    for path in outputs(name, out) + derived(name, out):
+        if path.is_dir():
+            shutil.rmtree(path)
+        else:
+            path.unlink(missing_ok=True)
+
+
 def build_cell(name, designs="designs", out="build"):
     if name not in PRIMITIVES and name not in BLOCKS:
         raise params.ParamError(f"no generator for cell '{name}'")
 
     # An old layout must not outlive a failed build, where signoff or the
-    # extraction would still find it.
-    for path in outputs(name, out):
-        path.unlink(missing_ok=True)
+    # extraction would still find it, nor anything made from it.
+    remove_outputs(name, out)
 
     if name in BLOCKS:
         return build_block(name, designs, out)
@@ -90,7 +104,7 @@ def main(argv=None):
             failed[name] = f"{type(error).__name__}: {error}"
             print(f"build {name}: {error}", file=sys.stderr)
             continue
-        size = f"{built.info['area_um2']:.0f} um2" if "area_um2" in built.info else "netlist"
+        size = f"{draw.layout_area(built.cell):.0f} um2" if name in PRIMITIVES else "netlist"
         print(f"built {name}: {size} in {time.monotonic() - start:.1f} s")
 
     if failed:

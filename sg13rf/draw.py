@@ -5,6 +5,7 @@
 import math
 
 import gdstk
+import numpy
 
 from . import tech
 
@@ -160,6 +161,16 @@ def place(cell, child, origin, rotation=0.0, mirror_x=False):
                                 rotation=math.radians(rotation), x_reflection=mirror_x)
     cell.add(reference)
     return reference
+
+
+def layout_area(cell):
+    """Area of the bounding box of every drawn shape, labels aside, as signoff gives a cell's area."""
+    points = [polygon.points for polygon in cell.get_polygons()]
+    if not points:
+        raise ValueError(f"cell {cell.name} is empty")
+    corners = numpy.concatenate(points)
+    low, high = corners.min(axis=0), corners.max(axis=0)
+    return float((high[0] - low[0]) * (high[1] - low[1]))
 
 
 def bounding_box(cell):

@@ -35,16 +35,23 @@ def designs_with(folder, designs, broken=None):
 
 
 def old_outputs(out, cell):
-    """Outputs of an earlier build, as a failed build could find them."""
+    """Outputs of an earlier build, and the picture, layout copy and current result made from them."""
     paths = build.outputs(cell, out)
     for path in paths:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("earlier build\n")
+    picture, extraction, current = build.derived(cell, out)
+    picture.parent.mkdir(parents=True, exist_ok=True)
+    picture.write_bytes(b"\x89PNG earlier build")
+    for folder in (extraction, current):
+        folder.mkdir(parents=True)
+        (folder / f"{cell}.gds").write_text("earlier layout copy\n")
     return paths
 
 
 def leftovers(out, cell):
-    return sorted(str(path.relative_to(out)) for path in out.rglob(f"{cell}.*"))
+    """Every file or folder of the cell's name under out."""
+    return sorted(str(path.relative_to(out)) for path in out.rglob("*") if path.stem == cell)
 
 
 # ---------------------------------------------------------------- failed builds
@@ -101,6 +108,34 @@ def test_good_build_replaces_old_files(designs, tmp_path):
     assert spice.read_text().startswith("* guard_ring.spice  written by sg13rf.build")
     assert not extracted.exists()
     assert leftovers(out, "guard_ring") == ["gds/guard_ring.gds", "spice/guard_ring.spice"]
+
+
+# ---------------------------------------------------------------- printed area
+
+def drawn_area(gds):
+    """Bounding box of every shape but the texts, read back with KLayout."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    box = kdb.Box()
+    for layer in layout.layer_indexes():
+        box += kdb.Region(top.begin_shapes_rec(layer)).bbox()
+    return box.to_dtype(layout.dbu).area()
+
+
+def test_printed_area_is_the_drawn_bounding_box(designs, tmp_path, capsys):
+    assert build.main(["diffpair", "--designs", str(designs), "--out", str(tmp_path)]) == 0
+    printed = float(re.search(r"^built diffpair: (\d+) um2", capsys.readouterr().out, re.MULTILINE).group(1))
+    assert printed == pytest.approx(drawn_area(tmp_path / "gds" / "diffpair.gds"), abs=0.5)
+
+
+def test_layout_area_leaves_out_labels():
+    cell = gdstk.Cell("area")
+    cell.add(gdstk.rectangle((0, 0), (2, 3)), gdstk.Label("far", (50, 50)))
+    assert draw.layout_area(cell) == pytest.approx(6.0)
+    with pytest.raises(ValueError, match="empty"):
+        draw.layout_area(gdstk.Cell("empty"))
 
 
 # ---------------------------------------------------------------- equal bytes
@@ -160,3 +195,35 @@ def test_netlist_without_layout_is_build_netlist(designs, cell, monkeypatch):
                         (gdstk, "read_gds"), (draw, "rect"), (draw, "place"), (draw, "cut_array")):
         monkeypatch.setattr(owner, name, no_drawing)
     assert module.netlist(values).text() == expected
+
+
+# ---------------------------------------------------------------- make without a design file
+
+def make_dry_run(folder):
+    if not shutil.which("make"):
+        pytest.fail("make is not on PATH")
+    for name in ("Makefile", "requirements.txt", "requirements-pex.txt", "designs", "signoff"):
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, folder / name)
+        else:
+            shutil.copy(source, folder / name)
+    return lambda: subprocess.run(["make", "-n"], cwd=folder, capture_output=True, text=True, timeout=60)
+
+
+def test_make_runs_with_every_design(tmp_path):
+    run = make_dry_run(tmp_path)()
+    assert run.returncode == 0, run.stderr
+    assert "signoff run signoff/primitives.toml" in run.stdout
+
+
+@pytest.mark.parametrize("missing", [["diffpair"], ["tail_mirror", "cap_array"]])
+def test_make_stops_on_a_missing_design(tmp_path, missing):
+    dry_run = make_dry_run(tmp_path)
+    for cell in missing:
+        (tmp_path / "designs" / f"{cell}.toml").unlink()
+    run = dry_run()
+    assert run.returncode != 0
+    for cell in missing:
+        assert f"signoff/primitives/{cell}.toml has no designs/{cell}.toml" in run.stderr, run.stderr
+    assert "=none" not in run.stdout

@@ -272,7 +272,7 @@ def build(values):
                                       outer.x1 - ring_width, outer.y1), "VSS")
 
     info = {"placements": placements, "order": order, "array": array, "ring": outer,
-            "pitch": (pitch_x, pitch_y), "outline": outer, "area_um2": outer.width * outer.height,
+            "pitch": (pitch_x, pitch_y), "outline": outer,
             "mim_area_um2": len(placements) * width * length, "shields": shields,
             "top_buses": tops, "bottom_buses": bottoms}
     return Built(cell, netlist(values), info=info)

@@ -204,8 +204,7 @@ def build(values):
     ring_pin_and_ties(cell, hbt, placements, region, outer)
 
     info = {"placements": placements, "ring": outer, "region": region, "array": array,
-            "pitch": (pitch_x, pitch_y), "area_um2": outer.width * outer.height,
-            "counts": counts, "currents": currents}
+            "pitch": (pitch_x, pitch_y), "counts": counts, "currents": currents}
     return Built(cell, netlist(values), info=info)
 
 

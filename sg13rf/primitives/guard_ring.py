@@ -51,5 +51,4 @@ def build(values):
     region = draw.Box(0, 0, values["region_width_um"], values["region_height_um"])
     outer = draw_ring(cell, region, width)
     draw.pin(cell, "Metal1", draw.Box(outer.x0 + width, outer.y1 - width, outer.x1 - width, outer.y1), "VSS")
-    area = outer.width * outer.height
-    return Built(cell, netlist(values), info={"ring": outer, "region": region, "area_um2": area})
+    return Built(cell, netlist(values), info={"ring": outer, "region": region})

@@ -342,5 +342,5 @@ def build(values):
 
     info = {"placements": placements, "row": "".join(row), "counts": counts, "pitch": pitch,
             "tracks": tracks, "ring": outer, "region": region, "segment": segment,
-            "area_um2": outer.width * outer.height, "outline": outer}
+            "outline": outer}
     return Built(cell, netlist(values, row), info=info)

@@ -334,10 +334,9 @@ def build(values):
     # guard ring around every device
     ring_pin_and_ties(cell, hbt, [p for p in placements if not p["hole"]], region, outer)
     tie_holes(cell, hbt, placements, region, outer)
-    drawn = draw.Box(outer.x0, bars[1].y0, outer.x1, bars[0].y1)
 
     info = {"placements": placements, "ring": outer, "region": region, "array": array,
-            "pitch": (pitch_x, pitch_y), "area_um2": drawn.width * drawn.height, "currents": currents,
+            "pitch": (pitch_x, pitch_y), "currents": currents,
             "outputs": outputs, "supplies": supplies, "centre_column": centre}
     return Built(cell, netlist(values), info=info)
 

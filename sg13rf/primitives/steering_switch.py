@@ -333,7 +333,6 @@ def build(values):
 
     outline = draw.bounding_box(cell)
     info = {"devices": placed, "plan": plan, "outline": outline,
-            "area_um2": outline.width * outline.height,
             "inverters": [finger["name"] for finger in table if finger["select"]]}
     return Built(cell, netlist(values), info=info)
 
