@@ -50,7 +50,7 @@ def main(argv=None):
         print(f"extracted {cell}: {len(result.devices)} devices, {len(result.resistors)} resistors, "
               f"{len(result.capacitors)} capacitors in {time.monotonic() - start:.1f} s")
         for note in result.notes:
-            print(f"  note: {note}")
+            print(f"  note: {cell}: {note}")
     return 1 if failed else 0
 
 

@@ -186,10 +186,11 @@ def mesh(polygon, local, sheet_ohm, layer, dbu, net_name, counter, notes):
     try:
         network = kpex.RExtractor.tesselation_extractor(dbu, MESH_MIN_B, 0.0, False).extract(polygon, [], shapes)
     except RuntimeError:
-        # KLayout's triangulation stops on some long port shapes; square
-        # counting then serves for this polygon, and the note says so.
+        # KLayout's triangulation stops on some long port shapes and prints an
+        # ERROR line of its own. Square counting then serves for this polygon.
         network = kpex.RExtractor.square_counting_extractor(dbu).extract(polygon, [], shapes)
-        notes.append(f"{net_name}: {layer} polygon at {polygon.bbox()} by square counting, its mesh failed")
+        notes.append(f"net {net_name}: {layer} polygon at {polygon.bbox().to_dtype(dbu)} um by square counting, "
+                     f"because KLayout's triangulation of it failed")
     names = {}
     for node in network.each_node():
         if node.type() == kpex.RNodeType.PolygonPort:
