@@ -71,15 +71,20 @@ def edited(tmp_path, source, pattern, text):
     return path
 
 
-def patched(tmp_path, source, fault):
-    """designs/vga.toml with the fault's patch applied, as signoff applies it to a copy."""
+def apply_fault(tmp_path, source, fault):
+    """A copy of source as designs/vga.toml, the fault's patch applied as signoff applies it, and the run."""
     if not shutil.which("patch"):
         pytest.fail("patch is not on PATH")
     target = tmp_path / "designs" / "vga.toml"
     target.parent.mkdir(parents=True)
     shutil.copy(source, target)
-    run = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(FAULTS / f"{fault}.patch")],
-                         cwd=tmp_path, capture_output=True, text=True)
+    run = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch",
+                          "-i", str(FAULTS / f"{fault}.patch")], cwd=tmp_path, capture_output=True, text=True)
+    return target, run
+
+
+def patched(tmp_path, source, fault):
+    target, run = apply_fault(tmp_path, source, fault)
     assert run.returncode == 0, run.stdout + run.stderr
     return target
 
@@ -270,6 +275,14 @@ def test_halved_degeneration_halves_the_resistors(tmp_path, shipped, shipped_val
             assert half[key] == clean[key], key
     assert {part: faulted[part] for part in vga.PARTS if part != "degeneration"} == \
            {part: values[part] for part in vga.PARTS if part != "degeneration"}
+
+
+def test_halved_degeneration_lands_on_no_other_table(tmp_path):
+    """With other degeneration segments the patch fails, where a fuzzy match once doubled the load's."""
+    source = ROOT / "tests" / "cases" / "sizes" / "vga_tail_4ma_re.toml"
+    target, run = apply_fault(tmp_path, source, "halved_degeneration")
+    assert run.returncode != 0
+    assert target.read_text() == source.read_text()
 
 
 @pytest.mark.parametrize("fault, weight", [("dropped_finger", 0), ("dropped_unit", 7)])

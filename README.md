@@ -26,19 +26,19 @@ The commands are the following. They install what they need on first use: a Pyth
 
 | command | does |
 |---------|------|
-| `make` | checks the tools, then builds every layout and netlist into build/, extracts them and signs off the primitives |
+| `make` | checks the tools, then builds every layout and netlist into build/, extracts them, signs off the primitives and prints their specification table |
 | `make CELLS="diffpair tail_mirror"` | the same for the cells named only |
 | `make blocks` | writes the VGA netlist from designs/vga.toml |
-| `make vga` | writes the VGA netlist and runs `signoff run` on signoff/vga.toml (about 7 minutes on two cores) |
+| `make vga` | writes the VGA netlist, runs `signoff run` on signoff/vga.toml (about 7 minutes on two cores) and prints its specification table |
 | `make pictures` | builds the cells and writes a PNG of each, in the kit's layer colours, to build/pictures/CELL.png |
 | `make check-current` | builds the cells and checks the design current of each of their nets against the current-density limits of the *SG13G2 Process Specification*, section 2.15, two cells at a time (sg13rf/checks/current.py) |
 | `make test` | builds and extracts every cell once, writes the VGA netlist, runs pytest, the ring check and the current-density check, and runs `signoff run` on signoff/primitives.toml and signoff/vga.toml, failing when either fails |
 
-A cell is regenerated at a new size by editing its file in designs/ and running `make CELLS=cell`, and the VGA by editing designs/vga.toml and running `make blocks`. Its tail current, chain current and finger list set the matching keys of its instances, and the rules of the file are in doc/vga.rst, section 2. The rules that tie the keys of each file together are given in the cell's section of doc/primitives.rst. A cell whose build fails leaves no layout, netlist or own extraction in build/, the other cells named are still built, and the build exits non-zero naming each failed cell and the reason. Two builds of the same files give byte-identical GDS.
+A cell is regenerated at a new size by editing its file in designs/ and running `make CELLS=cell`, and the VGA by editing designs/vga.toml and running `make blocks`. Its tail current, chain current and finger list set the matching keys of its instances, and the rules of the file are in doc/vga.rst, section 2. The rules that tie the keys of each file together are given in the cell's section of doc/primitives.rst. A cell whose build fails leaves no layout, netlist, own extraction, picture, or folder of the extraction or the current check in build/, the other cells named are still built, and the build exits non-zero naming each failed cell and the reason. The area that the build prints is the bounding box of the drawn shapes, which is the area that signoff gives. Two builds of the same files give byte-identical GDS.
 
-`make CELLS=...` signs off only the cells named. Each cell's benches, rows and faults are in signoff/primitives/CELL.toml, and signoff/primitives.toml includes every one of them unless its variable is set to none, which is what `make` passes to signoff (`-D cell=none`) for the cells left out. `make test` and CI always run the whole configuration. signoff refuses a configuration with no [[spec]] row, so a run of guard_ring alone leaves out the spec check with `--only` and ends SIGNOFF PARTIAL, which is not a sign-off.
+`make CELLS=...` signs off only the cells named. Each cell's benches, rows and faults are in signoff/primitives/CELL.toml, and signoff/primitives.toml includes every one of them unless its variable is set to none, which is what `make` passes to signoff (`-D cell=none`) for the cells left out. A file in signoff/primitives whose cell has no file in designs/ stops make with an error that names both files, so that no cell drops out of the sign-off unseen. After a run, make prints build/signoff/NAME/spec/table.md, the specification table that signoff leaves, or says that the run left none. `make test` and CI always run the whole configuration. signoff refuses a configuration with no [[spec]] row, so a run of guard_ring alone leaves out the spec check with `--only` and ends SIGNOFF PARTIAL, which is not a sign-off.
 
-`make tools` checks that the tools below are on PATH and that PDK_ROOT holds ihp-sg13g2 (.ci/tools), and both `make` and CI call it. `make pex` writes the own extraction of every built cell, two cells at a time (`JOBS=N` sets the count). `make check-rings` checks that every npn13G2 device of every built cell lies inside a closed substrate ring. `python3 rtl/truth_table.py` runs the exhaustive testbench of the VGA gain-code decoder and writes benches/vga_truth_table.inc, the select pins of every code that the VGA benches read, and its `--check` fails when the committed file differs. CI runs .ci/run, which checks the tools and calls `make test`.
+`make tools` checks that the tools below are on PATH and that PDK_ROOT holds ihp-sg13g2 (.ci/tools), and both `make` and CI call it. `make pex` writes the own extraction of every built cell, two cells at a time (`JOBS=N` sets the count). On some cells (the pair and the steering array at the shipped sizes), KLayout prints a line such as `ERROR: src/db/db/dbPLCTriangulation.cc,1041,current_triangle != 0` during the extraction. It comes from KLayout's triangulation of one polygon, which fails on some long shapes. The extraction then takes that polygon's resistance by square counting and prints a note that names the cell, the net, the layer and the polygon's place. Such a note is not a failure, and it is also written into the head of the extracted netlist. `make check-rings` checks that every npn13G2 device of every built cell lies inside a closed substrate ring. `python3 rtl/truth_table.py` runs the exhaustive testbench of the VGA gain-code decoder and writes benches/vga_truth_table.inc, the select pins of every code that the VGA benches read, and its `--check` fails when the committed file differs. CI runs .ci/run, which checks the tools and calls `make test`.
 
 ## Tools
 
