@@ -15,6 +15,7 @@ OPTIONS = (("--frequency", 1e9, "test frequency, Hz"),
            ("--resistance", 100.0, "total source resistance, ohm"),
            ("--agreement", 0.2, "largest difference of the transient and .ac gains, dB"))
 
+# largest difference of the measured and listed source power, dB
 POWER_MATCH_DB = 0.05
 
 
@@ -29,6 +30,7 @@ def amplitude(path, time, vectors, name, frequency, periods):
 
 
 def figures(folder, frequency, periods, resistance, agreement=0.2):
+    # listed powers
     path = folder / "powers.data"
     _, vectors = read(path, scale="index")
     asked = vector(vectors, "power_dbm", path)
@@ -70,6 +72,7 @@ def figures(folder, frequency, periods, resistance, agreement=0.2):
         raise MeasureError(f"the small-signal transient gain {gain_tran:.3f} dB and the .ac gain {gain_ac:.3f} dB "
                            f"differ by more than {agreement:g} dB")
 
+    # figures
     found = {"ip1db_dbm": compression_point(powers, gains),
              "gain_tran_db": gain_tran,
              "gain_ac_db": gain_ac,

@@ -10,7 +10,6 @@ VGA input compression at code 15 and 1 GHz
 .include ../build/spice/vga.spice
 
 .param vdd = 3.3
-.csparam supply = {vdd}
 
 * ---------------------------------------------------------------- supply, source and load
 
@@ -35,7 +34,7 @@ Xdut vdd 0 inp inn outp outn s0 s1 s2 s3 vga
 
 * ---------------------------------------------------------------- sweep
 
-* Available power of the 100 ohm source in dBm, the first run small-signal.
+* available power of the 100 ohm source in dBm, the first run small-signal
 * Each run settles for 2 ns, and benches/fft.py reads the last 4 periods on
 * a fixed 20 ps grid. At tt, reading 4 periods that end at 14 ns on a 10 ps
 * grid moved ip1db_dbm by 0.013 dB. The loop vectors are made before the

@@ -23,7 +23,7 @@ PRIMITIVES = {
     "cap_array":       cap_array,
 }
 
-# blocks have a netlist only, until their layouts are drawn
+# blocks without a layout yet, built as netlists
 BLOCKS = {
     "vga": vga,
 }
@@ -36,7 +36,7 @@ def outputs(name, out="build"):
 
 
 def derived(name, out="build"):
-    """Files that later steps make from a cell's layout: its picture and the extraction's and current check's folders."""
+    """Picture, extraction folder and current-check folder that later steps make from a cell's layout."""
     out = Path(out)
     return [out / "pictures" / f"{name}.png", out / "pex" / name, out / "current" / name]
 
@@ -53,8 +53,8 @@ def build_cell(name, designs="designs", out="build"):
     if name not in PRIMITIVES and name not in BLOCKS:
         raise params.ParamError(f"no generator for cell '{name}'")
 
-    # An old layout must not outlive a failed build, where signoff or the
-    # extraction would still find it, nor anything made from it.
+    # Old outputs and everything made from them are removed first, because
+    # signoff or the extraction would still find them after a failed build.
     remove_outputs(name, out)
 
     if name in BLOCKS:
@@ -63,6 +63,7 @@ def build_cell(name, designs="designs", out="build"):
     values = params.load(Path(designs) / f"{name}.toml", module.SCHEMA)
     if values["cell"] != name:
         raise params.ParamError(f"{designs}/{name}.toml: key 'cell' is '{values['cell']}', not '{name}'")
+
     built = module.build(values)
     gds, spice, _ = outputs(name, out)
     built.write(gds, spice, f"{name}.spice  written by sg13rf.build from designs/{name}.toml")
@@ -70,13 +71,16 @@ def build_cell(name, designs="designs", out="build"):
 
 
 def build_block(name, designs, out):
-    """The block's netlist, written under a temporary name first."""
+    """The block's netlist."""
     module = BLOCKS[name]
     source = Path(designs) / f"{name}.toml"
     values = module.load(source)
     if values["cell"] != name:
         raise params.ParamError(f"{source}: key 'cell' is '{values['cell']}', not '{name}'")
     subckts = module.netlist(values, source)
+
+    # The netlist is written as .partial and then renamed, so a failed write
+    # leaves no truncated netlist behind.
     spice = outputs(name, out)[1]
     partial = spice.with_name(spice.name + ".partial")
     spice.parent.mkdir(parents=True, exist_ok=True)
@@ -95,6 +99,7 @@ def main(argv=None):
     parser.add_argument("--designs", default="designs")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
+
     failed = {}
     for name in args.cells:
         start = time.monotonic()

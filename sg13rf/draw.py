@@ -54,7 +54,7 @@ def rect(cell, layer_name, box):
     """Draw a rectangle on a kit layer ('Metal1' means Metal1.drawing)."""
     if "." not in layer_name:
         layer_name += ".drawing"
-    x0, y0, x1, y1 = (tech.snap(v) for v in (box.x0, box.y0, box.x1, box.y1))
+    x0, y0, x1, y1 = (tech.snap(value) for value in (box.x0, box.y0, box.x1, box.y1))
     if x1 <= x0 or y1 <= y0:
         raise ValueError(f"empty rectangle on {layer_name}: {box}")
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), **gds(layer_name)))
@@ -95,14 +95,18 @@ def cut_rules(cut):
 
 
 def cut_array(cell, cut, box):
-    """Fill a box with as many square cuts as fit, centred; the box is the cut region."""
+    """Fill the box with as many centred square cuts as fit.
+
+    The box is the cut region itself, so the caller takes the metal enclosure
+    off first.
+    """
     size, space = cut_rules(cut)
     pitch = size + space
     count_x = int(math.floor((box.width - size) / pitch + 1e-9)) + 1
     count_y = int(math.floor((box.height - size) / pitch + 1e-9)) + 1
     if box.width < size - 1e-9 or box.height < size - 1e-9:
         raise ValueError(f"no {cut} fits in {box}")
-    step = tech.grid()
+
     x_start = tech.snap(box.center[0] - ((count_x - 1) * pitch + size) / 2)
     y_start = tech.snap(box.center[1] - ((count_y - 1) * pitch + size) / 2)
     for i in range(count_x):
@@ -110,7 +114,6 @@ def cut_array(cell, cut, box):
             x = x_start + i * pitch
             y = y_start + j * pitch
             rect(cell, cut, Box(x, y, x + size, y + size))
-    del step
     return count_x * count_y
 
 
@@ -145,7 +148,7 @@ def pin(cell, metal, box, name):
     """Port on metal: drawing, pin shape and a text label at its centre."""
     rect(cell, metal, box)
     rect(cell, metal + ".pin", box)
-    x, y = (tech.snap(v) for v in box.center)
+    x, y = (tech.snap(value) for value in box.center)
     cell.add(gdstk.Label(name, (x, y), **text_layer(metal)))
 
 

@@ -18,7 +18,7 @@ SCHEMA = {
     "fingers":      (list, fingers.check_fingers),
 }
 
-# Every instance, its primitive and the keys that the block sets in it
+# instances, their primitives and the keys set by the block
 PARTS = {
     "pair":          (diffpair,        ("tail_ma",)),
     "degeneration":  (resistor_pair,   ("current_ma",)),
@@ -33,8 +33,9 @@ PARTS = {
     "decoupling":    (cap_array,       ()),
 }
 
-# Instance pins by net; a pin left out joins the net of its own name.
-# Side 1 (INP) steers into OUTN, so the block does not invert.
+# instance pins and their nets
+# A pin that is not listed joins the net of the same name. Side 1 (INP) steers
+# into OUTN, so the block does not invert.
 WIRING = {
     "pair":          {"C1": "X1", "C2": "X2", "B1": "BASE1", "B2": "BASE2"},
     "degeneration":  {"A1": "E1", "A2": "T", "B1": "E2", "B2": "T"},
@@ -49,6 +50,7 @@ WIRING = {
     "decoupling":    {"T1": "VBH", "B1": "VSS", "T2": "VBL", "B2": "VSS", "T3": "VCM", "B3": "VSS"},
 }
 
+# capacitor groups of each array
 GROUPS = {"coupling": 2, "decoupling": 3}
 
 
@@ -84,6 +86,7 @@ def load(path):
         raise params.ParamError(f"{path}: key 'fingers' gives the selects {', '.join(selects)}, but the block has "
                                 f"{', '.join(SELECTS)}")
 
+    # instance tables
     block_keys = set_by_block(values)
     for part, (module, keys) in PARTS.items():
         where = f"{path} [{part}]"
@@ -122,8 +125,12 @@ def instance_netlists(values, path="designs/vga.toml"):
 def netlist(values, path="designs/vga.toml"):
     """Instance subcircuits first, then the block."""
     children = instance_netlists(values, path)
+
+    # nets of the block
     lines = [net for finger in values["fingers"] for net in (f"BO_{finger['name']}", f"BD_{finger['name']}")]
     known = set(PORTS) | set(INTERNAL) | set(lines)
+
+    # instances
     top = Subckt(values["cell"], PORTS)
     for part, child in children.items():
         nodes = [WIRING[part].get(pin, pin) for pin in child.ports]

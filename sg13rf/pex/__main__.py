@@ -15,15 +15,19 @@ from .errors import PexError
 
 def extract_cell(cell, build, itf=None, kpex=capacitance.KPEX):
     build = Path(build)
+
+    # old netlist and work folder
     output = build / "pex" / f"{cell}.spice"
     output.unlink(missing_ok=True)
     work = build / "pex" / cell
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
+
     gds = build / "gds" / f"{cell}.gds"
     if not gds.is_file():
         raise PexError(f"{cell}: layout {gds} does not exist")
 
+    # extraction, written as .partial and renamed when complete
     stack = stacks.load(itf)
     result = extract.extract(gds, cell, build / "spice" / f"{cell}.spice", work, stack, kpex)
     text = extract.netlist_text(result, stack, f"{cell}.spice  own extraction of {gds} by sg13rf.pex")
@@ -38,6 +42,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
+
     failed = 0
     for cell in args.cells:
         start = time.monotonic()

@@ -31,9 +31,9 @@ class Resistor:
     layer: str
 
 
-# Cuts of one layer closer than this (um) are one array: one port on each
-# conductor over the array's outline, with the conductance of all its cuts.
-# Metal under an array is then one node. With one port for every cut, the
+# Cuts of one layer closer than this (um) form one array, with one port on
+# each conductor over the array's outline and the conductance of all its cuts.
+# The metal under an array is then one node. With one port for every cut, the
 # pair's emitter wiring came out 4.5 % higher, and the netlists of the larger
 # cells grew past what ngspice runs in the time that CI allows.
 ARRAY_GAP_UM = 0.5
@@ -44,8 +44,13 @@ ARRAY_GAP_UM = 0.5
 PRUNE = 1e-4
 NEGATIVE_SHARE = 0.01
 
+# Least ratio of shortest edge to circumradius in the refined triangle mesh
+# (min_b of the tesselation extractor), where 1.0 asks for angles of at least
+# 30 degrees.
 MESH_MIN_B = 1.0
 
+
+# ---------------------------------------------------------------- extraction
 
 def extract(net_name, geometry, ports, stack, dbu, notes=None):
     """Resistors of one net between its named port nodes.
@@ -71,6 +76,8 @@ def extract(net_name, geometry, ports, stack, dbu, notes=None):
     landing = defaultdict(list)
     for port in ports:
         landing[port.layer].append((port.shape, port.node))
+
+    # via arrays, each a resistor with a port on either conductor
     elements = []
     for name, via in stack.vias.items():
         cuts = geometry.get(name)
@@ -83,6 +90,7 @@ def extract(net_name, geometry, ports, stack, dbu, notes=None):
                 landing[via.bottom].append((piece, bottom))
                 landing[via.top].append((piece, top))
 
+    # mesh of every conductor polygon
     counter = [0]
     touched = set()
     for layer, conductor in stack.conductors.items():
@@ -102,6 +110,7 @@ def extract(net_name, geometry, ports, stack, dbu, notes=None):
             elements += [(first, second, 0.0, layer) for first, second in shorts]
             elements += mesh(polygon, local, conductor.sheet_ohm, layer, dbu, net_name, counter, notes)
 
+    # ports that touch no wiring
     for layer, entries in landing.items():
         for _, node in entries:
             if (layer, node) not in touched:
@@ -141,7 +150,7 @@ def via_arrays(cuts, via, dbu):
 
 
 def join_overlaps(local):
-    """Ports that overlap on one polygon become one port; their nodes are shorted.
+    """Ports that overlap on one polygon become one port, and their nodes are shorted.
 
     Cut arrays stacked over each other meet their metal at one place, and
     the metal between them is only its thickness.
@@ -176,12 +185,14 @@ def mesh(polygon, local, sheet_ohm, layer, dbu, net_name, counter, notes):
     """Resistors of one conductor polygon between its port nodes.
 
     The tesselation extractor reduces its triangle mesh to a resistor between
-    every pair of ports; a pair whose conductance is under PRUNE of the
+    every pair of ports. A pair whose conductance is under PRUNE of the
     smaller total at its two ends is left out.
     """
     nodes = sorted({node for _, node in local}, key=sort_key)
     if len(nodes) < 2:
         return []
+
+    # mesh, or square counting where it fails
     shapes = [shape for shape, _ in local]
     try:
         network = kpex.RExtractor.tesselation_extractor(dbu, MESH_MIN_B, 0.0, False).extract(polygon, [], shapes)
@@ -191,6 +202,8 @@ def mesh(polygon, local, sheet_ohm, layer, dbu, net_name, counter, notes):
         network = kpex.RExtractor.square_counting_extractor(dbu).extract(polygon, [], shapes)
         notes.append(f"net {net_name}: {layer} polygon at {polygon.bbox().to_dtype(dbu)} um by square counting, "
                      f"because KLayout's triangulation of it failed")
+
+    # node names, inner nodes numbered across the net
     names = {}
     for node in network.each_node():
         if node.type() == kpex.RNodeType.PolygonPort:
@@ -198,10 +211,13 @@ def mesh(polygon, local, sheet_ohm, layer, dbu, net_name, counter, notes):
         else:
             counter[0] += 1
             names[node.object_id()] = (net_name, counter[0])
+
+    # elements in ohm
     found = []
     for element in network.each_element():
         ohm = element.resistance() * sheet_ohm
         found.append((names[element.a().object_id()], names[element.b().object_id()], ohm, layer))
+
     try:
         return prune(found)
     except PexError as error:
@@ -232,11 +248,13 @@ def prune(elements):
 # ---------------------------------------------------------------- reduction
 
 def reduce(elements, net_name):
-    """Join shorts, parallel and series elements of one layer; name inner nodes."""
+    """Join shorts and the parallel and series elements of one layer, then name the inner nodes."""
     elements = contract_shorts(elements)
     changed = True
     while changed:
         changed = False
+
+        # parallel elements
         merged = defaultdict(float)
         for a, b, ohm, layer in elements:
             if a == b or not math.isfinite(ohm):
@@ -248,6 +266,7 @@ def reduce(elements, net_name):
         elements = [(a, b, 1.0 / conductance, layer) for (a, b, layer), conductance in merged.items()
                     if conductance != 0]
 
+        # dead ends and series pairs at inner nodes
         touching = defaultdict(list)
         for index, (a, b, _, _) in enumerate(elements):
             touching[a].append(index)
@@ -277,13 +296,15 @@ def reduce(elements, net_name):
                 changed = True
         elements = [element for index, element in enumerate(elements) if index not in dropped]
 
+    # inner node names in order
+    ordered = sorted(elements, key=lambda element: (sort_key(element[0]), sort_key(element[1]), element[3]))
     inner = {}
-    for a, b, _, _ in sorted(elements, key=lambda e: (sort_key(e[0]), sort_key(e[1]), e[3])):
+    for a, b, _, _ in ordered:
         for node in (a, b):
             if isinstance(node, tuple) and node not in inner:
                 inner[node] = f"{net_name}__{len(inner) + 1}"
     return [Resistor(inner.get(a, a), inner.get(b, b), ohm if ohm < 0 or ohm >= SHORT_OHM else SHORT_OHM, layer)
-            for a, b, ohm, layer in sorted(elements, key=lambda e: (sort_key(e[0]), sort_key(e[1]), e[3]))]
+            for a, b, ohm, layer in ordered]
 
 
 def contract_shorts(elements):

@@ -54,29 +54,33 @@ def ports(fingers):
 # ---------------------------------------------------------------- arrangement
 
 def columns(fingers):
-    """Finger of each unit column, None for a hole; the columns of every finger pair up about the centre.
+    """Finger of each unit column, or None for a hole.
 
-    The first finger of odd weight takes the centre column. The k-th further
-    one puts its odd unit k columns right of the centre and leaves a hole at
-    the mirror column. Without a finger of odd weight the centre is a hole.
-    A finger of weight 0 has no column.
+    The columns of every finger pair up about the centre. The first finger of
+    odd weight takes the centre column. The k-th further one puts its odd
+    unit k columns right of the centre and leaves a hole at the mirror
+    column. Without a finger of odd weight the centre is a hole. A finger of
+    weight 0 has no column.
     """
-    used = [f for f in fingers if f["weight"]]
-    odd = [f["name"] for f in used if f["weight"] % 2]
+    used = [finger for finger in fingers if finger["weight"]]
+    odd = [finger["name"] for finger in used if finger["weight"] % 2]
     singles = odd[1:]
-    need = {f["name"]: f["weight"] // 2 for f in used}
+    need = {finger["name"]: finger["weight"] // 2 for finger in used}
     pairs = sum(need.values())
     total = 2 * (pairs + len(singles)) + 1
     middle = (total - 1) // 2
+
+    # centre and single odd units
     order = [None] * total
     order[middle] = odd[0] if odd else None
     for step, name in enumerate(singles, start=1):
         order[middle + step] = name
-    given = {name: 0 for name in need}
 
-    # nearest pair first, each pair to the finger furthest behind its share
+    # pairs, nearest first, each to the finger furthest behind its share
+    given = {name: 0 for name in need}
     for index in range(pairs):
-        name = max(need, key=lambda n: (need[n] * (index + 1) / pairs - given[n], need[n]))
+        name = max(need, key=lambda candidate: (need[candidate] * (index + 1) / pairs - given[candidate],
+                                                need[candidate]))
         given[name] += 1
         left = middle - 1 - len(singles) - index
         order[left] = order[total - 1 - left] = name
@@ -84,7 +88,7 @@ def columns(fingers):
 
 
 def arrangement(fingers, dummies_per_end):
-    """Rows of (role, finger, side); rows 0 and 1 are side 1, rows 2 and 3 side 2.
+    """Rows of (role, finger, side), with rows 0 and 1 on side 1 and rows 2 and 3 on side 2.
 
     A unit column holds O and D of one finger on side 1, one above the other,
     and the point mirror of each device is the same finger and role on side 2.
@@ -148,13 +152,13 @@ def build(values):
     dummies = values["dummies_per_end"]
     centre = dummies + (count - 2 * dummies - 1) // 2
 
-    # base lines, two a unit column, and the free slot between them
+    # base lines and the free slot between them
     offset = hbt.activ.width / 2 - hbt.bar - space - line
     if offset - line / 2 < plate.width / 2 + space or 2 * (offset + line / 2) + space > pitch_x:
         raise LayoutError(f"line_width_um = {line:g}: two base lines do not fit in a column pitch of {pitch_x:g} um")
     slot = tech.snap_down(2 * (offset - line / 2 - space))
 
-    # tracks of one row, local to a device
+    # X bus and base jogs of one row
     middle = plate.center[1]
     x_bus = values["x_bus_width_um"]
     x_track = draw.Box(plate.x0, middle - x_bus / 2, plate.x1, middle + x_bus / 2)
@@ -163,26 +167,28 @@ def build(values):
     if jog.y1 + space > x_track.y0:
         raise LayoutError(f"x_bus_width_um = {x_bus:g}: the X bus runs into the base jogs")
 
-    # Each output track is fed from one strap, so its longer side carries
-    # every output unit of that side of the row. A supply track is fed from
-    # both ends and splits its current unevenly, so it is sized for the dump
-    # units of the fuller half of its row.
+    # output and supply track widths
+    # An output track is fed from one strap, so its longer side carries every
+    # output unit of that side of the row. A supply track is fed from both
+    # ends but splits its current unevenly, and is sized for the dump units
+    # of the fuller half of its row.
     middle_column = (count - 1) / 2
     out_units = supply_units = 0
     for row in range(ROWS):
         strap_column = centre - 1 if row < 2 else centre + 1
         outputs_at = [column for column, (role, finger, _) in enumerate(grid[row]) if finger and role == "O"]
         dumps_at = [column for column, (role, finger, _) in enumerate(grid[row]) if finger and role == "D"]
-        out_units = max(out_units, sum(1 for c in outputs_at if c < strap_column),
-                        sum(1 for c in outputs_at if c > strap_column))
-        supply_units = max(supply_units, sum(1 for c in dumps_at if c <= middle_column),
-                           sum(1 for c in dumps_at if c >= middle_column))
+        out_units = max(out_units, sum(1 for column in outputs_at if column < strap_column),
+                        sum(1 for column in outputs_at if column > strap_column))
+        supply_units = max(supply_units, sum(1 for column in dumps_at if column <= middle_column),
+                           sum(1 for column in dumps_at if column >= middle_column))
     out_width = joint_height(currents["OUT1"] / 2, "Via3", slot, size_width(out_units * unit, "Metal3"))
     supply = values["supply_strap_um"]
     vdd_width = joint_height(supply_units * unit, "Via3", supply, size_width(supply_units * unit, "Metal3"))
 
-    # OUT sits halfway between the X bus and the supply track, which is
-    # pushed up against the next row's base jogs.
+    # output and supply tracks of one row
+    # The supply track is pushed up against the base jogs of the next row,
+    # and OUT sits halfway between it and the X bus.
     vdd_track = draw.Box(plate.x0, jog.y0 + pitch_y - space - vdd_width, plate.x1, jog.y0 + pitch_y - space)
     out_y0 = tech.snap((x_track.y1 + vdd_track.y0 - out_width) / 2)
     out_track = draw.Box(plate.x0, out_y0, plate.x1, out_y0 + out_width)
@@ -205,6 +211,7 @@ def build(values):
     outputs = []
     supplies = []
 
+    # devices, row by row
     for row, roles in enumerate(grid):
         oy = -row * pitch_y
         tracks = row_tracks(row)
@@ -218,11 +225,13 @@ def build(values):
             if finger is None:
                 tie_dummy(cell, hbt, ox, oy)
                 continue
+
+            # collector and emitter
             collector = f"OUT{side}" if role == "O" else "VDD"
             connect(cell, hbt.collector, tracks[collector].moved(0, -oy), ox, oy, "up")
             emitter_via(cell, hbt, tracks[f"X{side}"].moved(0, -oy), ox, oy)
 
-            # base to its line: riser, Metal3 jog, Via3
+            # base line of the column
             cx = hbt.center(ox, oy)[0]
             x_line = cx - offset if role == "O" else cx + offset
             line_box = lines.get((column, role))
@@ -231,6 +240,8 @@ def build(values):
                 lines[(column, role)] = (line_box, finger)
             else:
                 line_box = line_box[0]
+
+            # base to its line by riser, Metal3 jog and Via3
             connect(cell, hbt.base, jog, ox, oy, "down")
             here = jog.moved(ox, oy)
             stub = draw.Box(min(line_box.x0, cx - 0.5), here.y0, max(line_box.x1, cx + 0.5), here.y1)
@@ -238,17 +249,17 @@ def build(values):
             draw.cut_array(cell, "Via3", draw.Box(line_box.x0, here.y0, line_box.x1, here.y1)
                            .grow(-draw.enclosure("Via3")))
 
+        # X and output tracks of the row
         draw.rect(cell, "Metal3", draw.Box(first_plate, tracks[f"X{'1' if row < 2 else '2'}"].y0, last_plate,
                                            tracks[f"X{'1' if row < 2 else '2'}"].y1))
         output = tracks[f"OUT{'1' if row < 2 else '2'}"]
         outputs.append(draw.rect(cell, "Metal3", draw.Box(first_plate, output.y0, last_plate, output.y1)))
 
-    # X and output straps in the free slots of the centre columns; side 2 is
-    # the point mirror of side 1
+    # X and output straps in the centre slots
     def slot_box(column, first_row, last_row, net):
         cx = hbt.center(column * pitch_x, 0)[0]
         ends = [row_tracks(row)[net] for row in (first_row, last_row)]
-        return draw.Box(cx - slot / 2, min(e.y0 for e in ends), cx + slot / 2, max(e.y1 for e in ends))
+        return draw.Box(cx - slot / 2, min(end.y0 for end in ends), cx + slot / 2, max(end.y1 for end in ends))
 
     for net, column, rows in (("X1", centre, (0, 1)), ("X2", centre, (2, 3)),
                               ("OUT1", centre - 1, (0, 1)), ("OUT2", centre + 1, (2, 3))):
@@ -261,17 +272,18 @@ def build(values):
                 raise LayoutError(f"side_ma = {values['side_ma']:g}: the {net} strap meets its track with fewer "
                                   f"than {need} Via3 cuts")
             draw.cut_array(cell, "Via3", joint.grow(-draw.enclosure("Via3")))
+
         pin_y = (row_tracks(rows[0])[net].center[1] + row_tracks(rows[1])[net].center[1]) / 2
         draw.pin(cell, "Metal4", draw.Box(box.x0, pin_y - slot / 2, box.x1, pin_y + slot / 2), net)
         if box.width < size_width(currents[net] / 2, "Metal4"):
             raise LayoutError(f"side_ma = {values['side_ma']:g}: the {net} strap of {box.width:g} um is too narrow")
 
-    # supply: tracks across every row, TopMetal1 straps over the end columns
-    # reached by a via stack at each track end, and TopMetal1 bars above and
-    # below the ring that join the two ends
+    # guard ring
     array = outline(hbt, ROWS, count)
     region = array.grow(values["ring_gap_um"])
     outer = draw_ring(cell, region, values["ring_width_um"])
+
+    # supply strap and via stack sizes
     if supply < size_width(currents["VDD"] / 2, "TopMetal1"):
         raise LayoutError(f"supply_strap_um = {supply:g} is too narrow for half of {currents['VDD']:.3g} mA")
     track_end = supply_units * unit
@@ -282,6 +294,9 @@ def build(values):
     for cut in ("Via3", "Via4"):
         if cut_count(cut, supply, vdd_width if cut == "Via3" else stack) < cuts_needed(track_end, cut):
             raise LayoutError(f"supply_strap_um = {supply:g}: the supply stacks hold too few {cut} cuts")
+
+    # supply bars, straps and tracks
+    # The TopMetal1 bars over the top and bottom of the ring join the two end straps.
     bar = values["supply_bar_um"]
     bars = [draw.Box(outer.x0, region.y1, outer.x1, region.y1 + bar),
             draw.Box(outer.x0, region.y0 - bar, outer.x1, region.y0)]
@@ -307,7 +322,8 @@ def build(values):
     middle_x = (outer.x0 + outer.x1) / 2
     draw.pin(cell, "TopMetal1", draw.Box(middle_x - bar / 2, bars[0].y0, middle_x + bar / 2, bars[0].y1), "VDD")
 
-    # Metal5 base buses over the X buses only, in the same slots for both sides
+    # Metal5 base bus slots over the X buses
+    # Both sides use the same slots.
     bus = values["bus_width_um"]
     per_x_bus = int((x_bus + space) / (bus + space) + 1e-9)
     bus_names = [port for port in ports(fingers) if port.startswith("B")]
@@ -317,6 +333,8 @@ def build(values):
                           f"{len(bus_names)} base buses do not fit over the X buses")
     slots = [(row, k) for row in (0, 1) for k in range(per_x_bus)][:half]
     slots += [(row + 2, k) for row, k in slots]
+
+    # base buses and their cuts to the base lines
     bus_x0 = hbt.center(0, 0)[0] - supply / 2
     bus_x1 = hbt.center((count - 1) * pitch_x, 0)[0] + supply / 2
     for bus_name, (row, k) in zip(bus_names, slots):
@@ -331,8 +349,8 @@ def build(values):
                                .grow(-draw.enclosure("Via4")))
         draw.pin(cell, "Metal5", draw.Box(bus_x0, box.y0, bus_x0 + 2 * bus, box.y1), bus_name)
 
-    # guard ring around every device
-    ring_pin_and_ties(cell, hbt, [p for p in placements if not p["hole"]], region, outer)
+    # ring pin and dummy ties
+    ring_pin_and_ties(cell, hbt, [placement for placement in placements if not placement["hole"]], region, outer)
     tie_holes(cell, hbt, placements, region, outer)
 
     info = {"placements": placements, "ring": outer, "region": region, "array": array,
@@ -370,5 +388,6 @@ def tie_holes(cell, hbt, placements, region, outer):
 
 def finger_centroid(placements, finger, role, side=None):
     return centroid(placements,
-                    lambda p: p["finger"] == finger and p["role"] == role and side in (None, p["side"]),
+                    lambda placement: (placement["finger"] == finger and placement["role"] == role
+                                       and side in (None, placement["side"])),
                     f"finger {finger} role {role}")

@@ -56,21 +56,21 @@ def leg_list(value):
 
 
 SCHEMA = {
-    "cell":               (str, None),
-    "finger_width_um":    (float, params.all_of(params.between(1.0, 20.0), on_step)),
-    "length_um":          (float, length_check),
-    "unit_fingers":       (int, params.between(1, 16)),
-    "ref_units":          (int, params.between(1, 16)),
-    "legs":               (list, leg_list),
-    "ratio":              (float, positive),
-    "rows":               (int, params.all_of(params.between(1, 9), odd)),
-    "dummy_fingers":      (int, params.between(1, 8)),
-    "ring_width_um":      (float, params.between(0.5, 5.0)),
-    "ring_gap_um":        (float, params.between(0.3, 5.0)),
-    "bus_width_um":       (float, params.between(0.5, 5.0)),
-    "track_width_um":     (float, params.between(0.3, 2.0)),
-    "strap_width_um":     (float, params.between(0.5, 3.0)),
-    "out_strap_width_um": (float, params.between(0.5, 6.0)),
+    "cell":                 (str, None),
+    "finger_width_um":      (float, params.all_of(params.between(1.0, 20.0), on_step)),
+    "length_um":            (float, length_check),
+    "unit_fingers":         (int, params.between(1, 16)),
+    "ref_units":            (int, params.between(1, 16)),
+    "legs":                 (list, leg_list),
+    "ratio":                (float, positive),
+    "rows":                 (int, params.all_of(params.between(1, 9), odd)),
+    "dummy_fingers":        (int, params.between(1, 8)),
+    "ring_width_um":        (float, params.between(0.5, 5.0)),
+    "ring_gap_um":          (float, params.between(0.3, 5.0)),
+    "bus_width_um":         (float, params.between(0.5, 5.0)),
+    "track_width_um":       (float, params.between(0.3, 2.0)),
+    "strap_width_um":       (float, params.between(0.5, 3.0)),
+    "out_strap_width_um":   (float, params.between(0.5, 6.0)),
     "reference_current_ma": (float, params.between(0.001, 10.0)),
 }
 
@@ -179,7 +179,8 @@ def centroid(placements, labels):
     if not chosen:
         raise LayoutError(f"no unit has a label in {sorted(labels)}")
     count = len(chosen)
-    return (sum(p["center"][0] for p in chosen) / count, sum(p["center"][1] for p in chosen) / count)
+    return (sum(placement["center"][0] for placement in chosen) / count,
+            sum(placement["center"][1] for placement in chosen) / count)
 
 
 # ---------------------------------------------------------------- netlist
@@ -252,12 +253,12 @@ class Plan:
         self.tie_top = tech.snap(self.strip_bottom - tech.rule("M1.e"))
         self.tie_bottom = tech.snap(self.tie_top - self.tie)
 
-        # tie strip clear of the row below: Activ, its implant to the gates, poly end caps
+        # row pitch that keeps the tie strip clear of the row below
         implant = tech.rule("pSD.c1") + max(tech.rule("pSD.d"), tech.rule("pSD.j"), tech.rule("pSD.j1"))
         clear = max(tech.rule("Act.b"), implant, self.poly_top + tech.rule("Gat.d"), tech.rule("M1.e"))
         self.pitch = tech.snap_up(finger + clear - self.tie_bottom)
 
-        # the top ring bar stays out of the thick oxide (TGO.c, TGO.b)
+        # ring clearance outside the thick oxide (TGO.a, TGO.b, TGO.c)
         self.oxide = self.poly_top + tech.rule("TGO.c")
         self.top_clear = tech.snap_up(max(clear, self.oxide + tech.rule("TGO.b")))
         self.side_clear = tech.snap_up(max(values["ring_gap_um"], tech.rule("TGO.a") + tech.rule("TGO.b")))
@@ -274,7 +275,7 @@ class Plan:
         self.tracks["REF"] = (tech.snap(self.tracks["OUT"][1] + space), tech.snap(self.tracks["OUT"][1] + space + track))
         self.tracks["VSS_high"] = (tech.snap(finger - vss), finger)
 
-        # devices side by side: Activ space, and the Via1 landings on their edge columns
+        # device spacing for Activ and the Via1 landings on the edge columns
         inset = unit.columns[0].center[0] - unit.activ.x0
         self.device_space = tech.snap_up(max(tech.rule("Act.b"),
                                              tech.rule("M1.e") + 2 * max(0.0, landing / 2 - inset)))
@@ -295,7 +296,7 @@ def check_currents(values, unit, plan, grid, table):
             f"ref_units {values['ref_units']}")
     fingers = "reference_current_ma, ref_units and unit_fingers"
 
-    # device columns: an inner column serves two fingers
+    # device columns at the two fingers of an inner column
     for column, contacts in zip(unit.columns, unit.column_contacts):
         check_width("Metal1", 2 * finger_ma, column.width, fingers, f"a source or drain column ({what})")
         check_cuts("Cont", 2 * finger_ma, contacts, fingers, f"the contacts of a column ({what})")
@@ -321,7 +322,7 @@ def check_currents(values, unit, plan, grid, table):
     check_width("Metal2", unit_ma, high - low, "finger_width_um, bus_width_um and track_width_um",
                 f"a VSS track between two straps ({what})")
 
-    # straps, and the Metal4 bar that takes VSS to its pin from both sides
+    # straps, and the Metal4 bar fed from both sides to the VSS pin
     check_width("Metal3", currents["OUT"], out_strap, "out_strap_width_um", f"the OUT strap ({what})")
     check_width("Metal3", currents["REF"], strap, "strap_width_um", f"the REF strap ({what})")
     straps = len(grid[0]) + 1
@@ -350,6 +351,7 @@ def build(values):
     unit, dummy = unit_part(unit_settings(values)), unit_part(dummy_settings(values))
     plan = Plan(values, unit)
     check_currents(values, unit, plan, grid, table)
+
     cell = gdstk.Cell(name)
 
     # devices, one row at a time
@@ -367,6 +369,7 @@ def build(values):
             x = device.activ.x1 + plan.device_space
         rows.append({"oy": oy, "placed": placed, "labels": ["dummy"] + labels + ["dummy"]})
 
+    # guard ring
     left = rows[0]["placed"][0].activ.x0
     right = rows[0]["placed"][-1].activ.x1
     bottom = plan.tie_top
@@ -390,24 +393,29 @@ def build(values):
         band_bottom = rows[index - 1]["oy"] + plan.tracks["VSS_high"][0] if index else ring.y0
         band = draw.rect(cell, "Metal2", span((ring.x0, ring.x1), (band_bottom, oy + plan.band_top)))
         bands.append(band)
-        # the bottom ring bar is the first row's tie; the others stay inside the thick oxide
+
+        # tie strip
+        # The bottom ring bar serves as the tie of the first row. The other
+        # ties are drawn inside the thick oxide.
         if index:
             tie = span((left, right), (oy + plan.tie_bottom, oy + plan.tie_top))
             draw_tie(cell, tie)
         else:
             tie = span((region.x0, region.x1), (ring.y0, region.y0))
         cuts(cell, "Via1", tie)
+
+    # band above the last row
     last = rows[-1]["oy"]
     top_band = draw.rect(cell, "Metal2", span((ring.x0, ring.x1), (last + plan.tracks["VSS_high"][0], ring.y1)))
     bands.append(top_band)
     cuts(cell, "Via1", span((region.x0, region.x1), (region.y1, ring.y1)))
 
-    # each unit: columns to their tracks, gates to the gate track or VSS
+    # unit columns and gates
     for row in rows:
         for device, label in zip(row["placed"], row["labels"]):
             wire_unit(cell, plan, device, table[label], row["oy"])
 
-    # Metal3 straps: VSS at every device boundary, OUT over the left dummy, REF over the right
+    # Metal3 VSS straps at every device boundary
     size = values["strap_width_um"]
     straps = []
     for x in boundaries:
@@ -419,6 +427,7 @@ def build(values):
             low, high = plan.tracks["VSS_low"]
             cuts(cell, "Via2", overlap(strap, span((left, right), (row["oy"] + low, row["oy"] + high))))
 
+    # OUT strap over the left dummy, REF strap over the right
     out_center = rows[0]["placed"][0].activ.center[0]
     out_size = values["out_strap_width_um"]
     out_bottom = plan.tracks["OUT"][0]
@@ -431,6 +440,8 @@ def build(values):
     if out_strap.x1 + clearance > straps[0].x0 or ref_strap.x0 - clearance < straps[-1].x1:
         raise LayoutError("the OUT and REF straps do not fit over the end dummies; "
                           "raise dummy_fingers or narrow out_strap_width_um and strap_width_um")
+
+    # OUT and REF straps to their tracks
     for row in rows:
         oy = row["oy"]
         low, high = plan.tracks["OUT"]
@@ -446,11 +457,11 @@ def build(values):
         for strap in straps:
             cuts(cell, "Via3", overlap(strap, bar))
 
-    # one thick-oxide rectangle over every device and the tie strips between them
+    # thick oxide over the devices and inner ties
     oxide = tech.rule("TGO.a")
     draw.rect(cell, "ThickGateOx", draw.Box(left - oxide, -plan.oxide, right + oxide, last + plan.finger + plan.oxide))
 
-    # pins: VSS at the array centre, OUT and REF at the top of their straps
+    # pins
     middle = bars[len(bars) // 2]
     cx, cy = tech.snap((left + right) / 2), tech.snap(middle.center[1])
     draw.pin(cell, "Metal4", draw.Box(cx - size, cy - size, cx + size, cy + size), "VSS")
