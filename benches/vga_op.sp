@@ -11,12 +11,6 @@ VGA operating point at every gain code
 .include vga_truth_table.inc
 
 .param vdd = 3.3
-.csparam supply = {vdd}
-
-* Every node is tied to ground through 1e12 ohm, the size of the default
-* gmin, because without it the operating point at a 4 mA tail fails to
-* converge at tt and 85 C (gmin and source stepping both fail).
-.option rshunt=1e12
 
 * ---------------------------------------------------------------- supply, source and load
 
@@ -31,37 +25,51 @@ Rsn  sn inn 50
 
 Cl   outp outn 200f
 
-* gain code, set by the control loop
-Vs0  s0 0 0
-Vs1  s1 0 0
-Vs2  s2 0 0
-Vs3  s3 0 0
+* ---------------------------------------------------------------- gain code
+
+* The code is one DC sweep of Vcode, so that the operating point of each
+* code starts from that of the code before. Solved from scratch, each
+* code's operating point needed gmin stepping, and at some tail currents
+* at 85 C gmin and source stepping both failed (the npn13G2 self-heating
+* node went to NaN). The control block copies the decoder's truth table
+* into sel_c0 to sel_c15 before the sweep.
+.param sel_c0  = 0  sel_c1  = 0  sel_c2  = 0  sel_c3  = 0
+.param sel_c4  = 0  sel_c5  = 0  sel_c6  = 0  sel_c7  = 0
+.param sel_c8  = 0  sel_c9  = 0  sel_c10 = 0  sel_c11 = 0
+.param sel_c12 = 0  sel_c13 = 0  sel_c14 = 0  sel_c15 = 0
+
+Vcode   code   0 0
+Bselect select 0 V = pwl(v(code), 0, {sel_c0}, 1, {sel_c1}, 2, {sel_c2}, 3, {sel_c3}, 4, {sel_c4}, 5, {sel_c5},
++                        6, {sel_c6}, 7, {sel_c7}, 8, {sel_c8}, 9, {sel_c9}, 10, {sel_c10}, 11, {sel_c11},
++                        12, {sel_c12}, 13, {sel_c13}, 14, {sel_c14}, 15, {sel_c15})
+Bs0     s0     0 V = {vdd} * (floor(v(select) + 0.5) - 2 * floor((v(select) + 0.5) / 2))
+Bs1     s1     0 V = {vdd} * (floor((v(select) + 0.5) / 2) - 2 * floor((v(select) + 0.5) / 4))
+Bs2     s2     0 V = {vdd} * (floor((v(select) + 0.5) / 4) - 2 * floor((v(select) + 0.5) / 8))
+Bs3     s3     0 V = {vdd} * (floor((v(select) + 0.5) / 8) - 2 * floor((v(select) + 0.5) / 16))
 
 Xdut vdd 0 inp inn outp outn s0 s1 s2 s3 vga
 
 * ---------------------------------------------------------------- codes
 
 .control
+let code = 0
+while code < 16
+  let select = s_c$&code
+  alterparam sel_c$&code = $&select
+  let code = code + 1
+end
+reset
+dc vcode 0 15 1
+
 let idd_max = 0
 let vce_max = 0
 let split_min = 1e3
 let code = 0
 while code < 16
-  let select = s_c$&code
-  let bit = 0
-  while bit < 4
-    let high = select - 2 * floor(select / 2)
-    let select = floor(select / 2)
-    let level = high * supply
-    alter vs$&bit dc = $&level
-    let bit = bit + 1
-  end
-  op
-
   * base levels of every finger, and how far apart each pair sits
   foreach finger base f0 f1 f2 f3
-    let output = v(xdut.bo_$finger)
-    let dump = v(xdut.bd_$finger)
+    let output = v(xdut.bo_$finger)[code]
+    let dump = v(xdut.bd_$finger)[code]
     echo "bo_{$finger}_v_c$&code = $&output"
     echo "bd_{$finger}_v_c$&code = $&dump"
     let split = abs(output - dump)
@@ -72,18 +80,18 @@ while code < 16
 
   * supply current and collector-emitter voltages at the range ends
   if (code = 0) | (code = 15)
-    let idd = -1e3 * i(vdd)
+    let idd = -1e3 * i(vdd)[code]
     echo "idd_ma_c$&code = $&idd"
     if idd > idd_max
       let idd_max = idd
     end
     let vce = vector(6)
-    let vce[0] = v(xdut.x1) - v(xdut.e1)
-    let vce[1] = v(xdut.x2) - v(xdut.e2)
-    let vce[2] = v(outn) - v(xdut.x1)
-    let vce[3] = v(outp) - v(xdut.x2)
-    let vce[4] = v(vdd) - v(xdut.x1)
-    let vce[5] = v(vdd) - v(xdut.x2)
+    let vce[0] = v(xdut.x1)[code] - v(xdut.e1)[code]
+    let vce[1] = v(xdut.x2)[code] - v(xdut.e2)[code]
+    let vce[2] = v(outn)[code] - v(xdut.x1)[code]
+    let vce[3] = v(outp)[code] - v(xdut.x2)[code]
+    let vce[4] = v(vdd)[code] - v(xdut.x1)[code]
+    let vce[5] = v(vdd)[code] - v(xdut.x2)[code]
     let worst = vecmax(vce)
     echo "vce_max_v_c$&code = $&worst"
     if worst > vce_max
@@ -94,11 +102,11 @@ while code < 16
   * node levels at full gain
   if code = 15
     foreach node outp outn
-      let level = v($node)
+      let level = v($node)[code]
       echo "level_$node = $&level"
     end
     foreach node vbh vbl vcm x1 x2 e1 e2 t base1 base2 ref
-      let level = v(xdut.$node)
+      let level = v(xdut.$node)[code]
       echo "level_$node = $&level"
     end
   end

@@ -121,13 +121,18 @@ key                 meaning                             sets
 ==================  ==================================  ====================================
 tail_ma             tail current                        pair tail_ma, steering side_ma
                                                         (half), degeneration and load
-                                                        current_ma (half), tail ratio
+                                                        current_ma (half), bias current_ma
+                                                        (a base current), switch
+                                                        unit_base_current_ua, tail ratio
 reference_ma        chain current into the mirror       tail reference_current_ma and
                                                         ratio (tail_ma / reference_ma),
                                                         ladder current_ma
 fingers             base, then f0 to f3, with weights   steering and switch fingers, switch
                                                         unit_base_current_ua
 ==================  ==================================  ====================================
+
+The currents that the block sets size the wires, cut arrays and switch
+loads of each instance. They change no resistor or device value.
 
 Further rules:
 
@@ -137,6 +142,68 @@ Further rules:
    ref_units, else the build names tail_ma and reference_ma.
 3. coupling must have 2 groups and decoupling 3 (VBH, VBL, VCM).
 4. A failed build leaves no netlist behind.
+
+2.1 Another tail current
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+tail_ma moves the side current and nothing else of the signal path. The
+degeneration Re, the load RL, the input network and the device counts
+keep their values, so the rows that depend on them move as follows.
+
+1. The input 1 dB compression point follows the product of the side
+   current and the emitter resistance. Re must therefore scale as
+   1 / tail_ma, which for the shipped parallel degeneration means
+   segments_per_unit in proportion to tail_ma (6 at 6 mA, 4 at 4 mA).
+2. The bandwidth is set by RL and the 200 fF load, so RL stays.
+3. The gain at code 15 follows RL / (Re + RE + VT / I_side), with RE
+   the model's emitter resistance of the pair (1.78 ohm), and falls when
+   Re and VT / I_side both rise. Raising RL to win it back lowers the
+   bandwidth in proportion.
+4. The supply current falls with the tail, and the device voltages
+   hardly move, because VBH, VBL and VCM are ratios of the chain.
+
+The worked example is the shipped file at 4 mA, first with tail_ma alone
+changed (tests/cases/sizes/vga_tail_4ma.toml) and then with the
+degeneration at 4 segments as item 1 asks (tests/cases/sizes/
+vga_tail_4ma_re.toml). Each was run with ``make vga`` on 2026-12-20
+(schematic, four corners), and the shipped file with the same command on
+the same day. The figures are listed in the following table.
+
+=============================  ===========  ===========  ===========
+figure                         6 mA         4 mA         4 mA, Re
+                               (shipped)    tail only    raised
+=============================  ===========  ===========  ===========
+Re a side                      11.80 ohm    11.80 ohm    17.70 ohm
+p1db, tt                       -15.86 dBm   -18.35 dBm   -16.20 dBm
+p1db, slow_hot                 -15.80 dBm   -17.96 dBm   -16.06 dBm
+p1db, fast_cold                -16.06 dBm   -18.86 dBm   -16.46 dBm
+p1db, cold_mixed               -16.73 dBm   -19.45 dBm   -17.01 dBm
+gain at code 15, tt            2.27 dB      0.79 dB      -0.88 dB
+lowest bandwidth (slow_hot)    10.16 GHz    9.99 GHz     10.02 GHz
+largest supply current         7.01 mA      4.79 mA      4.79 mA
+largest Vce                    1.402 V      1.387 V      1.387 V
+noise figure, slow_hot         4.04 dB      4.64 dB      5.37 dB
+=============================  ===========  ===========  ===========
+
+Re at 4 segments is 6/4 of the 11.80 ohm of section 1. With tail_ma
+alone changed the p1db row fails at tt, fast_cold and
+cold_mixed. With Re raised every row holds, and the compression margin at
+cold_mixed is 0.99 dB, against 1.27 dB at the shipped size. The gain at
+code 15 falls by 3.15 dB from the shipped size at tt, where the gain
+expression above gives 3.29 dB. The other rows (range, step, phase
+spread, mismatch) hardly move.
+
+The fault patches of section 7 edit the text of the shipped
+designs/vga.toml. halved_degeneration changes the degeneration's
+segments_per_unit from 6 and applies to no file whose value differs,
+so the faults check of signoff fails on the file with Re raised for that
+reason. An older form of the patch, whose context had gone stale, landed
+on the load table of that file instead, and tests/test_vga.py now holds
+it to the degeneration table. With the patch's edit written into that file
+(8 segments) the compression bench gives -19.61, -19.06, -20.38 and
+-21.00 dBm at tt, slow_hot,
+fast_cold and cold_mixed (``signoff sim signoff/vga.toml compression``,
+2026-12-20), so the fault is still caught at that size.
 
 3 Decoder
 ---------
@@ -170,6 +237,19 @@ benches/vga_pair.sp         none                gain_delta_db of two instances, 
 benches/vga_noise.sp        benches/noise.py    nf_db from 1 to 5 GHz at code 15
 ==========================  ==================  ===================================================
 
+The op bench runs the 16 codes as one DC sweep of a source whose value is
+the code, with the selects taken from the decoder's truth table, so each
+code's operating point starts from that of the code before. Solved from
+scratch, every code needed gmin stepping, and with a 4 mA tail at tt and
+85 C gmin stepping, source stepping and the transient operating point all
+failed at code 2 (the npn13G2 self-heating node went to NaN). With the
+sweep, ``signoff sim signoff/vga.toml op`` gave every figure for each
+tail_ma from 0.6 to 6.2 mA in steps of 0.2 mA (reference_ma 0.2, the
+rest as shipped) at every corner and temperature, 348 runs on
+2026-12-20. In 4 of them the first point's dynamic gmin stepping failed
+and the next method found it. At the shipped size the figures equal those
+of the earlier bench within the 1e-5 that it prints.
+
 The compression bench runs 13 transients at 1 GHz (-40 dBm, then -24 to
 -10 dBm), each for 6 ns on a fixed 20 ps step, and fft.py takes the
 fundamental of the last 4 periods with numpy's FFT. fft.py refuses to give
@@ -190,23 +270,23 @@ garbled files.
 5 Results on the schematic
 --------------------------
 
-The figures of ``signoff run signoff/vga.toml`` of 2026-12-20 on two cores
-(taskset, 6 min 33 s) are listed in the following table. They are from
-the schematic, so the rows stay open until the layout is extracted. The
-gain_mismatch figure is 3 sigma of 30 samples, which signoff draws at tt
-only.
+The figures of ``make vga`` (``signoff run signoff/vga.toml``) of
+2026-12-20 at the shipped size, on eight cores in 3 min 9 s, are listed in
+the following table. They are from the schematic, so the rows stay open
+until the layout is extracted. The gain_mismatch figure is 3 sigma of 30
+samples, which signoff draws at tt only.
 
-=================  =========  ============  ============  ============  ===========
-row                limit      tt            slow_hot      fast_cold     status
-=================  =========  ============  ============  ============  ===========
-gain_range         >= 15 dB   18.590 dB     18.581 dB     18.593 dB     met
-gain_monotonic     >= 0.1 dB  0.529 dB      0.528 dB      0.530 dB      met
-phase_spread       <= 6 deg   0.053 deg     0.064 deg     0.043 deg     met
-bandwidth          >= 8 GHz   11.31 GHz     10.16 GHz     12.59 GHz     met
-p1db               >= -18     -15.86 dBm    -15.80 dBm    -16.06 dBm    met
-gain_mismatch      <= 0.5 dB  0.105 dB      not run       not run       met
-noise_figure       <= 12 dB   3.09 dB       4.04 dB       2.19 dB       met (stretch)
-=================  =========  ============  ============  ============  ===========
+=================  =========  ==========  ==========  ==========  ==========  ===========
+row                limit      tt          slow_hot    fast_cold   cold_mixed  status
+=================  =========  ==========  ==========  ==========  ==========  ===========
+gain_range         >= 15 dB   18.590 dB   18.581 dB   18.593 dB   18.593 dB   met
+gain_monotonic     >= 0.1 dB  0.529 dB    0.528 dB    0.530 dB    0.530 dB    met
+phase_spread       <= 6 deg   0.053 deg   0.064 deg   0.043 deg   0.044 deg   met
+bandwidth          >= 8 GHz   11.31 GHz   10.16 GHz   12.59 GHz   10.60 GHz   met
+p1db               >= -18     -15.86 dBm  -15.80 dBm  -16.06 dBm  -16.73 dBm  met
+gain_mismatch      <= 0.5 dB  0.105 dB    not run     not run     not run     met
+noise_figure       <= 12 dB   3.09 dB     4.04 dB     2.19 dB     2.29 dB     met (stretch)
+=================  =========  ==========  ==========  ==========  ==========  ===========
 
 The supply current and the largest Vce are also run at -40, 27 and 85 C
 at every corner. They are listed in the following table.
@@ -217,21 +297,22 @@ corner               idd -40 C   idd 27 C    idd 85 C    Vce -40 C   Vce 27 C   
 tt                   6.283 mA    6.246 mA    6.195 mA    1.398 V     1.348 V     1.302 V
 slow_hot             5.643 mA    5.542 mA    5.442 mA    1.402 V     1.360 V     1.320 V
 fast_cold            7.002 mA    7.013 mA    7.001 mA    1.398 V     1.344 V     1.304 V
+cold_mixed           5.783 mA    5.792 mA    5.782 mA    1.376 V     1.321 V     1.270 V
 ===================  ==========  ==========  ==========  ==========  ==========  ==========
 
 The limits are 8 mA and 1.6 V. Further figures of the same run are listed
 in the following table.
 
-==================================  ===========  ===========  ===========
-figure                              tt           slow_hot     fast_cold
-==================================  ===========  ===========  ===========
-gain at code 15, 1 GHz              2.27 dB      1.42 dB      3.12 dB
-gain at code 0, 1 GHz               -16.32 dB    -17.16 dB    -15.47 dB
-transient minus .ac gain            -0.006 dB    -0.006 dB    -0.006 dB
-source-to-pin loss, 1 GHz           0.104 dB     0.123 dB     0.097 dB
-pin-to-base loss, 1 GHz             0.312 dB     0.332 dB     0.287 dB
-base lines apart, least (op)        0.298 V      0.293 V      0.303 V
-==================================  ===========  ===========  ===========
+==================================  ==========  ==========  ==========  ==========
+figure                              tt          slow_hot    fast_cold   cold_mixed
+==================================  ==========  ==========  ==========  ==========
+gain at code 15, 1 GHz              2.27 dB     1.42 dB     3.12 dB     3.48 dB
+gain at code 0, 1 GHz               -16.32 dB   -17.16 dB   -15.47 dB   -15.12 dB
+transient minus .ac gain            -0.006 dB   -0.006 dB   -0.006 dB   -0.005 dB
+source-to-pin loss, 1 GHz           0.104 dB    0.123 dB    0.097 dB    0.082 dB
+pin-to-base loss, 1 GHz             0.312 dB    0.332 dB    0.287 dB    0.232 dB
+base lines apart, least (op, 27 C)  0.298 V     0.293 V     0.303 V     0.293 V
+==================================  ==========  ==========  ==========  ==========
 
 The r3_cmc model of rppd prints a vmax warning for every resistor whose
 ends sit more than about 1.5 V above its substrate terminal, which in
@@ -276,18 +357,17 @@ netlist again (``make blocks``). The first three patch designs/vga.toml.
 tied_complement patches the switch generator so that every pass device of
 a steered finger is gated by its select, which is the failure of finding
 R4 (its op runs are refused by levels.py as well). The faulted figures of
-``signoff run signoff/vga.toml`` of 2026-12-20 are listed in the following
-table, tied_complement from the run with ``--only faults`` that followed
-it. Every fault fails its row at every corner.
+the run of section 5 are listed in the following table. Every fault fails
+its row at every corner.
 
-====================  ===================  ===========  ===========  ===========  ========
-fault                 row (limit)          tt           slow_hot     fast_cold    caught
-====================  ===================  ===========  ===========  ===========  ========
-halved_degeneration   p1db (>= -18)        -19.06 dBm   -18.63 dBm   -19.78 dBm   yes
-dropped_finger        gain_range (>= 15)   13.07 dB     13.06 dB     13.08 dB     yes
-dropped_unit          gain_monotonic       4e-8 dB      3e-8 dB      2e-7 dB      yes
-tied_complement       gain_range (>= 15)   5.17 dB      5.06 dB      5.12 dB      yes
-====================  ===================  ===========  ===========  ===========  ========
+====================  ===================  ===========  ===========  ===========  ===========  ========
+fault                 row (limit)          tt           slow_hot     fast_cold    cold_mixed   caught
+====================  ===================  ===========  ===========  ===========  ===========  ========
+halved_degeneration   p1db (>= -18)        -19.06 dBm   -18.63 dBm   -19.78 dBm   -20.48 dBm   yes
+dropped_finger        gain_range (>= 15)   13.07 dB     13.06 dB     13.08 dB     13.08 dB     yes
+dropped_unit          gain_monotonic       4e-8 dB      3e-8 dB      2e-7 dB      3e-5 dB      yes
+tied_complement       gain_range (>= 15)   5.17 dB      5.06 dB      5.12 dB      5.17 dB      yes
+====================  ===================  ===========  ===========  ===========  ===========  ========
 
 halved_degeneration doubles the parallel segments of the degeneration, so
 Re halves and the emitter wiring is unchanged. On the schematic there is
