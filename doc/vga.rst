@@ -390,3 +390,10 @@ steering array then fills the unpaired column of f3 with a dummy column.
    to S0, which it refuses.
 3. The decoder's ngspice d_cosim bench is not written.
 4. No 300-sample mismatch run was made.
+5. The fault patches edit the text of the shipped designs/vga.toml (f3
+   at weight 8, the degeneration at 6 segments). A file regenerated with
+   other values there cannot take the patch, and signoff's faults check
+   fails on it for that reason (section 2.1).
+6. The op bench still solves its first code from scratch. In the sweep
+   study of section 4 that point always converged, but in 4 of 348 runs
+   only after dynamic gmin stepping had failed.
