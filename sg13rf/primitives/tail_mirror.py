@@ -296,7 +296,8 @@ def check_currents(values, unit, plan, grid, table):
             f"ref_units {values['ref_units']}")
     fingers = "reference_current_ma, ref_units and unit_fingers"
 
-    # device columns at the two fingers of an inner column
+    # device columns
+    # An inner column serves two fingers, so every column is held to two fingers' current.
     for column, contacts in zip(unit.columns, unit.column_contacts):
         check_width("Metal1", 2 * finger_ma, column.width, fingers, f"a source or drain column ({what})")
         check_cuts("Cont", 2 * finger_ma, contacts, fingers, f"the contacts of a column ({what})")
