@@ -8,8 +8,11 @@ import sys
 import time
 from pathlib import Path
 
+import gdstk
+
 from . import draw, netlist, params
 from .blocks import vga
+from .primitives.common import GDS_TIME
 from .primitives import (cap_array, diffpair, guard_ring, resistor_pair, steering_quad, steering_switch,
                          tail_mirror)
 
@@ -23,7 +26,7 @@ PRIMITIVES = {
     "cap_array":       cap_array,
 }
 
-# blocks without a layout yet, built as netlists
+# blocks, each assembled from primitives
 BLOCKS = {
     "vga": vga,
 }
@@ -71,26 +74,33 @@ def build_cell(name, designs="designs", out="build"):
 
 
 def build_block(name, designs, out):
-    """The block's netlist."""
+    """The block's layout and netlist."""
     module = BLOCKS[name]
     source = Path(designs) / f"{name}.toml"
     values = module.load(source)
     if values["cell"] != name:
         raise params.ParamError(f"{source}: key 'cell' is '{values['cell']}', not '{name}'")
-    subckts = module.netlist(values, source)
+    built = module.build(values, source)
 
-    # The netlist is written as .partial and then renamed, so a failed write
-    # leaves no truncated netlist behind.
-    spice = outputs(name, out)[1]
-    partial = spice.with_name(spice.name + ".partial")
-    spice.parent.mkdir(parents=True, exist_ok=True)
+    # Both files are written as .partial and then renamed, so a failed write
+    # leaves neither behind.
+    gds, spice, _ = outputs(name, out)
+    targets = [gds, spice]
+    partials = [target.with_name(target.name + ".partial") for target in targets]
+    for path in targets:
+        path.parent.mkdir(parents=True, exist_ok=True)
     try:
-        netlist.write(partial, f"{name}.spice  written by sg13rf.build from {source}", subckts)
-        partial.replace(spice)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(built.cell, *sorted(built.cell.dependencies(True), key=lambda cell: cell.name))
+        library.write_gds(str(partials[0]), timestamp=GDS_TIME)
+        netlist.write(partials[1], f"{name}.spice  written by sg13rf.build from {source}", built.subckts)
+        for partial, target in zip(partials, targets):
+            partial.replace(target)
     except BaseException:
-        partial.unlink(missing_ok=True)
+        for path in targets + partials:
+            path.unlink(missing_ok=True)
         raise
-    return module.Built(values, subckts)
+    return built
 
 
 def main(argv=None):
@@ -109,7 +119,7 @@ def main(argv=None):
             failed[name] = f"{type(error).__name__}: {error}"
             print(f"build {name}: {error}", file=sys.stderr)
             continue
-        size = f"{draw.layout_area(built.cell):.0f} um2" if name in PRIMITIVES else "netlist"
+        size = f"{draw.layout_area(built.cell):.0f} um2"
         print(f"built {name}: {size} in {time.monotonic() - start:.1f} s")
 
     if failed:

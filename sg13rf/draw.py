@@ -12,6 +12,10 @@ from . import tech
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
+# the whole stack, with the thick top metals
+STACK = METALS + ["TopMetal1", "TopMetal2"]
+STACK_VIAS = VIAS | {"Metal5": "TopVia1", "TopMetal1": "TopVia2"}
+
 
 class Box:
     """Axis-aligned rectangle in um."""
@@ -91,6 +95,8 @@ def cut_rules(cut):
         return tech.rule("V1.a"), tech.rule("V1.b1")
     if cut == "TopVia1":
         return tech.rule("TV1.a"), tech.rule("TV1.b")
+    if cut == "TopVia2":
+        return tech.rule("TV2.a"), tech.rule("TV2.b")
     return tech.rule("Vn.a"), tech.rule("Vn.b1")
 
 
@@ -125,18 +131,20 @@ def enclosure(cut):
         return max(tech.rule("V1.c1"), tech.rule("Mn.c"))
     if cut == "TopVia1":
         return max(tech.rule("TV1.c"), tech.rule("TV1.d"))
+    if cut == "TopVia2":
+        return max(tech.rule("TV2.c"), tech.rule("TV2.d"))
     return max(tech.rule("Vn.c1"), tech.rule("Mn.c"))
 
 
 def via_stack(cell, box, bottom, top):
     """Metal pads on every level from bottom to top, joined by cut arrays over the box."""
-    first, last = METALS.index(bottom), METALS.index(top)
+    first, last = STACK.index(bottom), STACK.index(top)
     if last <= first:
         raise ValueError(f"via stack from {bottom} to {top} goes nowhere")
     for level in range(first, last + 1):
-        rect(cell, METALS[level], box)
+        rect(cell, STACK[level], box)
     for level in range(first, last):
-        cut = VIAS[METALS[level]]
+        cut = STACK_VIAS[STACK[level]]
         margin = enclosure(cut)
         cut_array(cell, cut, box.grow(-margin))
     return box

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 from .. import params
+from . import vga_layout as layout
 from ..netlist import Subckt
 from ..primitives import cap_array, diffpair, fingers, resistor_pair, steering_quad, steering_switch, tail_mirror
 from ..primitives.hbt import BETA_MIN
@@ -143,9 +144,22 @@ def netlist(values, path="designs/vga.toml"):
 
 
 class Built:
-    """A block built as a netlist only."""
+    """The block's layout and its netlist, the instance subcircuits first."""
 
-    def __init__(self, values, subckts):
+    def __init__(self, values, subckts, cell=None, info=None):
         self.values = values
         self.subckts = subckts
-        self.info = {"instances": [subckt.name for subckt in subckts[:-1]]}
+        self.cell = cell
+        self.info = {"instances": [subckt.name for subckt in subckts[:-1]], **(info or {})}
+
+
+def build(values, path="designs/vga.toml"):
+    subckts = netlist(values, path)
+    children = {}
+    for part, (module, _) in PARTS.items():
+        try:
+            children[part] = module.build(values[part])
+        except ValueError as error:
+            raise params.ParamError(f"{path} [{part}]: {error}") from None
+    plan = layout.Floorplan(values, children)
+    return Built(values, subckts, plan.cell, plan.info())

@@ -18,6 +18,7 @@ from .guard_ring import draw_ring
 PORTS = ["A1", "A2", "B1", "B2", "VSS"]
 DEVICE = "rppd"
 JOINS = ("parallel", "series")
+ARRANGEMENTS = ("interdigitated", "mirrored")
 
 
 class LayoutError(ValueError):
@@ -39,11 +40,16 @@ def join_name(value):
     return None if value in JOINS else f"must be one of {', '.join(JOINS)}, not {value!r}"
 
 
+def arrangement_name(value):
+    return None if value in ARRANGEMENTS else f"must be one of {', '.join(ARRANGEMENTS)}, not {value!r}"
+
+
 SCHEMA = {
     "cell":              (str, None),
     "ratio":             (list, ratio_pair),
     "segments_per_unit": (int, params.between(1, 32)),
     "join":              (str, join_name),
+    "arrangement":       (str, arrangement_name),
     "segment_width_um":  (float, params.all_of(rule_between("Rppd.a", 20.0), on_step)),
     "segment_length_um": (float, params.all_of(rule_between("Rppd.e", 50.0), on_step)),
     "segment_space_um":  (float, params.between(0.2, 5.0)),
@@ -118,7 +124,13 @@ def order(count_a, count_b):
 
 
 def arrangement(values):
+    """Row of segments. Mirrored puts A on the left and B on the right with dummies between them."""
     dummies = ["D"] * values["dummies_per_end"]
+    if values["arrangement"] == "mirrored":
+        count_a, count_b = segment_counts(values)
+        if count_a != count_b:
+            raise LayoutError(f"a mirrored pair needs equal resistors, not ratio {values['ratio']}")
+        return dummies + ["A"] * count_a + dummies + ["B"] * count_b + dummies
     return dummies + order(*segment_counts(values)) + dummies
 
 
@@ -131,11 +143,17 @@ def centroid(placements, role):
 
 # ---------------------------------------------------------------- circuit
 
-def chains(row, join):
-    """Nets at the bottom and top head of every A and B segment, by column."""
+def chains(row, join, mirrored=False):
+    """Nets at the bottom and top head of every A and B segment, by column.
+
+    In a mirrored row the chain of B starts at the right end, so B is the
+    mirror image of A.
+    """
     ends = {}
     for role in "AB":
         columns = [column for column, name in enumerate(row) if name == role]
+        if mirrored and role == "B":
+            columns.reverse()
         first, last = f"{role}1", f"{role}2"
         for step, column in enumerate(columns):
             if join == "parallel":
@@ -153,7 +171,7 @@ def netlist(values, row=None):
         row = arrangement(values)
     subckt = Subckt(values["cell"], PORTS)
     size = {"w": um(values["segment_width_um"]), "l": um(values["segment_length_um"]), "b": 0, "m": 1}
-    ends = chains(row, values["join"])
+    ends = chains(row, values["join"], values["arrangement"] == "mirrored")
     numbers = {"A": 0, "B": 0, "D": 0}
     for column, role in enumerate(row):
         numbers[role] += 1
@@ -250,7 +268,8 @@ def build(values):
     cell = gdstk.Cell(name)
     placements = []
     counts = {"A": 0, "B": 0, "D": 0}
-    ends = chains(row, values["join"])
+    mirrored = values["arrangement"] == "mirrored"
+    ends = chains(row, values["join"], mirrored)
     sides = {"bottom": {}, "top": {}}
 
     # segments, pads and Via1
@@ -280,7 +299,7 @@ def build(values):
             entry["heads"].append(head)
 
     # tracks, B nearer at the bottom and A nearer at the top
-    if values["join"] == "parallel":
+    if values["join"] == "parallel" and not mirrored:
         # equal spans, so the two resistors see the same tracks
         for side in sides.values():
             left = min(entry["x0"] for entry in side.values())
@@ -328,6 +347,16 @@ def build(values):
         for head in (segment.bottom, segment.top):
             placed = head.moved(x, -segment.body.y0)
             draw.rect(cell, "Metal1", draw.Box(min(edge, placed.x0), placed.y0, max(edge, placed.x1), placed.y1))
+
+    # The middle dummies of a mirrored row reach the ring straight down and
+    # up on Metal1, under the tracks, which lie on Metal3 and Metal4.
+    if mirrored:
+        first = dummies + segment_counts(values)[0]
+        for column in range(first, first + dummies):
+            x = column * pitch - segment.body.x0
+            for head, edge in ((segment.bottom, region.y0 - overlap), (segment.top, region.y1 + overlap)):
+                placed = head.moved(x, -segment.body.y0)
+                draw.rect(cell, "Metal1", draw.Box(placed.x0, min(edge, placed.y0), placed.x1, max(edge, placed.y1)))
 
     # pins
     draw.pin(cell, "Metal1", draw.Box(outer.x0 + ring_width, outer.y1 - ring_width,

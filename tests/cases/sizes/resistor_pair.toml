@@ -6,6 +6,7 @@ cell              = "resistor_pair"
 ratio             = [1, 1]
 segments_per_unit = 4
 join              = "parallel"
+arrangement       = "interdigitated"
 segment_width_um  = 2.0
 segment_length_um = 1.5
 segment_space_um  = 1.0

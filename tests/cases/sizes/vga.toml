@@ -35,6 +35,7 @@ feed_width_um   = 8.0
 ratio             = [1, 1]
 segments_per_unit = 4
 join              = "parallel"
+arrangement       = "mirrored"
 segment_width_um  = 3.0
 segment_length_um = 0.9
 segment_space_um  = 0.9
@@ -65,6 +66,7 @@ ring_gap_um     = 1.0
 ratio             = [1, 1]
 segments_per_unit = 2
 join              = "series"
+arrangement       = "interdigitated"
 segment_width_um  = 0.5
 segment_length_um = 6.0
 segment_space_um  = 0.9
@@ -102,6 +104,7 @@ strap_width_um          = 1.0
 ratio             = [1, 1]
 segments_per_unit = 6
 join              = "parallel"
+arrangement       = "mirrored"
 segment_width_um  = 3.0
 segment_length_um = 2.5
 segment_space_um  = 0.9
@@ -133,6 +136,7 @@ legs               = [1, 2, 4, 8, 16]
 ratio             = [7, 4]
 segments_per_unit = 1
 join              = "series"
+arrangement       = "interdigitated"
 segment_width_um  = 1.0
 segment_length_um = 1.5
 segment_space_um  = 0.9
@@ -147,6 +151,7 @@ ring_gap_um       = 0.6
 ratio             = [13, 6]
 segments_per_unit = 1
 join              = "series"
+arrangement       = "interdigitated"
 segment_width_um  = 1.0
 segment_length_um = 1.1
 segment_space_um  = 0.9
