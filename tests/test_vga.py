@@ -194,7 +194,9 @@ def test_selects_are_the_steered_fingers(values):
     (r"^\[pair\]$", "[pair]\ntail_ma = 6.0", "[pair]: key 'tail_ma' is set by the block"),
     (r"^\[load\]$", '[load]\ncell = "mine"', "[load]: key 'cell' is set by the block"),
     (r"^\[switch\]$", "[switch]\nunit_base_current_ua = 2.0", "[switch]: key 'unit_base_current_ua'"),
-    (r"^(\[degeneration\]\nratio.*\n)segments_per_unit\s*=.*$", r"\1segments_per_unit = 3", "[degeneration]"),
+    (r"^(\[degeneration\]\n)ratio\s*=.*$", r"\1ratio = [1, 2]", "[degeneration]"),
+    (r"^(\[load\](?:\n.*)*?\n)arrangement\s*=.*$", r'\1arrangement = "spiral"', "[load]: key 'arrangement'"),
+    (r"^(\[bias\]\nratio.*\n)segments_per_unit\s*=.*$", r"\1segments_per_unit = 3", "[bias]"),
     (r"^(\[coupling\](?:\n.*)*?\n)groups\s*=.*$", r"\1groups = 4", "[coupling]: key 'groups' must be 2"),
     (r"^(\[decoupling\](?:\n.*)*?\n)groups\s*=.*$", r"\1groups = 2", "[decoupling]: key 'groups' must be 3"),
     (r"^(\[tail\](?:\n.*)*?\n)legs\s*=.*$", r"\1legs = [1, 2, 4]", "'tail_ma'"),
@@ -302,13 +304,17 @@ def test_fault_patches_say_they_are_deliberate():
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
 
 
+# A patch that needs fuzz can land on the wrong lines of a file that has moved on.
 @pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
-def test_fault_patch_applies_to_the_tree(patch):
+def test_fault_patch_applies_to_the_tree(tmp_path, patch):
     if not shutil.which("patch"):
         pytest.fail("patch is not on PATH")
-    run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(FAULTS / patch)], cwd=ROOT,
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT, tree, ignore=shutil.ignore_patterns(".git", ".venv*", "build", "__pycache__"))
+    run = subprocess.run(["patch", "-p1", "--dry-run", "-F0", "-i", str(FAULTS / patch)], cwd=tree,
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
+    assert "fuzz" not in run.stdout, run.stdout
 
 
 # ---------------------------------------------------------------- benches

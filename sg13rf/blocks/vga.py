@@ -75,6 +75,35 @@ def set_by_block(block):
     }
 
 
+def design_currents(values):
+    """DC current of every labelled net in mA, each bounded as its instances bound it."""
+    side = values["tail_ma"] / 2
+    reference = values["reference_ma"]
+    children = {part: module.design_currents(values[part]) for part, (module, _) in PARTS.items()
+                if hasattr(module, "design_currents")}
+    currents = {
+        "VDD":  children["load"]["A1"] + children["load"]["B1"] + children["steering"]["VDD"] + reference,
+        "VSS":  children["tail"]["VSS"],
+        "T":    children["tail"]["OUT"],
+        "E1":   children["pair"]["E1"],
+        "E2":   children["pair"]["E2"],
+        "X1":   max(children["pair"]["C1"], children["steering"]["X1"]),
+        "X2":   max(children["pair"]["C2"], children["steering"]["X2"]),
+        "OUTN": children["steering"]["OUT1"],
+        "OUTP": children["steering"]["OUT2"],
+        "BASE1": max(children["pair"]["B1"], children["bias"]["A2"]),
+        "BASE2": max(children["pair"]["B2"], children["bias"]["B2"]),
+        "REF":  children["tail"]["REF"],
+        "VBH":  max(children["ladder_top"]["A2"], children["switch"]["VBH"]),
+        "VBL":  max(children["ladder_top"]["B2"], children["switch"]["VBL"]),
+        "VCM":  children["ladder_bottom"]["A2"],
+    }
+    for finger in values["fingers"]:
+        for line in (f"BO_{finger['name']}", f"BD_{finger['name']}"):
+            currents[line] = max(children["steering"][line], children["switch"][line])
+    return currents
+
+
 # ---------------------------------------------------------------- parameters
 
 def load(path):
@@ -161,5 +190,8 @@ def build(values, path="designs/vga.toml"):
             children[part] = module.build(values[part])
         except ValueError as error:
             raise params.ParamError(f"{path} [{part}]: {error}") from None
-    plan = layout.Floorplan(values, children)
+    try:
+        plan = layout.Floorplan(values, children)
+    except ValueError as error:
+        raise params.ParamError(f"{path}: the block's layout: {error}") from None
     return Built(values, subckts, plan.cell, plan.info())

@@ -26,6 +26,9 @@ CHANNEL = {
 # space between the centre column and the instances beside it (um)
 SIDE_SPACE = 4.0
 
+# space between the VBH and VBL columns and the instances they pass (um)
+COLUMN_SPACE = 3.0
+
 # room for the ten base-line columns between the switch and the array (um)
 SWITCH_SPACE = 7.5
 
@@ -159,16 +162,24 @@ class Floorplan:
         switch = draw.bounding_box(self.children["switch"].cell)
         self.put("switch", steering.x0 - SWITCH_SPACE - switch.width / 2,
                  steering.center[1] - switch.height / 2)
-        decoupling = draw.bounding_box(self.children["decoupling"].cell)
-        self.put("decoupling", coupling.x0 - SIDE_SPACE - decoupling.width / 2, coupling.y0, flip_x=True)
 
-        # the chain between the decoupling and the switch, left of the tail
+        # the chain left of the tail's top corner
         left = min(tail.x0, steering.x0) - SIDE_SPACE
         bottom = draw.bounding_box(self.children["ladder_bottom"].cell)
         top = draw.bounding_box(self.children["ladder_top"].cell)
         y = self.placed["degeneration"].outline.y0
         self.put("ladder_bottom", left - bottom.width / 2, y)
         self.put("ladder_top", left - top.width / 2, y + bottom.height + CHANNEL["bias"] + 4.0)
+
+        # The decoupling sits beside the coupling, and further out where its
+        # VBH and VBL plates would otherwise run up under the chain or the switch.
+        decoupling = draw.bounding_box(self.children["decoupling"].cell)
+        centre = coupling.x0 - SIDE_SPACE - decoupling.width / 2
+        placed = self.put("decoupling", centre, coupling.y0, flip_x=True)
+        upper = min(self.placed[part].outline.x0 for part in ("switch", "ladder_bottom", "ladder_top"))
+        reach = max(placed.pin(name, "TopMetal2").x1 for name in ("T1", "T2"))
+        if reach > upper - COLUMN_SPACE:
+            self.put("decoupling", centre - (reach - upper + COLUMN_SPACE), coupling.y0, flip_x=True)
 
     # ------------------------------------------------------------ drawing
 
@@ -219,7 +230,9 @@ class Floorplan:
             track = tracks[track_name]
             landing = span(max(feed.x0, track.x0), min(feed.x1, track.x1), track.y0, track.y1)
             if landing.width < 2 * draw.enclosure("TopVia1") + tech.rule("TV1.a"):
-                raise LayoutError(f"the {net} feed of the pair misses the degeneration's track {track_name}")
+                raise LayoutError(f"the {net} feed of the pair overlaps the degeneration's track {track_name} by "
+                                  f"{max(landing.width, 0):.2f} um, too little for a TopVia1 array; widen "
+                                  "[pair] feed_width_um")
             self.rect("Metal5", landing)
             via4 = self.cuts("Via4", landing)
             top_via = self.cuts("TopVia1", landing)
@@ -445,7 +458,16 @@ class Floorplan:
             self.drop(pin.center[0], level, "Metal4", "Metal5")
             self.run("Metal4", pin.center[0], vcm.center[0], level)
             self.column_landing(vcm, level, "Metal4")
+        # The bias run climbs beside the decoupling first where the decoupling
+        # stands higher than the run, so its landing clears the plates.
         x0, x1, level = self.routes["vcm_bias"]
+        clear = decoupling.outline.y1 + 1.5
+        if level < clear:
+            x_jog = decoupling.outline.x1 + 1.0
+            self.run("Metal4", x1, x_jog - 0.25, level)
+            self.rect("Metal4", span(x_jog - 0.5, x_jog, level - 0.25, clear + 0.25))
+            level = clear
+            x1 = x_jog
         self.run("Metal4", x1, vcm.center[0], level)
         self.column_landing(vcm, level, "Metal4")
         self.rect("TopMetal2", span(vcm.x0, vcm.x1, vcm.y0, mid["VCM"] + 1.1))
@@ -535,6 +557,7 @@ class Floorplan:
             self.rect("Metal3", span(pin.x0, column.x1, pin.y0, pin.y1))
             self.cuts("Via2", pin)
             self.rect("Metal4", column)
+            self.label(name, "Metal4", span(column.x0, column.x1, column.center[1] - 0.2, column.center[1] + 0.2))
             self.cuts("Via3", span(column.x0, column.x1, pin.y0, pin.y1))
             self.rect("Metal5", span(column.x0, target.x1, target.y0, target.y1))
             self.cuts("Via4", span(column.x0, column.x1, target.y0, target.y1))

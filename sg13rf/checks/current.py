@@ -168,14 +168,15 @@ class CellResult:
 
 def design_currents(cell, designs):
     """Design current of every pin net, in mA, through the cell's generator."""
-    from ..build import PRIMITIVES
-    module = PRIMITIVES.get(cell)
+    from ..build import BLOCKS, PRIMITIVES
+    module = PRIMITIVES.get(cell) or BLOCKS.get(cell)
     if module is None:
         raise CurrentError(f"no generator for cell '{cell}'")
     if not hasattr(module, "design_currents"):
         raise CurrentError(f"the generator of {cell} gives no design currents (design_currents)")
     try:
-        values = params.load(Path(designs) / f"{cell}.toml", module.SCHEMA)
+        path = Path(designs) / f"{cell}.toml"
+        values = module.load(path) if cell in BLOCKS else params.load(path, module.SCHEMA)
         currents = module.design_currents(values)
     except (params.ParamError, ValueError) as error:
         raise CurrentError(str(error)) from None
@@ -232,6 +233,7 @@ def prepare(gds_path, cell, work_dir, stack=None):
     work_dir.mkdir(parents=True)
     layout, top = read_gds(gds_path, cell)
     try:
+        connect.flatten_blocks(layout, top)
         drawn = connect.nets(layout, top)
         pins = {name for name, net in drawn.items() if net.labelled}
         annotated = connect.annotate(layout, top, drawn, work_dir / f"{cell}.gds")

@@ -14,6 +14,9 @@ CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Me
         "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
 
 
+# datatype of every text layer of the kit
+TEXT_DATATYPE = 25
+
 # Half width of the port square at a label that lies on no pin shape, in
 # database units.
 PIN_HALF = 100
@@ -36,6 +39,23 @@ def read_layout(gds_path, cell):
     if not layout.has_cell(cell):
         raise PexError(f"{cell}: {gds_path} holds no cell {cell}")
     return layout, layout.cell(cell)
+
+
+def flatten_blocks(layout, top):
+    """Bring the shapes of a block's instances into its top cell, and keep the devices as cells.
+
+    Labels of the instances are dropped first, because the block names its
+    nets with labels of its own.
+    """
+    children = [layout.cell(index) for index in top.each_child_cell()]
+    if not any(child.child_cells() for child in children):
+        return False
+    texts = [index for index in layout.layer_indexes() if layout.get_info(index).datatype == TEXT_DATATYPE]
+    for child in children:
+        for index in texts:
+            child.shapes(index).clear()
+    top.flatten(1, True)
+    return True
 
 
 def nets(layout, top):

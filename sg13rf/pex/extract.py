@@ -179,6 +179,7 @@ def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KP
     work_dir.mkdir(parents=True, exist_ok=True)
     ports = schematic_ports(schematic, cell)
     layout, top = connect.read_layout(gds_path, cell)
+    connect.flatten_blocks(layout, top)
     drawn = connect.nets(layout, top)
     for port in ports:
         if port not in drawn or not drawn[port].labelled:

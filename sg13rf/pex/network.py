@@ -202,8 +202,34 @@ def mesh(polygon, local, sheet_ohm, layer, dbu, net_name, counter, notes):
         network = kpex.RExtractor.square_counting_extractor(dbu).extract(polygon, [], shapes)
         notes.append(f"net {net_name}: {layer} polygon at {polygon.bbox().to_dtype(dbu)} um by square counting, "
                      f"because KLayout's triangulation of it failed")
+    try:
+        return prune(named_elements(network, local, sheet_ohm, layer, net_name, counter))
+    except PexError as error:
+        first = error
 
-    # node names, inner nodes numbered across the net
+    # A long strip with ports along it can come out of the coarse mesh with a
+    # large negative element. The mesh is refined to triangles about the
+    # strip's width, and square counting serves if that fails too.
+    box = polygon.bbox()
+    area = float(min(box.width(), box.height())) ** 2 / 2
+    try:
+        network = kpex.RExtractor.tesselation_extractor(dbu, MESH_MIN_B, area, False).extract(polygon, [], shapes)
+        elements = prune(named_elements(network, local, sheet_ohm, layer, net_name, counter))
+        notes.append(f"net {net_name}: {layer} polygon at {box.to_dtype(dbu)} um on a refined mesh ({first})")
+        return elements
+    except (RuntimeError, PexError):
+        pass
+    network = kpex.RExtractor.square_counting_extractor(dbu).extract(polygon, [], shapes)
+    try:
+        elements = prune(named_elements(network, local, sheet_ohm, layer, net_name, counter))
+    except PexError as error:
+        raise PexError(f"net {net_name}: {error} in the polygon at {polygon.bbox()}") from None
+    notes.append(f"net {net_name}: {layer} polygon at {box.to_dtype(dbu)} um by square counting ({first})")
+    return elements
+
+
+def named_elements(network, local, sheet_ohm, layer, net_name, counter):
+    """Elements of a polygon's network in ohm, with port and inner node names."""
     names = {}
     for node in network.each_node():
         if node.type() == kpex.RNodeType.PolygonPort:
@@ -211,17 +237,11 @@ def mesh(polygon, local, sheet_ohm, layer, dbu, net_name, counter, notes):
         else:
             counter[0] += 1
             names[node.object_id()] = (net_name, counter[0])
-
-    # elements in ohm
     found = []
     for element in network.each_element():
         ohm = element.resistance() * sheet_ohm
         found.append((names[element.a().object_id()], names[element.b().object_id()], ohm, layer))
-
-    try:
-        return prune(found)
-    except PexError as error:
-        raise PexError(f"net {net_name}: {error} in the polygon at {polygon.bbox()}") from None
+    return found
 
 
 def prune(elements):

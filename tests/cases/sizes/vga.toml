@@ -119,7 +119,7 @@ ring_gap_um       = 0.6
 [tail]
 finger_width_um    = 10.0
 length_um          = 2.0
-unit_fingers       = 2
+unit_fingers       = 4
 ref_units          = 1
 rows               = 3
 dummy_fingers      = 2
