@@ -112,7 +112,8 @@ The extraction takes its steps in the following order.
    taps reach. klayout-pex does not recognise the cap_cmim devices of the
    deck and counts their plates as wiring, so the plate capacitance of each
    cap_cmim (w x l x 1.50 fF/um2, the area term of klayout-pex's own MIM
-   dielectric) is taken out of the coupling between its two nets.
+   dielectric) is taken out of the coupling between its two nets. Every
+   capacitor is written with the scale parameter wire_cap (see below).
 
 KLayout's network extractor (RNetExtractor) is not used whole, because it
 joins a via to its metal at a single point, whose spreading resistance
@@ -152,6 +153,40 @@ Each layer's scale is 1 + a c + b c^2 with c = wire_corner, which gives the
 three values exactly. A missing or garbled interconnect file, a conductor or
 via that the file lacks, and a via that joins an undefined conductor stop
 the extraction.
+
+klayout-pex gives typical capacitance. Section 2.17 of the same
+specification gives the interconnect area capacitances the spread in the
+following table, and wire_corners.toml holds them in its area_capacitance
+table.
+
+=======================  =======  ======  =======  =============  =============
+pair                     minimum  target  maximum  minimum ratio  maximum ratio
+=======================  =======  ======  =======  =============  =============
+Metal1 to Activ          49       59      69       0.8305         1.1695
+Metal1 to substrate      31       37      43       0.8378         1.1622
+Metal1 to Metal2         54       68      82       0.7941         1.2059
+Metal2 to Metal3         54       68      82       0.7941         1.2059
+Metal3 to Metal4         54       68      82       0.7941         1.2059
+Metal4 to Metal5         54       68      82       0.7941         1.2059
+TopMetal1 to Metal5      36       42.5    49       0.8471         1.1529
+TopMetal2 to TopMetal1   10       13      16       0.7692         1.2308
+=======================  =======  ======  =======  =============  =============
+
+Values are in aF/um2, and the ratios are to the target. klayout-pex gives
+each capacitor as one total and not by the layer pairs that make it up, so
+every wiring capacitor is written with one scale, wire_cap = 1 + a c + b c^2
+with c = wire_corner, which is the smallest minimum ratio of the table at
+c = -1 and the largest maximum ratio at c = 1. Both come from TopMetal2 to
+TopMetal1, so wire_cap = 1 + 0.230769 c, which is 0.7692 at fast_cold, 1 at
+tt and 1.2308 at slow_hot. The specification gives no spread of the fringe
+capacitance, and the scale is applied to the whole capacitor. At slow_hot
+the maximum capacitance is taken with the maximum resistance, which bounds
+the bandwidth, because the specification gives the two in separate tables
+with no correlation. An entry that is missing, unknown, not ordered minimum
+to maximum or not a number stops the extraction. tests/test_pex_corners.py
+runs one plate capacitor of the netlist writer in ngspice at c = -1, 0 and
+1 against 10/13, 1 and 16/13 of its value (within 0.1 %), and reads the
+scale from data files with the extreme entry first and last.
 
 The hand checks of tests/test_pex_resistance.py and tests/test_pex_extract.py
 are given in the following table. Each case is drawn by the library
@@ -1382,22 +1417,26 @@ npn13G2 model and is not counted.
 
 benches/steering_quad_outputs.py is a command bench that sums the
 capacitors of the extracted netlist that join a node of OUT1 or OUT2 to a
-node of another net. The wiring capacitance is extracted once at typical
-values, so the figure is the same at every corner. A test netlist with
-known capacitors checks the sum against the hand value
+node of another net, each times its scale at the corner's wire_corner
+(section 1.1), which signoff passes to the command as SIGNOFF_WIRE_CORNER.
+The bench stops when that variable is missing or is not a number, or when a
+capacitor's scale cannot be evaluated. Test netlists with known capacitors
+check the sum against the hand value at the three corners, and one of them
+is written by the extraction's own netlist writer
 (tests/test_bench_scripts.py).
 
-The figures of ``signoff run signoff/primitives.toml`` of 2026-12-20 are
-given in the following table.
+The figures of ``signoff run signoff/primitives.toml -j 2 --out
+build/signoff/primitives_steering_quad`` with ``-D CELL=none`` for the other
+six cells, of 2026-12-20, are given in the following table.
 
-==================  ===============  ==========  ======
-row                 figure           measured    limit
-==================  ===============  ==========  ======
-steering_out_cap    out_cap_max_ff   34.4 fF     60 fF
-steering_out_match  out_cap_diff_ff  0.21 fF     2 fF
-==================  ===============  ==========  ======
+==================  ===============  =========  =========  =========  ======
+row                 figure           fast_cold  tt         slow_hot   limit
+==================  ===============  =========  =========  =========  ======
+steering_out_cap    out_cap_max_ff   26.47 fF   34.41 fF   42.35 fF   60 fF
+steering_out_match  out_cap_diff_ff  0.16 fF    0.21 fF    0.26 fF    2 fF
+==================  ===============  =========  =========  =========  ======
 
-OUT1 has 34.41 fF and OUT2 34.20 fF. The earlier layout, with the output
+At tt OUT1 has 34.41 fF and OUT2 34.20 fF. The earlier layout, with the output
 track 0.25 um from a VDD track in every row and Metal5 base buses over the
 outputs of side 1 only, had 61.4 fF and 58.3 fF in klayout-pex.
 

@@ -4,6 +4,7 @@
 
 import importlib.util
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -181,8 +182,82 @@ def test_output_caps_fail(text, problem):
 
 def test_output_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_WIRE_CORNER", "0")
     assert outputs.main() == 1
     assert "none.spice" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- output capacitance at the wire corners
+
+# ARRAY with every capacitor scaled as the extraction writes it, by
+# 1 + 0.25 c + 0.05 c^2: 0.8, 1 and 1.3 at wire_corner = -1, 0 and 1.
+SCALED = ARRAY.replace(".subckt steering_quad X1 X2 OUT1 OUT2 VDD VSS\n",
+                       ".subckt steering_quad X1 X2 OUT1 OUT2 VDD VSS\n"
+                       ".param wire_cap = {1 + 0.25*wire_corner + 0.05*wire_corner*wire_corner}\n")
+SCALED = "\n".join(line + " scale={wire_cap}" if line.startswith("Cw") else line for line in SCALED.splitlines())
+
+
+@pytest.mark.parametrize("wire_corner, scale", [(-1, 0.8), (0, 1.0), (1, 1.3)])
+def test_output_caps_at_each_corner(wire_corner, scale):
+    totals = outputs.output_caps(SCALED, wire_corner=wire_corner)
+    assert totals["OUT1"] == pytest.approx(13.5e-15 * scale)
+    assert totals["OUT2"] == pytest.approx(12.0e-15 * scale)
+
+
+def test_written_scale_reaches_the_bench():
+    """A netlist from the extraction's writer, read at wire_corner = 1: 16/13 of the capacitors."""
+    from sg13rf.pex import extract
+    from sg13rf.pex import stack as stacks
+
+    result = extract.Extracted("steering_quad", ["X1", "X2", "OUT1", "OUT2", "VDD", "VSS"])
+    result.capacitors = [("OUT1", "VDD", 10e-15), ("OUT1", "OUT2", 1e-15), ("OUT2", "VSS", 11e-15)]
+    text = extract.netlist_text(result, stacks.load(), "steering_quad")
+    for wire_corner, scale in ((-1, 10 / 13), (0, 1.0), (1, 16 / 13)):
+        totals = outputs.output_caps(text, wire_corner=wire_corner)
+        assert totals["OUT1"] == pytest.approx(11e-15 * scale, rel=1e-5)
+        assert totals["OUT2"] == pytest.approx(12e-15 * scale, rel=1e-5)
+
+
+def test_output_main_prints_the_corner_figures(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCALED)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_WIRE_CORNER", "1")
+    assert outputs.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["out_cap_max_ff"]) == pytest.approx(13.5 * 1.3)
+    assert float(printed["out_cap_diff_ff"]) == pytest.approx(1.5 * 1.3)
+
+
+@pytest.mark.parametrize("value, problem", [(None, "SIGNOFF_WIRE_CORNER is not set"),
+                                            ("slow", "SIGNOFF_WIRE_CORNER is 'slow'"),
+                                            ("nan", "SIGNOFF_WIRE_CORNER is 'nan'")])
+def test_output_without_a_readable_corner_fails(tmp_path, monkeypatch, capsys, value, problem):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCALED)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_WIRE_CORNER", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_WIRE_CORNER", value)
+    assert outputs.main() == 1
+    assert problem in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, problem", [
+    (SCALED, "wire_corner is not set"),
+    (SCALED.replace(".param wire_cap", ".param wire_other"), "wire_cap is not set"),
+    (SCALED.replace("Cw1 OUT1 VDD 10f scale={wire_cap}", "Cw1 OUT1 VDD 10f scale={wire_cap} m=2"),
+     "unknown capacitor setting m"),
+    (SCALED.replace("Cw1 OUT1 VDD 10f scale={wire_cap}", "Cw1 OUT1 VDD 10f scale"), "cannot read the setting"),
+    (SCALED.replace("0.25*wire_corner", "0.25*wire_corner)"), "cannot evaluate"),
+    (SCALED.replace("{1 + 0.25", "{-2 + 0.25"), "is -2"),
+    (SCALED.replace(".param wire_cap = {", ".param wire_cap {"), "cannot read the .param line"),
+])
+def test_scaled_output_caps_fail(text, problem):
+    wire_corner = None if problem == "wire_corner is not set" else 0
+    with pytest.raises(outputs.BenchError, match=re.escape(problem)):
+        outputs.output_caps(text, wire_corner=wire_corner)
 
 
 def test_emitter_on_pin_node_is_zero_drop(tmp_path):

@@ -88,6 +88,16 @@ def test_typical_scale_is_read(tmp_path):
     assert wires[0].ohm == pytest.approx(3.0)
 
 
+def test_typical_capacitor_scale_is_read(tmp_path):
+    caps = netlist(tmp_path, "\n".join([
+        ".param wire_cap = {1.25 + 0.23*wire_corner + 0*wire_corner*wire_corner}",
+        "Cw1 A B 2e-15 scale={wire_cap}",
+        "Cw2 A VSS 1e-15 scale=2",
+        "Cw3 B VSS 1e-15",
+    ])).capacitors
+    assert [farad for _, _, farad in caps] == pytest.approx([2.5e-15, 2e-15, 1e-15])
+
+
 # ---------------------------------------------------------------- order
 
 @pytest.mark.parametrize("values", [(2, 5), (5, 2)])
@@ -146,6 +156,9 @@ def test_parallel_feed_against_hand_values(tmp_path):
     "Rw1 A A__1 1 scale={wire_Metal9}",
     "Cw1 A B",
     "Cw1 A B 1e-15 m=2",
+    "Cw1 A B 1e-15 scale={wire_nocap}",
+    "Cw1 A B 1e-15 scale=0",
+    "Cw1 A B 1e-15 scale={wire_cap} m=2",
     "Q1 A B VSS npn13G2",
     "Rw1 A A__1 1 scale=0",
     "Rfloat1 A B 1e15",

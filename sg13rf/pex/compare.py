@@ -201,7 +201,8 @@ def read_netlist(path, cell):
                 names.add(words[0].lower())
                 key = read_element(netlist, words)
                 if key:
-                    scaled.append((len(netlist.resistors) - 1, key, line_number, text))
+                    elements = netlist.capacitors if head.startswith("cw") else netlist.resistors
+                    scaled.append((elements, len(elements) - 1, key, line_number, text))
         except ValueError as error:
             raise PexError(f"{path}:{line_number}: {error}: {text!r}") from None
 
@@ -211,19 +212,23 @@ def read_netlist(path, cell):
         raise PexError(f"{path}: .subckt {cell} has no .ends")
 
     # scale parameters at the typical corner
-    for index, key, line_number, text in scaled:
+    for elements, index, key, line_number, text in scaled:
         if key not in params:
             raise PexError(f"{path}:{line_number}: scale {key} is no .param of the netlist: {text!r}")
         factor, param_line = params[key]
         if not factor > 0:
             raise PexError(f"{path}:{param_line}: {key} is {factor:g} at the typical corner")
-        wire = netlist.resistors[index]
-        netlist.resistors[index] = Resistor(wire.a, wire.b, wire.ohm * factor, wire.layer)
+        if elements is netlist.capacitors:
+            first, second, farad = elements[index]
+            elements[index] = (first, second, farad * factor)
+        else:
+            wire = elements[index]
+            elements[index] = Resistor(wire.a, wire.b, wire.ohm * factor, wire.layer)
     return netlist
 
 
 def read_element(netlist, words):
-    """Add one element line; returns the .param name of a resistor's scale, if it has one."""
+    """Add one element line; returns the .param name of a wire's scale, if it has one."""
     kind = words[0].lower()
     if kind.startswith("x"):
         count = next((index for index, word in enumerate(words) if "=" in word), len(words))
@@ -242,13 +247,18 @@ def read_element(netlist, words):
         return None
 
     if kind.startswith("cw"):
-        if len(words) != 4:
-            raise ValueError("a wire capacitor is NAME NODE NODE VALUE")
+        if len(words) not in (4, 5):
+            raise ValueError("a wire capacitor is NAME NODE NODE VALUE [scale=...]")
         farad = parse_number(words[3])
         if farad < 0:
             raise ValueError("the capacitance is negative")
+        extra = settings(words[4:])
+        unknown = sorted(set(extra) - {"scale"})
+        if unknown:
+            raise ValueError(f"unknown capacitor setting {unknown[0]}")
+        key, farad = wire_scale(extra, farad)
         netlist.capacitors.append((node_name(words[1]), node_name(words[2]), farad))
-        return None
+        return key
 
     if not kind.startswith("rw"):
         raise ValueError("not a device, wire resistor, wire capacitor or control line")
@@ -264,19 +274,23 @@ def read_element(netlist, words):
     unknown = sorted(set(extra) - WIRE_KEYS)
     if unknown:
         raise ValueError(f"unknown resistor setting {unknown[0]}")
-    key = None
-    scale = extra.get("scale")
-    if scale is not None:
-        match = re.fullmatch(r"\{(\w+)\}", scale)
-        if match:
-            key = match.group(1)
-        else:
-            factor = parse_number(scale)
-            if not factor > 0:
-                raise ValueError("the scale is not positive")
-            ohm *= factor
+    key, ohm = wire_scale(extra, ohm)
     netlist.resistors.append(Resistor(first, second, ohm, key or ""))
     return key
+
+
+def wire_scale(extra, value):
+    """The .param name of a scale={NAME}, or the value times a numeric scale."""
+    scale = extra.get("scale")
+    if scale is None:
+        return None, value
+    match = re.fullmatch(r"\{(\w+)\}", scale)
+    if match:
+        return match.group(1), value
+    factor = parse_number(scale)
+    if not factor > 0:
+        raise ValueError("the scale is not positive")
+    return None, value * factor
 
 
 # ---------------------------------------------------------------- nets

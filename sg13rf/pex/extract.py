@@ -321,14 +321,21 @@ def place_capacitors(cell, caps, main_nodes, joins, ground="VSS"):
 
 # ---------------------------------------------------------------- netlist
 
+def scale_param(name, spread):
+    """A .param that gives the spread's minimum, typical and maximum over typical at wire_corner = -1, 0, 1."""
+    linear, square = spread.scale_terms()
+    return (f".param {name} = {{1 + {linear:.6g}*wire_corner + {square:.6g}*wire_corner*wire_corner}}"
+            .replace("+ -", "- "))
+
+
 def netlist_text(result, stack, title):
     lines = [f"* {title}"] + [f"* note: {note}" for note in result.notes]
     lines += ["", f".subckt {result.cell} {' '.join(result.ports)}"]
     used = sorted({resistor.layer for resistor in result.resistors}, key=lambda name: list(stack.spreads).index(name))
     for layer in used:
-        linear, square = stack.spreads[layer].scale_terms()
-        lines.append(f".param wire_{layer} = {{1 + {linear:.6g}*wire_corner + {square:.6g}*wire_corner*wire_corner}}"
-                     .replace("+ -", "- "))
+        lines.append(scale_param(f"wire_{layer}", stack.spreads[layer]))
+    if result.capacitors:
+        lines.append(scale_param("wire_cap", stack.capacitance_spread()))
     lines += result.devices
     for number, resistor in enumerate(result.resistors, 1):
         tc = stack.spreads[resistor.layer].tc_ppm * 1e-6
@@ -338,7 +345,6 @@ def netlist_text(result, stack, title):
         words.append(f"scale={{wire_{resistor.layer}}}")
         lines.append(" ".join(words))
     for number, (first, second, farad) in enumerate(result.capacitors, 1):
-        lines.append(f"Cw{number} {first} {second} {farad:.6g}")
+        lines.append(f"Cw{number} {first} {second} {farad:.6g} scale={{wire_cap}}")
     lines.append(f".ends {result.cell}")
     return "\n".join(lines) + "\n"
-

@@ -2,6 +2,7 @@
 # stack.py  interconnect file and wire corner data
 # ----------------------------------------------------------------------
 
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -17,6 +18,11 @@ CORNER_FILE = Path(__file__).with_name("wire_corners.toml")
 CONDUCTORS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["ContIntActiv", "Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 CUT_LAYER = {"ContIntActiv": "Cont", "Cont": "Cont"}
+
+# Area capacitances of the corner file's [area_capacitance] table, bottom up
+CAPACITANCE_TABLE = "area_capacitance"
+AREA_CAPACITANCES = ["Metal1-Activ", "Metal1-Substrate", "Metal1-Metal2", "Metal2-Metal3", "Metal3-Metal4",
+                     "Metal4-Metal5", "TopMetal1-Metal5", "TopMetal2-TopMetal1"]
 
 ENTRY = re.compile(r"^(CONDUCTOR|VIA|DIELECTRIC)\s+(\w+)\s*\{([^{}]*)\}\s*$")
 SETTING = re.compile(r"(\w+)\s*=\s*([^\s{}=]+)")
@@ -56,9 +62,22 @@ class Stack:
     conductors: dict
     vias: dict
     spreads: dict
+    capacitances: dict
 
     def cut_layer(self, via):
         return CUT_LAYER.get(via, via)
+
+    def capacitance_spread(self):
+        return capacitance_spread(self.capacitances)
+
+
+def capacitance_spread(capacitances):
+    """Spread about 1 from the smallest min/typ and the largest max/typ of any entry."""
+    if not capacitances:
+        raise PexError("no area capacitances to take the wiring capacitance spread from")
+    low = min(entry.minimum / entry.typical for entry in capacitances.values())
+    high = max(entry.maximum / entry.typical for entry in capacitances.values())
+    return Spread(low, 1.0, high, 0.0)
 
 
 def itf_file(kit=tech.KIT):
@@ -98,18 +117,37 @@ def read_itf(path):
     return conductors, vias
 
 
-def read_spreads(path=CORNER_FILE):
+def read_corner_file(path):
     path = Path(path)
     if not path.is_file():
         raise PexError(f"wire corner file {path} does not exist")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise PexError(f"wire corner file {path} cannot be read: {error}") from None
+
+
+def number(entry, key):
+    """A finite number of an entry; TOML strings and booleans are refused."""
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(repr(key))
+    return float(value)
+
+
+def read_spread(entry, tc=True):
+    return Spread(number(entry, "min"), number(entry, "typ"), number(entry, "max"),
+                  number(entry, "tc_ppm") if tc else 0.0)
+
+
+def read_spreads(path=CORNER_FILE):
+    data = read_corner_file(path)
     spreads = {}
     for name, entry in data.items():
+        if name == CAPACITANCE_TABLE:
+            continue
         try:
-            spread = Spread(float(entry["min"]), float(entry["typ"]), float(entry["max"]), float(entry["tc_ppm"]))
+            spread = read_spread(entry)
         except (KeyError, TypeError, ValueError) as error:
             raise PexError(f"wire corner file {path}: layer {name} has no readable {error}") from None
         if not 0 < spread.minimum <= spread.typical <= spread.maximum:
@@ -118,9 +156,32 @@ def read_spreads(path=CORNER_FILE):
     return spreads
 
 
+def read_capacitances(path=CORNER_FILE):
+    """Area capacitance of every pair in AREA_CAPACITANCES, in aF/um2, in the file's order."""
+    table = read_corner_file(path).get(CAPACITANCE_TABLE)
+    if not isinstance(table, dict):
+        raise PexError(f"wire corner file {path} has no [{CAPACITANCE_TABLE}] table")
+    capacitances = {}
+    for name, entry in table.items():
+        if name not in AREA_CAPACITANCES:
+            raise PexError(f"wire corner file {path}: area capacitance {name} is not one of {AREA_CAPACITANCES}")
+        try:
+            spread = read_spread(entry, tc=False)
+        except (KeyError, TypeError, ValueError) as error:
+            raise PexError(f"wire corner file {path}: area capacitance {name} has no readable {error}") from None
+        if not 0 < spread.minimum <= spread.typical <= spread.maximum:
+            raise PexError(f"wire corner file {path}: area capacitance {name} is not ordered min <= typ <= max")
+        capacitances[name] = spread
+    for name in AREA_CAPACITANCES:
+        if name not in capacitances:
+            raise PexError(f"wire corner file {path} has no area capacitance {name}")
+    return capacitances
+
+
 def load(itf_path=None, corner_path=CORNER_FILE):
     conductors, vias = read_itf(itf_path or itf_file())
     spreads = read_spreads(corner_path)
+    capacitances = read_capacitances(corner_path)
     for name in CONDUCTORS:
         if name not in conductors:
             raise PexError(f"interconnect file defines no conductor {name}")
@@ -138,4 +199,5 @@ def load(itf_path=None, corner_path=CORNER_FILE):
         via = vias[name]
         if CONDUCTORS.index(via.top) <= CONDUCTORS.index(via.bottom):
             raise PexError(f"via {name} runs from {via.bottom} down to {via.top}")
-    return Stack({name: conductors[name] for name in CONDUCTORS}, {name: vias[name] for name in VIAS}, spreads)
+    return Stack({name: conductors[name] for name in CONDUCTORS}, {name: vias[name] for name in VIAS}, spreads,
+                 capacitances)
