@@ -242,7 +242,8 @@ def prepare(gds_path, cell, work_dir, stack=None):
                              f".subckt {cell} {' '.join(sorted(pins))}\n.ends {cell}\n")
         report = lvs.run_deck(annotated, cell, schematic, work_dir / "lvs")
         found = lvs.read_devices(report, cell)
-        devices, claims, bulk = extract.claim_terminals(cell, found, nets, extract.Joins(found))
+        devices, claims, bulk = extract.claim_terminals(cell, found, nets, extract.Joins(found),
+                                                        extract.window_shapes(layout, top))
     except PexError as error:
         raise CurrentError(str(error)) from None
 

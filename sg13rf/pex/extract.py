@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import tech
 from . import capacitance, connect, lvs, network
 from . import stack as stacks
 from .errors import PexError
@@ -36,6 +37,11 @@ WHOLE_DEVICE = {("npn13G2", "C"), ("npn13G2", "B")}
 # The rppd model carries its heads and head contacts (postsim=0), so a port
 # is the Metal1 over the contacts of the head that the terminal edge touches.
 HEADS = {("rppd", "rppd_1"), ("rppd", "rppd_2")}
+
+# The deck gives an npn13G2 emitter terminal the shape of one window only,
+# whatever Nx is. The emitter is therefore claimed over every window that
+# this layer draws inside the device, and the count must equal the parameter.
+WINDOWS = {("npn13G2", "E"): ("EmWind.drawing", "Nx")}
 
 PREFIX = {"npn13G2": "Q", "rppd": "R", "cap_cmim": "C"}
 
@@ -135,12 +141,43 @@ def locate(cell, device, terminal, deck_net, nets, joins):
     return nets[named[0]]
 
 
-def claim_terminals(cell, found, nets, joins):
+def window_shapes(layout, top):
+    """Shapes of every layer that WINDOWS names, over the whole hierarchy."""
+    return {layer: kdb.Region(top.begin_shapes_rec(layout.layer(*tech.layer(layer)))).merged()
+            for layer, _ in WINDOWS.values()}
+
+
+def device_windows(cell, device, terminal, windows):
+    """Every window of a windowed terminal inside the device outline, as one region.
+
+    The outline is the box of the device's own terminals, which leaves out
+    the substrate terminal that reaches the neighbours' rings.
+    """
+    layer, parameter = WINDOWS[(device.kind, terminal)]
+    name = f"{device.kind} {device.name}"
+    if layer not in windows:
+        raise PexError(f"{cell}: no {layer} shapes were read for terminal {terminal} of {name}")
+    outline = kdb.Region()
+    for other, (_, region) in device.terminals.items():
+        if ATTACH[device.kind].get(other) != BULK:
+            outline += region
+    outline = kdb.Region(outline.bbox())
+    found = (windows[layer] & outline).merged()
+    expected = int(round(device.parameters[parameter]))
+    if found.count() != expected:
+        raise PexError(f"{cell}: {found.count()} {layer} windows found inside {name} for terminal {terminal}, "
+                       f"where {parameter} = {expected}")
+    if not (device.terminals[terminal][1] - found).is_empty():
+        raise PexError(f"{cell}: terminal {terminal} of {name} lies outside the windows on {layer} of the device")
+    return found
+
+
+def claim_terminals(cell, found, nets, joins, windows):
     """Devices other than taps, and where each terminal meets its own net.
 
-    Returns the devices, the claims of each net as (device index, terminal,
-    conductor, place), and the bulk terminals as (device index, terminal,
-    net name).
+    windows holds the shapes of the layers that WINDOWS names. Returns the
+    devices, the claims of each net as (device index, terminal, conductor,
+    place), and the bulk terminals as (device index, terminal, net name).
     """
     claims = defaultdict(list)
     bulk = []
@@ -157,6 +194,8 @@ def claim_terminals(cell, found, nets, joins):
                 raise PexError(f"{cell}: {device.kind} {device.name} has an unknown terminal {terminal}")
             if (device.kind, terminal) in WHOLE_DEVICE:
                 region = body
+            if (device.kind, terminal) in WINDOWS:
+                region = device_windows(cell, device, terminal, windows)
             layer = ATTACH[device.kind][terminal]
             own = locate(cell, device, terminal, deck_net, nets, joins)
             if (device.kind, terminal) in HEADS:
@@ -168,6 +207,14 @@ def claim_terminals(cell, found, nets, joins):
             if place.is_empty():
                 raise PexError(f"{cell}: terminal {terminal} of {device.kind} {device.name} meets no {layer} "
                                f"of net {own.name}")
+
+            # every window must reach the net, or its current has no path
+            if (device.kind, terminal) in WINDOWS:
+                count = region.count()
+                for number, window in enumerate(region.each(), 1):
+                    if place.interacting(kdb.Region(window)).is_empty():
+                        raise PexError(f"{cell}: window {number} of {count} of terminal {terminal} of "
+                                       f"{device.kind} {device.name} meets no {layer} of net {own.name}")
             claims[own.name].append((index, terminal, layer, place))
     return devices, claims, bulk
 
@@ -191,7 +238,7 @@ def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KP
     found = lvs.read_devices(report, cell)
     joins = Joins(found)
 
-    devices, claims, bulk = claim_terminals(cell, found, nets, joins)
+    devices, claims, bulk = claim_terminals(cell, found, nets, joins, window_shapes(layout, top))
     tied = set(claims) | {net_name for _, _, net_name in bulk}
     for name, net in drawn.items():
         if not net.labelled and name not in tied:

@@ -8,9 +8,14 @@ from pathlib import Path
 import gdstk
 
 from sg13rf import draw
+from sg13rf.primitives import guard_ring, hbt
 
 WIRE_LENGTH = 100.0
 TAP = 0.1
+
+# guard ring of the single npn13G2 cases, as the pair draws it
+RING_GAP = 0.6
+RING_WIDTH = 0.8
 
 
 @dataclass
@@ -99,3 +104,32 @@ def write_cases(folder):
     plate_path = folder / "pex_plate.gds"
     plate_library.write_gds(str(plate_path))
     return path, cases, plate_path, plate_case
+
+
+def write_npn(folder, nx):
+    """One npn13G2 of Nx windows in a guard ring, pins on its own pads; returns the cell name.
+
+    The layout goes to folder/gds and a schematic with the ports only to
+    folder/spice, where the own extraction looks for them.
+    """
+    folder = Path(folder)
+    name = f"pex_npn_nx{nx}"
+    device = hbt.load(nx)
+    cell = gdstk.Cell(name)
+    draw.place(cell, device.cell, (0, 0))
+    draw.pin(cell, "Metal1", device.collector, "C")
+    draw.pin(cell, "Metal1", device.base, "B")
+    draw.pin(cell, "Metal2", device.emitter, "E")
+    outer = guard_ring.draw_ring(cell, device.activ.grow(RING_GAP), RING_WIDTH)
+    draw.pin(cell, "Metal1", draw.Box(outer.x0 + RING_WIDTH, outer.y1 - RING_WIDTH, outer.x1 - RING_WIDTH, outer.y1),
+             "VSS")
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    for sub in ("gds", "spice"):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(folder / "gds" / f"{name}.gds"))
+    (folder / "spice" / f"{name}.spice").write_text(
+        f"* {name}.spice  written by tests/cases/pex/make_cases.py\n"
+        f".subckt {name} C B E VSS\nXQ1 C B E VSS npn13G2 Nx={nx}\n.ends {name}\n")
+    return name
