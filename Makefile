@@ -50,7 +50,11 @@ endif
 ROW_CELLS     := $(basename $(notdir $(shell grep -l '^\[\[spec\]\]' signoff/primitives/*.toml)))
 SIGNOFF_ONLY  := $(if $(filter $(CELLS),$(ROW_CELLS)),,--only lock,drc,lvs,pex,faults)
 
-.PHONY: all tools cells blocks vga pex $(CELLS:%=pex-%) signoff pictures test pytest clean check-rings check-current
+# blocks that the layout checks take, beside CELLS
+CHECK_BLOCKS ?= $(BLOCKS)
+
+.PHONY: all tools cells blocks vga pex $(CELLS:%=pex-%) $(BLOCKS:%=pex-%) signoff pictures test pytest clean \
+        check-rings check-current
 
 all: tools
 	@$(MAKE) --no-print-directory signoff
@@ -76,7 +80,7 @@ $(PEX_VENV)/stamp: requirements-pex.txt
 cells: $(VENV)/stamp
 	$(PYTHON) -m sg13rf.build $(CELLS)
 
-# the blocks' netlists, written from designs/BLOCK.toml by the primitives' writers
+# the blocks' layouts and netlists, from designs/BLOCK.toml
 blocks: $(VENV)/stamp
 	$(PYTHON) -m sg13rf.build $(BLOCKS)
 
@@ -90,25 +94,26 @@ JOBS ?= 2
 pex: $(BUILD_STEP) $(PEX_VENV)/stamp
 	@$(MAKE) --no-print-directory -j$(JOBS) $(CELLS:%=pex-%)
 
-$(CELLS:%=pex-%): pex-%: $(PEX_VENV)/stamp
+$(CELLS:%=pex-%) $(BLOCKS:%=pex-%): pex-%: $(PEX_VENV)/stamp
 	$(PYTHON) -m sg13rf.pex $*
 
 # ---------------------------------------------------------------- own checks
 
 check-rings: $(BUILD_STEP)
-	$(PYTHON) -m sg13rf.checks.rings $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m sg13rf.checks.rings $(CELLS:%=build/gds/%.gds) $(CHECK_BLOCKS:%=build/gds/%.gds)
 
 # numpy's BLAS would take every core for the small solves of the check
 check-current: $(BUILD_STEP)
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m sg13rf.checks.current --jobs $(JOBS) $(CELLS)
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m sg13rf.checks.current --jobs $(JOBS) $(CELLS) $(CHECK_BLOCKS)
 
 # ---------------------------------------------------------------- sign-off
 
 signoff: pex
 	@$(call signoff_run,primitives,$(SIGNOFF_SCOPE) $(SIGNOFF_ONLY))
 
-# the VGA on its schematic, every row at every corner and its faults
+# the VGA on its own extraction, every row at every corner and its faults
 vga: tools blocks
+	@$(MAKE) --no-print-directory pex-vga
 	@$(call signoff_run,vga)
 
 # ---------------------------------------------------------------- tests
@@ -120,6 +125,7 @@ pytest: $(VENV)/stamp
 test: $(VENV)/stamp $(PEX_VENV)/stamp
 	@$(call timed,cells,$(MAKE) --no-print-directory cells blocks CELLS="$(ALL_CELLS)")
 	@$(call timed,pex,$(MAKE) --no-print-directory pex CELLS="$(ALL_CELLS)" BUILT=1)
+	@$(call timed,pex vga,$(MAKE) --no-print-directory $(BLOCKS:%=pex-%))
 	@$(call timed,pytest,$(MAKE) --no-print-directory pytest)
 	@$(call timed,check-rings,$(MAKE) --no-print-directory check-rings CELLS="$(ALL_CELLS)" BUILT=1)
 	@$(call timed,check-current,$(MAKE) --no-print-directory check-current CELLS="$(ALL_CELLS)" BUILT=1)

@@ -325,3 +325,70 @@ def test_steering_switch_refuses_a_base_current_its_columns_cannot_carry(designs
     values = load(designs, steering_switch)
     with pytest.raises(DensityError, match="a pass column of base"):
         steering_switch.build(dict(values, unit_base_current_ua=200.0))
+
+
+# ---------------------------------------------------------------- blocks
+
+class Scaled:
+    """A block module whose pin currents are the shipped ones times a factor."""
+
+    def __init__(self, module, factor, drop=None, extra=None):
+        self.module, self.factor, self.drop, self.extra = module, factor, drop, extra
+
+    def pin_currents(self, values):
+        found = {net: [(child, pin, value * self.factor) for child, pin, value in flows]
+                 for net, flows in self.module.pin_currents(values).items() if net != self.drop}
+        if self.extra:
+            net, entry = self.extra
+            found[net] = found.get(net, []) + [entry]
+        return found
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    import gdstk
+    from sg13rf.blocks import vga
+    source = generators.CASES.parent.parent / "designs" / "vga.toml"
+    values = vga.load(source)
+    built = vga.build(values, source)
+    path = tmp_path_factory.mktemp("block") / "vga.gds"
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(built.cell, *built.cell.dependencies(True))
+    library.write_gds(str(path))
+    return vga, values, path
+
+
+def test_block_wiring_passes(block):
+    module, values, path = block
+    result = current.check_block("vga", module, values, path)
+    assert result.passed, result.lines()
+    assert {"E1", "T", "X1", "OUTP", "VDD", "VSS"} <= set(result.nets)
+
+
+def test_block_just_past_its_worst_limit(block):
+    module, values, path = block
+    worst = current.check_block("vga", module, values, path).worst.fraction
+    assert current.check_block("vga", Scaled(module, UNDER / worst), values, path).passed
+    result = current.check_block("vga", Scaled(module, OVER / worst), values, path)
+    assert not result.passed
+    assert result.worst.fraction == pytest.approx(OVER, rel=1e-6)
+
+
+def test_block_pin_that_the_layout_lacks_fails(block):
+    module, values, path = block
+    with pytest.raises(current.CurrentError, match="pin NOPIN of vga_pair"):
+        current.check_block("vga", Scaled(module, 1.0, extra=("E1", ("vga_pair", "NOPIN", 1.0))), values, path)
+
+
+def test_block_net_without_a_label_fails(block):
+    module, values, path = block
+    with pytest.raises(current.CurrentError, match="net NOLABEL has a design current but no label"):
+        current.check_block("vga", Scaled(module, 1.0, extra=("NOLABEL", ("vga_pair", "E1", 1.0))), values, path)
+
+
+def test_block_internal_nets_balance(block):
+    module, values, _ = block
+    for net, flows in module.pin_currents(values).items():
+        if net in ("VDD", "VSS", "VBH", "VBL", "VCM"):
+            continue
+        assert sum(value for _, _, value in flows) == pytest.approx(0.0, abs=1e-12), net

@@ -109,9 +109,9 @@ def top_region(cell, layer_name):
     return region.merged()
 
 
-def route_length(block, nets, net):
-    """Drawn length of a net's TopMetal2 route in the top cell: its area over its width."""
-    wire = top_region(block.cell, "TopMetal2") & nets[net].shapes["TopMetal2"]
+def route_length(block, nets, net, layer="Metal4"):
+    """Drawn length of a net's route on one layer of the top cell: its area over its width."""
+    wire = top_region(block.cell, layer) & nets[net].shapes[layer]
     pieces = [piece.bbox() for polygon in wire.each() for piece in polygon.decompose_trapezoids()]
     width = min(min(box.width(), box.height()) for box in pieces) * 0.001
     return wire.area() * 1e-6 / width

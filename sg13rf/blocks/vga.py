@@ -75,32 +75,56 @@ def set_by_block(block):
     }
 
 
-def design_currents(values):
-    """DC current of every labelled net in mA, each bounded as its instances bound it."""
-    side = values["tail_ma"] / 2
-    reference = values["reference_ma"]
-    children = {part: module.design_currents(values[part]) for part, (module, _) in PARTS.items()
-                if hasattr(module, "design_currents")}
+def pin_currents(values):
+    """Signed DC current of every instance pin that the block joins, in mA, by block net.
+
+    Current leaves the net at a positive pin and enters it at a negative one.
+    Each internal net balances, at its smaller instance figure where the two
+    instances bound it differently; a port's label takes what a supply net
+    leaves over.
+    """
+    child = {part: module.design_currents(values[part]) for part, (module, _) in PARTS.items()
+             if hasattr(module, "design_currents")}
+    name = {part: f"{values['cell']}_{part}" for part in PARTS}
+
+    def flow(net, source, sinks):
+        part, pin = source
+        value = min([child[part][pin]] + [child[sink_part][sink_pin] for sink_part, sink_pin in sinks])
+        return [(name[part], pin, -value)] + [(name[sink_part], sink_pin, value) for sink_part, sink_pin in sinks]
+
     currents = {
-        "VDD":  children["load"]["A1"] + children["load"]["B1"] + children["steering"]["VDD"] + reference,
-        "VSS":  children["tail"]["VSS"],
-        "T":    children["tail"]["OUT"],
-        "E1":   children["pair"]["E1"],
-        "E2":   children["pair"]["E2"],
-        "X1":   max(children["pair"]["C1"], children["steering"]["X1"]),
-        "X2":   max(children["pair"]["C2"], children["steering"]["X2"]),
-        "OUTN": children["steering"]["OUT1"],
-        "OUTP": children["steering"]["OUT2"],
-        "BASE1": max(children["pair"]["B1"], children["bias"]["A2"]),
-        "BASE2": max(children["pair"]["B2"], children["bias"]["B2"]),
-        "REF":  children["tail"]["REF"],
-        "VBH":  max(children["ladder_top"]["A2"], children["switch"]["VBH"]),
-        "VBL":  max(children["ladder_top"]["B2"], children["switch"]["VBL"]),
-        "VCM":  children["ladder_bottom"]["A2"],
+        "E1":    flow("E1", ("pair", "E1"), [("degeneration", "A1")]),
+        "E2":    flow("E2", ("pair", "E2"), [("degeneration", "B1")]),
+        "X1":    flow("X1", ("steering", "X1"), [("pair", "C1")]),
+        "X2":    flow("X2", ("steering", "X2"), [("pair", "C2")]),
+        "OUTN":  flow("OUTN", ("load", "A2"), [("steering", "OUT1")]),
+        "OUTP":  flow("OUTP", ("load", "B2"), [("steering", "OUT2")]),
+        "BASE1": flow("BASE1", ("bias", "A2"), [("pair", "B1")]),
+        "BASE2": flow("BASE2", ("bias", "B2"), [("pair", "B2")]),
+        "REF":   flow("REF", ("ladder_bottom", "B2"), [("tail", "REF")]),
+        "VBH":   flow("VBH", ("ladder_top", "A2"), [("ladder_top", "B1")]),
+        "VBL":   flow("VBL", ("ladder_top", "B2"), [("ladder_bottom", "A1")]),
+        "VCM":   flow("VCM", ("ladder_bottom", "A2"), [("ladder_bottom", "B1")]),
     }
+
+    # the tail current splits at T into the two degeneration resistors
+    side = min(child["degeneration"]["A2"], child["degeneration"]["B2"], child["tail"]["OUT"] / 2)
+    currents["T"] = [(name["degeneration"], "A2", -side), (name["degeneration"], "B2", -side),
+                     (name["tail"], "OUT", 2 * side)]
+
+    # the switches' base currents, and the chain's level pins they draw on
+    for net in ("VBH", "VBL"):
+        currents[net].append((name["switch"], net, child["switch"][net]))
     for finger in values["fingers"]:
         for line in (f"BO_{finger['name']}", f"BD_{finger['name']}"):
-            currents[line] = max(children["steering"][line], children["switch"][line])
+            currents[line] = flow(line, ("switch", line), [("steering", line)])
+    currents["VCM"] += [(name["bias"], "A1", child["bias"]["A1"]), (name["bias"], "B1", child["bias"]["B1"])]
+
+    # supplies, each fed at its port
+    currents["VDD"] = [(name["load"], "A1", child["load"]["A1"]), (name["load"], "B1", child["load"]["B1"]),
+                       (name["steering"], "VDD", child["steering"]["VDD"]),
+                       (name["ladder_top"], "A1", child["ladder_top"]["A1"])]
+    currents["VSS"] = [(name["tail"], "VSS", -child["tail"]["VSS"])]
     return currents
 
 

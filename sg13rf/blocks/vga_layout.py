@@ -328,40 +328,27 @@ class Floorplan:
         self.label("X2", "Metal4", jog)
 
     def route_outputs(self):
-        """OUTN and OUTP on TopMetal2 from the array's output straps onto the load's tracks."""
+        """OUTN and OUTP on Metal4: each output strap runs the array's full height and on up onto the load's track.
+
+        Both straps cross all four rows, so each output sees the same tracks
+        of the other side, and Metal4 meets the load's Metal4 track with no
+        cut in the signal path.
+        """
         steering, load = self.placed["steering"], self.placed["load"]
         tracks = {entry["net"]: load.at(entry["box"]) for entry in load.built.info["tracks"]}
-        starts = {}
-        for net, pin_name in (("OUTN", "OUT1"), ("OUTP", "OUT2")):
-            strap = steering.at(self.strap_of(steering, pin_name))
-            pin = steering.pin(pin_name, "Metal4")
-            window = self.free_window(steering, span(pin.x0, pin.x1, strap.y0, strap.y1), "Metal5")
-            box = span(pin.x0, pin.x1, window[0], window[1])
-            self.rect("Metal5", box)
-            count = self.cuts("Via4", box)
-            check_cuts("Via4", self.side_ma, count, "[steering] x_bus_width_um", f"the {net} stack")
-            self.stack(box, "Metal5", "TopMetal2")
-            starts[net] = box
-
-        # equal drawn length: the higher start runs out along its track by the difference
-        difference = starts["OUTN"].y0 - starts["OUTP"].y0
-        for net, track_name, direction in (("OUTN", "A2", -1), ("OUTP", "B2", 1)):
-            start = starts[net]
-            track = tracks[track_name]
-            extra = difference if net == "OUTN" else 0.0
-            x_end = start.center[0] + direction * extra
-            half = start.width / 2
-            landing = span(x_end - half, x_end + half, track.y0, track.y1)
-            if landing.x0 < track.x0 - 1e-6 or landing.x1 > track.x1 + 1e-6:
-                raise LayoutError(f"the {net} landing runs off the load's track {track_name}")
-            self.rect("Metal5", landing)
-            self.cuts("Via4", landing)
-            self.stack(landing, "Metal5", "TopMetal2")
-            self.rect("TopMetal2", span(start.x0, start.x1, start.y0, track.y1))
-            if extra:
-                self.rect("TopMetal2", span(min(start.x0, landing.x0), max(start.x1, landing.x1), track.y0, track.y1))
-            self.length(net, track.center[1] - start.center[1] + extra)
-            self.port(net, "TopMetal2", landing)
+        straps = {net: steering.at(self.strap_of(steering, pin_name))
+                  for net, pin_name in (("OUTN", "OUT1"), ("OUTP", "OUT2"))}
+        bottom = min(strap.y0 for strap in straps.values())
+        array_top = steering.outline.y1
+        for net, track_name in (("OUTN", "A2"), ("OUTP", "B2")):
+            strap, track = straps[net], tracks[track_name]
+            if strap.x0 < track.x0 - 1e-6 or strap.x1 > track.x1 + 1e-6:
+                raise LayoutError(f"the {net} strap of the array misses the load's track {track_name}; "
+                                  "[load] and [steering] must put them over each other")
+            wire = self.rect("Metal4", span(strap.x0, strap.x1, bottom, track.y1))
+            check_width("Metal4", self.side_ma, wire.width, "[steering] x_bus_width_um", f"the {net} strap")
+            self.length(net, track.y1 - bottom)
+            self.port(net, "Metal4", span(strap.x0, strap.x1, array_top, track.y0))
 
     def route_bases(self):
         """BASE1 and BASE2 on TopMetal2 from the coupling capacitors up to the pair's inner base straps."""

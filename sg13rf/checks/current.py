@@ -788,10 +788,79 @@ def evaluate(prepared, currents, longest=CELL_UM):
     return result
 
 
+# ---------------------------------------------------------------- blocks
+
+def instance_pins(layout, top):
+    """Pin boxes of every instance of a block, keyed by (instance cell, pin), in the top cell's units."""
+    found = {}
+    for instance in top.each_inst():
+        child = instance.cell
+        for metal in connect.METALS:
+            pin_index = layout.find_layer(*tech.layer(f"{metal}.pin"))
+            text_index = layout.find_layer(*tech.layer(f"{metal}.text"))
+            if pin_index is None or text_index is None:
+                continue
+            boxes = [shape.bbox() for shape in child.shapes(pin_index).each() if not shape.is_text()]
+            for shape in child.shapes(text_index).each():
+                if not shape.is_text():
+                    continue
+                point = kdb.Point(shape.text.x, shape.text.y)
+                for box in boxes:
+                    if box.contains(point):
+                        found.setdefault((child.name, shape.text.string), []).append(
+                            (metal, box.transformed(instance.cplx_trans)))
+                        break
+    return found
+
+
+def check_block(cell, module, values, gds, stack=None):
+    """The block's own wiring between the pins of its instances, each pin at its instance's current.
+
+    Every instance is checked alone, so here each net's current enters and
+    leaves at the instance pins that the block joins, signed so that each
+    internal net balances. A port's label takes the rest.
+    """
+    stack = stack or stacks.load()
+    layout, top = read_gds(gds, cell)
+    pins = instance_pins(layout, top)
+    connect.flatten_blocks(layout, top)
+    nets = connect.nets(layout, top)
+    labelled = {name for name, net in nets.items() if net.labelled}
+    prepared = Prepared(cell, layout.dbu, nets, [], {}, {}, stack, labelled)
+    result = CellResult(cell)
+    for net_name, flows in sorted(module.pin_currents(values).items()):
+        if net_name not in nets or not nets[net_name].labelled:
+            raise CurrentError(f"{cell}: net {net_name} has a design current but no label in the layout")
+        sinks = []
+        for child, pin, value in flows:
+            places = pins.get((child, pin))
+            if not places:
+                raise CurrentError(f"{cell}: net {net_name} takes {value:g} mA at pin {pin} of {child}, "
+                                   "which the layout does not hold")
+            metal, box = places[0]
+            sinks.append((metal, [box], value))
+        total = max(sum(value for _, _, value in sinks if value > 0), -sum(value for _, _, value in sinks if value < 0))
+        result.nets[net_name] = NetResult(net_name, total, True)
+        net_findings(prepared, net_name, [sink for sink in sinks if sink[2] != 0], result.nets[net_name])
+    return result
+
+
 def check_cell(cell, designs="designs", build="build", work=None):
     """Design currents of a built cell against the limits; a cell without any skips the deck."""
+    from ..build import BLOCKS
     start = time.monotonic()
     result = CellResult(cell)
+    if cell in BLOCKS:
+        try:
+            module = BLOCKS[cell]
+            values = module.load(Path(designs) / f"{cell}.toml")
+            result = check_block(cell, module, values, Path(build) / "gds" / f"{cell}.gds")
+        except (CurrentError, PexError, tech.TechError, params.ParamError) as error:
+            result = CellResult(cell, error=str(error))
+        except Exception as error:
+            result = CellResult(cell, error=f"the check stopped: {type(error).__name__}: {error}")
+        result.seconds = time.monotonic() - start
+        return result
     try:
         currents = design_currents(cell, designs)
         gds = Path(build) / "gds" / f"{cell}.gds"
