@@ -18,7 +18,7 @@ CHANNEL = {
     "bias":         3.0,
     "tail":         3.0,
     "degeneration": 3.0,
-    "pair":         4.5,
+    "pair":         5.5,
     "steering":     3.0,
     "load":         3.0,
 }
@@ -288,31 +288,40 @@ class Floorplan:
         space = tech.rule("Mn.b")
         tm1_space = tech.rule("TM1.b")
 
-        # X1 leaves the pair's strap through a stack in the channel, clear of the emitter feeds
+        # X1 leaves the pair's strap through a stack in the channel, clear of the
+        # emitter feeds. Its pads hold two by two TopVia2 cuts, which are the
+        # largest resistance on the route.
         feeds_top = max(pair.pin(net, "TopMetal1").y1 for net in ("E1", "E2"))
         feeds_top = max(feeds_top, pair.at(self.top_metal_extent(pair)).y1)
-        pad_size = max(2.2, 2 * draw.enclosure("TopVia2") + tech.rule("TV2.a"))
-        pad = span(x1.x0, x1.x1, feeds_top + tm1_space, feeds_top + tm1_space + pad_size)
+        pad_size = tech.snap_up(2 * draw.enclosure("TopVia2") + 2 * tech.rule("TV2.a") + tech.rule("TV2.b"))
+        middle = x1.center[0]
+        pad = span(middle - pad_size / 2, middle + pad_size / 2, feeds_top + tm1_space,
+                   feeds_top + tm1_space + pad_size)
         bar_bottom = array.y0
         if pad.y1 + tm1_space > bar_bottom + 1e-6:
             raise LayoutError(f"the channel above the pair is {bar_bottom - feeds_top:.2f} um, too low for the X1 "
-                              "stack between the emitter feeds and the array's supply bar")
+                              "stack between the emitter feeds and the array's supply bar (CHANNEL)")
         self.rect("Metal4", span(c1_strap.x0, c1_strap.x1, c1_strap.y1 - 0.5, pad.y1))
         self.rect("Metal5", span(min(pad.x0, c1_strap.x0), pad.x1, pad.y0, pad.y1))
         via4 = self.cuts("Via4", span(c1_strap.x0, c1_strap.x1, pad.y0, pad.y1))
         check_cuts("Via4", self.side_ma, via4, "[pair] feed_width_um", "the X1 stack")
         self.stack(pad, "Metal5", "TopMetal2")
-        check_cuts("TopVia1", self.side_ma, count_cuts("TopVia1", pad), "channel above the pair", "the X1 stack")
+        check_cuts("TopVia1", self.side_ma, count_cuts("TopVia1", pad), "CHANNEL", "the X1 stack")
 
-        # X1 lands in the array's free Metal5 window over its strap
+        # X1 lands in the array's free Metal5 window over its strap, under wider top pads
         window = self.free_window(steering, x1, "Metal5")
         landing = span(x1.x0, x1.x1, window[0], window[1])
         self.rect("Metal5", landing)
         count = self.cuts("Via4", landing)
         check_cuts("Via4", self.side_ma, count, "[steering] x_bus_width_um", "the X1 landing")
-        self.stack(landing, "Metal5", "TopMetal2")
-        self.rect("TopMetal2", span(pad.x0, pad.x1, pad.y0, landing.y1))
-        self.length("X1", landing.y1 - pad.y0)
+        top_pad = span(middle - pad_size / 2, middle + pad_size / 2, landing.center[1] - pad_size / 2,
+                       landing.center[1] + pad_size / 2)
+        self.rect("TopMetal1", top_pad)
+        count = self.cuts("TopVia1", landing)
+        check_cuts("TopVia1", self.side_ma, count, "[steering] x_bus_width_um", "the X1 landing")
+        self.stack(top_pad, "TopMetal1", "TopMetal2")
+        self.rect("TopMetal2", span(pad.x0, pad.x1, pad.y0, top_pad.y1))
+        self.length("X1", top_pad.y1 - pad.y0)
         self.label("X1", "TopMetal2", span(pad.x0, pad.x1, pad.y1, pad.y1 + 2))
 
         # X2: the pair's strap up, a jog under the array's base lines, then into the strap
@@ -356,7 +365,9 @@ class Floorplan:
         for net, cap_pin, base_pin in (("BASE1", "T1", "B1"), ("BASE2", "T2", "B2")):
             plate = coupling.pin(cap_pin, "TopMetal2")
             strap = self.inner_base_strap(pair, base_pin)
-            pad = span(plate.x0, plate.x1, strap.center[1] - 1.5, strap.center[1] + 1.5)
+            # tall enough for two TopVia2 cuts, the largest resistance on the route
+            height = tech.snap_up(2 * draw.enclosure("TopVia2") + 2 * tech.rule("TV2.a") + tech.rule("TV2.b"))
+            pad = span(plate.x0, plate.x1, strap.center[1] - height / 2, strap.center[1] + height / 2)
             self.stack(pad, "Metal5", "TopMetal2")
             self.rect("Metal5", span(min(pad.x0, strap.x0), max(pad.x1, strap.x1), pad.y0, pad.y1))
             self.cuts("Via4", span(strap.x0, strap.x1, pad.y0, pad.y1))
