@@ -50,7 +50,7 @@ endif
 ROW_CELLS     := $(basename $(notdir $(shell grep -l '^\[\[spec\]\]' signoff/primitives/*.toml)))
 SIGNOFF_ONLY  := $(if $(filter $(CELLS),$(ROW_CELLS)),,--only lock,drc,lvs,pex,faults)
 
-.PHONY: all tools cells blocks vga pex $(CELLS:%=pex-%) signoff pictures test pytest clean check-rings check-current
+.PHONY: all tools cells blocks vga compression-full pex $(CELLS:%=pex-%) signoff pictures test pytest clean check-rings check-current
 
 all: tools
 	@$(MAKE) --no-print-directory signoff
@@ -110,6 +110,11 @@ signoff: pex
 # the VGA on its schematic, every row at every corner and its faults
 vga: tools blocks
 	@$(call signoff_run,vga)
+
+# The 13-power compression sweep of the datasheet, at every corner. No row
+# reads it, so signoff run leaves it out and CI runs the short sweep.
+compression-full: tools blocks
+	signoff sim signoff/vga.toml compression_full
 
 # ---------------------------------------------------------------- tests
 

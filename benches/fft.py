@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------
 # fft.py  compression and gain checks of the VGA
 # ----------------------------------------------------------------------
-"""Post of vga_compression.sp. Reads powers.data, tran0.data to
-tranN.data and ac.data from the run folder."""
+"""Post of vga_compression.sp and vga_compression_full.sp. Reads
+powers.data, tran0.data to tranN.data and ac.data from the run folder."""
 
 import math
 import sys

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------
-# levels.py  base-line levels of the VGA op bench
+# levels.py  base-line levels of the VGA benches
 # ----------------------------------------------------------------------
-"""Post of vga_op.sp. Reads the base levels that the deck printed into
-run.log and refuses the run unless, at every code, each finger's selected
-line sits at least --least volts above the other."""
+"""Post of vga_op.sp, vga_levels.sp and the compression decks. Reads the
+base levels that the deck printed into run.log and refuses the run unless,
+at every code checked, each finger's selected line sits at least --least
+volts above the other."""
 
 import argparse
 import re
@@ -58,13 +59,36 @@ def read_levels(path):
     return levels
 
 
+def code_list(text, table):
+    """The codes of --codes, each once and in the truth table."""
+    try:
+        codes = [int(word) for word in text.split(",")]
+    except ValueError:
+        raise MeasureError(f"--codes {text!r} is not a comma-separated list of codes") from None
+    if len(set(codes)) != len(codes):
+        raise MeasureError(f"--codes {text!r} names a code twice")
+    unknown = [code for code in codes if code not in table]
+    if unknown:
+        raise MeasureError(f"--codes {text!r}: the truth table has no code {unknown[0]}")
+    return codes
+
+
 def selected(finger, select):
     return finger == "base" or bool(select >> int(finger[1:]) & 1)
 
 
-def figures(folder, table_path, least):
+def figures(folder, table_path, least, codes=None):
     table = truth_table(table_path)
+    if codes is not None:
+        table = {code: table[code] for code in code_list(codes, table)}
     levels = read_levels(folder / "run.log")
+
+    # A level of a code that is not checked means that the deck and this
+    # script's --codes disagree, so the run is refused.
+    extra = sorted({code for _, _, code in levels} - set(table))
+    if extra:
+        raise MeasureError(f"run.log gives levels of code {extra[0]}, which is not among the codes checked")
+
     fingers = sorted({finger for _, finger, _ in levels}, key=lambda name: (name != "base", name))
     worst = None
     for finger in fingers:
@@ -88,9 +112,10 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--table", default="benches/vga_truth_table.inc", help="truth table of the decoder")
     parser.add_argument("--least", type=float, default=0.2, help="least distance of a pair, V (default 0.2)")
+    parser.add_argument("--codes", help="codes that the deck ran, comma-separated (default every code of the table)")
     options = parser.parse_args(argv)
     try:
-        found = figures(run_folder(options.dir), options.table, options.least)
+        found = figures(run_folder(options.dir), options.table, options.least, options.codes)
     except MeasureError as error:
         print(f"levels: {error}", file=sys.stderr)
         return 1

@@ -99,12 +99,14 @@ The findings R1 to R7 are listed in the following table.
        levels of every finger at every code, and the rows
        switch_level_error and switch_level_sense of signoff/primitives.toml
        hold them within 20 mV and in the right sense at every corner.
-       benches/vga_op.sp prints both base levels of every finger of the
-       block at every code and the least distance of a pair
-       (base_split_min_v, 0.293 to 0.303 V in the run of 2026-12-20). Its
-       post script benches/levels.py refuses every op run in which a
-       selected line is not at least 0.2 V above the other at some code,
-       so supply_current and hbt_soa fail with the reason.
+       benches/vga_levels.inc, which the compression bench includes,
+       prints both base levels of every finger of the block at every code
+       and the least distance of a pair (base_split_min_v, 0.293 to
+       0.303 V in the runs of 2026-12-20). Its post script
+       benches/levels.py refuses every compression run in which a selected
+       line is not at least 0.2 V above the other at some code, so p1db
+       fails with the reason, and every op run in which that happens at
+       code 0 or 15, so supply_current and hbt_soa fail too.
        tests/test_vga.py runs it on a netlist whose S0 complement is tied
        to S0, which it refuses. The fault tied_complement gates every pass
        device by its select and fails gain_range at 5.06 to 5.17 dB. The LVS of the port list

@@ -212,7 +212,7 @@ rtl/vga_decoder.v maps the 4-bit gain code to S3 to S0. The finger weights
 are binary, so code bit N drives SN. rtl/vga_decoder_tb.v checks all 16
 codes against the weights of designs/vga.toml, and rtl/truth_table.py runs
 it with Icarus Verilog and writes benches/vga_truth_table.inc, which the
-op and codes benches read. tests/test_decoder.py runs the testbench, checks
+benches read. tests/test_decoder.py runs the testbench, checks
 that the committed table is current and plants a decoder with two bits
 swapped, which must fail.
 
@@ -224,43 +224,93 @@ ground by two controlled sources, behind two 50 ohm resistors, and loads
 the output with 200 fF between OUTP and OUTN. The benches are listed in
 the following table.
 
-==========================  ==================  ===================================================
-deck                        post script         figures
-==========================  ==================  ===================================================
-benches/vga_op.sp           benches/levels.py   idd_ma, vce_max_v, node levels, both base levels
-                                                of every finger at every code, base_split_min_v
-benches/vga_codes.sp        benches/codes.py    range_db, step_min_db, phase_spread_deg (5 GHz),
-                                                bw_min_ghz, gain_max_db, gain at every code
-benches/vga_compression.sp  benches/fft.py      ip1db_dbm, gain_tran_db, gain_ac_db, their
-                                                difference, loss_source_pin_db, loss_pin_base_db
-benches/vga_pair.sp         none                gain_delta_db of two instances, code 15, 1 GHz
-benches/vga_noise.sp        benches/noise.py    nf_db from 1 to 5 GHz at code 15
-==========================  ==================  ===================================================
+===============================  ==================  ============================================
+deck                             post script         figures
+===============================  ==================  ============================================
+benches/vga_op.sp                benches/levels.py   idd_ma, vce_max_v, node levels at code 15,
+                                                     both base levels of every finger at codes 0
+                                                     and 15, base_split_min_v
+benches/vga_codes.sp             benches/codes.py    range_db, step_min_db, phase_spread_deg
+                                                     (5 GHz), bw_min_ghz, gain_max_db, gain at
+                                                     every code
+benches/vga_compression.sp       benches/fft.py,     ip1db_dbm from 8 powers, gain_tran_db,
+                                 benches/levels.py   gain_ac_db, their difference,
+                                                     loss_source_pin_db, loss_pin_base_db, both
+                                                     base levels of every finger at every code
+benches/vga_compression_full.sp  benches/fft.py,     as vga_compression.sp, from 13 powers
+                                 benches/levels.py
+benches/vga_levels.sp            benches/levels.py   both base levels of every finger at every
+                                                     code, idd and Vce at codes 0 and 15
+benches/vga_pair.sp              none                gain_delta_db of two instances, code 15,
+                                                     1 GHz
+benches/vga_noise.sp             benches/noise.py    nf_db from 1 to 5 GHz at code 15
+===============================  ==================  ============================================
 
-The op bench runs the 16 codes as one DC sweep of a source whose value is
-the code, with the selects taken from the decoder's truth table, so each
-code's operating point starts from that of the code before. Solved from
-scratch, every code needed gmin stepping, and with a 4 mA tail at tt and
-85 C gmin stepping, source stepping and the transient operating point all
-failed at code 2 (the npn13G2 self-heating node went to NaN). With the
-sweep, ``signoff sim signoff/vga.toml op`` gave every figure for each
-tail_ma from 0.6 to 6.2 mA in steps of 0.2 mA (reference_ma 0.2, the
+The base levels of the 16 codes come from one DC sweep of a source whose
+value is the code (benches/vga_levels.inc), with the selects taken from
+the decoder's truth table, so each code's operating point starts from
+that of the code before. Solved from scratch, every code needed gmin
+stepping, and with a 4 mA tail at tt and 85 C gmin stepping, source
+stepping and the transient operating point all failed at code 2 (the
+npn13G2 self-heating node went to NaN). With the sweep, which was then
+the op bench, ``signoff sim signoff/vga.toml op`` gave every figure for
+each tail_ma from 0.6 to 6.2 mA in steps of 0.2 mA (reference_ma 0.2, the
 rest as shipped) at every corner and temperature, 348 runs on
 2026-12-20. In 4 of them the first point's dynamic gmin stepping failed
-and the next method found it. At the shipped size the figures equal those
-of the earlier bench within the 1e-5 that it prints.
+and the next method found it.
 
-The compression bench runs 13 transients at 1 GHz (-40 dBm, then -24 to
--10 dBm), each for 6 ns on a fixed 20 ps step, and fft.py takes the
-fundamental of the last 4 periods with numpy's FFT. fft.py refuses to give
-figures when the small-signal transient gain and the .ac gain differ by
-more than 0.2 dB. levels.py reads the base levels that the op bench
-printed and refuses the run unless, at every code of the decoder's truth
-table, the selected line of every finger sits at least 0.2 V above the
-other (finding R4). A refused run voids its figures, so the rows of that
-bench fail with the reason. The noise bench runs the source resistors noiseless, and
-noise.py adds their noise at 290 K from the source-to-output gain, so
-nf_db is referred to 290 K at every corner temperature.
+The supply_current and hbt_soa rows are run at every corner and at -40,
+27 and 85 C, so the op bench runs 12 times, and it solves only codes 0
+and 15, as the two points of one DC sweep. Its post checks the base levels
+of those two codes (levels.py --codes 0,15), so a refused level voids the
+supply and Vce figures of that run, as it did when the op bench swept all
+16 codes. The 16-code sweep is checked once a corner, at the corner's
+temperature, by the compression bench, which includes vga_levels.inc
+ahead of its transients and runs levels.py after fft.py. signoff run
+leaves out every bench that no row reads, so the check has to ride on a
+bench that a row reads once a corner. The codes bench cannot carry it,
+because a refusal there voids gain_range, which the faults dropped_finger
+and tied_complement must fail by its figure (section 7). vga_levels.sp
+runs the sweep alone (``signoff sim signoff/vga.toml levels``). On the
+schematic at tt, vga_op.sp and vga_levels.sp give the same supply current
+and largest Vce at codes 0 and 15 within 2e-9 of the value (ngspice
+through tests/benchrun.py, 2026-12-20), and tests/test_vga.py holds them
+to 1e-6.
+
+The compression bench runs 8 transients at 1 GHz: -40 dBm, where the
+transient gain is compared with the .ac gain, and -19 to -13 dBm in 1 dB
+steps. vga_compression_full.sp runs the 13 of the datasheet (-40 dBm,
+then -24 to -10 dBm) through ``make compression-full``, and no row reads
+it. The two decks differ only in their power lists. The short sweep holds
+the full sweep's powers from -19 to -13 dBm, so a 1 dB point in that span
+gives the same figure from both. A point under -19 dBm is read between
+-40 and -19 dBm and comes out low, so the row still fails, and a point
+over -13 dBm gives no figure. On y = a1 x + a3 x^3 with the 1 dB point
+placed at -18.9, -16.73, -15.86 and -13.1 dBm the two sweeps agree within
+0.05 dB (tests/test_measure.py). The figures of both forms on the
+schematic are listed in the following table, from ``signoff sim
+signoff/vga.toml compression`` and ``compression_full`` with ``--corner
+tt`` and ``--corner cold_mixed`` on 2026-12-20. The times are the wall
+time of each run on one core, the 16-code level sweep included.
+
+==========  ============  ============  ==========  ===========
+corner      ip1db_dbm,    ip1db_dbm,    time,       time,
+            8 powers      13 powers     8 powers    13 powers
+==========  ============  ============  ==========  ===========
+tt          -15.8551 dBm  -15.8551 dBm  28 s        39 s
+cold_mixed  -16.7256 dBm  -16.7256 dBm  19 s        27 s
+==========  ============  ============  ==========  ===========
+
+Each transient runs for 6 ns on a fixed 20 ps step, and fft.py takes the
+fundamental of the last 4 periods with numpy's FFT. fft.py refuses to
+give figures when the small-signal transient gain and the .ac gain
+differ by more than 0.2 dB. levels.py refuses a run unless, at every code
+that it checks, the selected line of every finger sits at least 0.2 V
+above the other (finding R4). A refused run voids its figures, so the
+rows of that bench fail with the reason. The noise bench runs the source
+resistors noiseless, and noise.py adds their noise at 290 K from the
+source-to-output gain, so nf_db is referred to 290 K at every corner
+temperature.
 
 The post scripts share benches/measure.py, and tests/test_measure.py and
 tests/test_levels.py check them on a pure sine, on y = a1 x + a3 x^3, on a single RC pole, on
@@ -274,7 +324,13 @@ The figures of ``make vga`` (``signoff run signoff/vga.toml``) of
 2026-12-20 at the shipped size, on eight cores in 3 min 9 s, are listed in
 the following table. They are from the schematic, so the rows stay open
 until the layout is extracted. The gain_mismatch figure is 3 sigma of 30
-samples, which signoff draws at tt only.
+samples, which signoff draws at tt only. With the benches of section 4,
+``signoff run signoff/vga.toml --only spec`` of 2026-12-20 gave every
+figure of the three tables below within the digits shown, in 2 min 12 s on
+two cores, where the earlier benches took 2 min 40 s on the same cores.
+The least distance of the base lines is from that run. It covers the 16
+codes at the corner's temperature, where the earlier figure was the op
+bench's at 27 C.
 
 =================  =========  ==========  ==========  ==========  ==========  ===========
 row                limit      tt          slow_hot    fast_cold   cold_mixed  status
@@ -311,7 +367,7 @@ gain at code 0, 1 GHz               -16.32 dB   -17.16 dB   -15.47 dB   -15.12 d
 transient minus .ac gain            -0.006 dB   -0.006 dB   -0.006 dB   -0.005 dB
 source-to-pin loss, 1 GHz           0.104 dB    0.123 dB    0.097 dB    0.082 dB
 pin-to-base loss, 1 GHz             0.312 dB    0.332 dB    0.287 dB    0.232 dB
-base lines apart, least (op, 27 C)  0.298 V     0.293 V     0.303 V     0.293 V
+base lines apart, least (16 codes)  0.298 V     0.294 V     0.303 V     0.293 V
 ==================================  ==========  ==========  ==========  ==========
 
 The r3_cmc model of rppd prints a vmax warning for every resistor whose
@@ -356,7 +412,7 @@ Each fault patches a copy of the project, and its build step writes the
 netlist again (``make blocks``). The first three patch designs/vga.toml.
 tied_complement patches the switch generator so that every pass device of
 a steered finger is gated by its select, which is the failure of finding
-R4 (its op runs are refused by levels.py as well). The faulted figures of
+R4 (its op and compression runs are refused by levels.py as well). The faulted figures of
 the run of section 5 are listed in the following table. Every fault fails
 its row at every corner.
 
@@ -378,6 +434,15 @@ fault is still caught at tt and fast_cold and misses at slow_hot by
 0.02 dB.
 dropped_finger gives finger f3 weight 0, and dropped_unit weight 7. The
 steering array then fills the unpaired column of f3 with a dummy column.
+With f3 at weight 0 the block has no BO_f3 and BD_f3 nets, so the op and
+compression benches stop with an ngspice error under dropped_finger,
+which voids only rows that the fault does not simulate.
+
+With the 8-power compression sweep of section 4, ``signoff run
+signoff/vga.toml --only faults`` of 2026-12-20 caught all four faults in
+5 min 47 s on two cores. halved_degeneration then read -19.25, -18.63,
+-22.67 and -25.21 dBm at tt, slow_hot, fast_cold and cold_mixed, lower
+than in the table wherever the point lies under -19 dBm (section 4).
 
 8 Open points
 -------------
@@ -385,15 +450,19 @@ steering array then fills the unpaired column of f3 with a dummy column.
 1. The layout, its extraction and every row on the extracted netlist wait
    for the block's layout, so the rows stay in signoff/pending.
 2. The base levels have no row of their own, because a row on a block
-   without a layout fails. levels.py holds them in every op run instead,
-   and tests/test_vga.py runs it on a netlist whose S0 complement is tied
-   to S0, which it refuses.
+   without a layout fails. levels.py holds them in every op run (codes 0
+   and 15) and every compression run (all 16 codes) instead.
+   tests/test_vga.py runs it on a netlist whose S0 complement is tied to
+   S0, which both forms refuse, and on one with S1 and S2 swapped, which
+   only the 16-code sweep refuses. A row on levels.base_split_sensed_min_v
+   (at least 0.2 V) would let vga_levels.sp run alone once a corner, in
+   place of riding on the compression bench.
 3. The decoder's ngspice d_cosim bench is not written.
 4. No 300-sample mismatch run was made.
 5. The fault patches edit the text of the shipped designs/vga.toml (f3
    at weight 8, the degeneration at 6 segments). A file regenerated with
    other values there cannot take the patch, and signoff's faults check
    fails on it for that reason (section 2.1).
-6. The op bench still solves its first code from scratch. In the sweep
-   study of section 4 that point always converged, but in 4 of 348 runs
-   only after dynamic gmin stepping had failed.
+6. vga_op.sp and vga_levels.inc still solve code 0 from scratch. In the
+   sweep study of section 4 that point always converged, but in 4 of 348
+   runs only after dynamic gmin stepping had failed.

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_levels.py  post script of the VGA op bench
+# test_levels.py  post script of the VGA base levels
 # ----------------------------------------------------------------------
 
 import os
@@ -138,3 +138,51 @@ def test_bad_truth_table_fails(tmp_path, body):
         table.write_text(body)
     status, found, error = run(tmp_path / "run", log_lines(), "--table", str(table))
     assert status != 0 and not found
+
+
+# ---------------------------------------------------------------- codes given
+
+def only(codes):
+    """A change that drops every level outside codes."""
+    return lambda line, finger, code, value: value if code in codes else None
+
+
+def test_given_codes_pass(tmp_path):
+    status, found, error = run(tmp_path, log_lines(only({0, 15})), "--codes", "0,15")
+    assert status == 0, error
+    assert found["base_pairs_checked"] == len(FINGERS) * 2
+
+
+@pytest.mark.parametrize("gap, passes", [(0.201, True), (0.199, False)])
+def test_given_code_just_past_the_least_distance(tmp_path, gap, passes):
+    def change(line, finger, code, value):
+        if code not in (0, 15):
+            return None
+        if finger == "f3" and code == 15:
+            return LOW + gap if line == "bo" else LOW
+        return value
+    status, found, error = run(tmp_path, log_lines(change), "--codes", "0,15")
+    assert (status == 0) == passes, error
+    if not passes:
+        assert "finger f3 at code 15" in error and not found
+
+
+def test_given_code_missing_fails(tmp_path):
+    status, found, error = run(tmp_path, log_lines(only({0})), "--codes", "0,15")
+    assert status != 0 and not found
+    assert "no level bo_base_v_c15" in error
+
+
+def test_code_not_given_fails(tmp_path):
+    """Levels of a code that --codes leaves out mean that the deck and its post disagree."""
+    status, found, error = run(tmp_path, log_lines(only({0, 7, 15})), "--codes", "0,15")
+    assert status != 0 and not found
+    assert "code 7, which is not among the codes checked" in error
+
+
+@pytest.mark.parametrize("codes, problem", [("0,x", "not a comma-separated list"), ("", "not a comma-separated list"),
+                                            ("0,0", "names a code twice"), ("0,16", "no code 16")])
+def test_bad_codes_fail(tmp_path, codes, problem):
+    status, found, error = run(tmp_path, log_lines(only({0, 15})), "--codes", codes)
+    assert status != 0 and not found
+    assert problem in error

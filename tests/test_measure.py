@@ -332,17 +332,18 @@ A1, A3    = 4.0, -29.0
 POWERS    = [-40.0] + [float(power) for power in range(-30, -4)]
 
 
-def cubic_folder(folder, per_period=64, periods=6):
+def cubic_folder(folder, per_period=64, periods=6, powers=POWERS, a3=A3):
+    folder.mkdir(parents=True, exist_ok=True)
     time = record(FREQUENCY, per_period, periods)
     angle = 2 * np.pi * FREQUENCY * time + 0.4
-    for run, power in enumerate(POWERS):
+    for run, power in enumerate(powers):
         source = math.sqrt(8 * 100.0 * 1e-3 * 10 ** (power / 10))
         vs = source * np.cos(angle)
         vin = vs / 2
-        vout = 0.05 + A1 * vin + A3 * vin ** 3
+        vout = 0.05 + A1 * vin + a3 * vin ** 3
         write_data(folder / f"tran{run}.data", "time", time,
                    {"vs": vs, "vin": vin, "vout": vout, "vbase": 0.9 * vin})
-    write_data(folder / "powers.data", "index", np.arange(len(POWERS)), {"power_dbm": np.array(POWERS)})
+    write_data(folder / "powers.data", "index", np.arange(len(powers)), {"power_dbm": np.array(powers)})
     write_data(folder / "ac.data", "frequency", [FREQUENCY],
                {"hpin": np.array([A1 + 0j]), "hsrc": np.array([0.5 + 0.01j]),
                 "hbase": np.array([0.9 * np.exp(-0.1j)])})
@@ -404,6 +405,63 @@ def test_powers_list_cut_at_a_row_fails(tmp_path):
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
     code, found, stderr = run_script("fft", folder)
     assert code != 0 and not found and f"tran{len(POWERS) - 1}.data is there too" in stderr
+
+
+# ---------------------------------------------------------------- short and full compression sweeps
+
+def deck_powers(deck):
+    """Input powers of a compression deck, in dBm, in their order."""
+    text = (BENCHES / deck).read_text()
+    count = int(re.search(r"^let powers = vector\((\d+)\)$", text, re.MULTILINE)[1])
+    found = {int(index): float(value)
+             for index, value in re.findall(r"^let powers\[(\d+)\]\s*=\s*(\S+)$", text, re.MULTILINE)}
+    assert sorted(found) == list(range(count)), deck
+    return [found[index] for index in range(count)]
+
+
+def cubic_a3(p1db_dbm):
+    """a3 of the cubic stage whose 1 dB point lies at p1db_dbm of available power."""
+    pin = math.sqrt(8 * 100.0 * 1e-3 * 10 ** (p1db_dbm / 10)) / 2
+    return -0.145 * A1 / pin ** 2
+
+
+def both_sweeps(folder, p1db_dbm):
+    """fft.py's results on the cubic with the powers of the short and the full deck."""
+    found = {}
+    for deck in ("vga_compression.sp", "vga_compression_full.sp"):
+        found[deck] = run_script("fft", cubic_folder(folder / deck, powers=deck_powers(deck),
+                                                     a3=cubic_a3(p1db_dbm)))
+    return found["vga_compression.sp"], found["vga_compression_full.sp"]
+
+
+def test_short_sweep_starts_small_signal():
+    short, full = deck_powers("vga_compression.sp"), deck_powers("vga_compression_full.sp")
+    assert short[0] == full[0] == -40.0
+    assert len(short) < len(full)
+
+
+# the schematic's tt and cold_mixed points, and the ends of the short sweep
+@pytest.mark.parametrize("p1db", [-18.9, -16.73, -15.86, -13.1])
+def test_short_sweep_equals_full_sweep(tmp_path, p1db):
+    (code, short, stderr), (code_full, full, stderr_full) = both_sweeps(tmp_path, p1db)
+    assert code == 0, stderr
+    assert code_full == 0, stderr_full
+    assert short["ip1db_dbm"] == pytest.approx(full["ip1db_dbm"], abs=0.05)
+    assert short["ip1db_dbm"] == pytest.approx(p1db, abs=0.1)
+    assert short["gain_diff_db"] == full["gain_diff_db"]
+
+
+def test_short_sweep_reads_a_low_point_lower(tmp_path):
+    """Under the short sweep's second power the point is read from the small-signal run, and comes out low."""
+    (code, short, stderr), (code_full, full, stderr_full) = both_sweeps(tmp_path, -20.5)
+    assert code == 0 and code_full == 0, stderr + stderr_full
+    assert short["ip1db_dbm"] < full["ip1db_dbm"] < -20.0
+
+
+def test_short_sweep_past_its_top_gives_no_figure(tmp_path):
+    (code, short, stderr), (code_full, full, stderr_full) = both_sweeps(tmp_path, -12.5)
+    assert code != 0 and not short and "not reached" in stderr
+    assert code_full == 0 and full["ip1db_dbm"] == pytest.approx(-12.5, abs=0.1)
 
 
 # ---------------------------------------------------------------- noise

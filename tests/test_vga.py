@@ -321,19 +321,24 @@ def run_bench(folder, bench, text, **options):
     """Figures of one bench run; its output is kept as run.log for the post script."""
     edits = list(options.pop("edits", ()))
     deck = (benchrun.BENCHES / f"{bench}.sp").read_text()
-    if ".include vga_truth_table.inc" in deck:
-        edits.append((".include vga_truth_table.inc", f".include {TRUTH_TABLE}"))
+    for name in re.findall(r"^\.include (\w+\.inc)$", deck, re.MULTILINE):
+        edits.append((f".include {name}", f".include {benchrun.BENCHES / name}"))
     result, figures = benchrun.run(folder, bench, "vga", text, edits=edits, **options)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     (folder / "run.log").write_text(result.stdout)
     return figures
 
 
-def levels(folder):
+def levels(folder, *options):
     """Return code and output of benches/levels.py on a run folder."""
-    run = subprocess.run([sys.executable, str(ROOT / "benches" / "levels.py"), "--dir", str(folder)],
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "levels.py"), "--dir", str(folder), *options],
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
     return run.returncode, run.stdout + run.stderr
+
+
+# codes of vga_op.sp, as its post is given them in signoff/vga.toml
+OP_CODES = (0, 15)
+OP_POST = ("--codes", "0,15")
 
 
 @pytest.fixture(scope="module")
@@ -347,19 +352,33 @@ def op_figures(op_run):
     return op_run[1]
 
 
+@pytest.fixture(scope="module")
+def levels_run(tmp_path_factory, subckts):
+    folder = tmp_path_factory.mktemp("levels")
+    return folder, run_bench(folder, "vga_levels", block_text(subckts))
+
+
 # the shipped file at a 4 mA tail, whose operating point once failed at tt and 85 C
 TAIL_4MA = ROOT / "tests" / "cases" / "sizes" / "vga_tail_4ma.toml"
 LEVEL_NODES = ("outp", "outn", "vbh", "vbl", "vcm", "x1", "x2", "e1", "e2", "t", "base1", "base2", "ref")
+ENDS = {f"{figure}_c{code}" for figure in ("idd_ma", "vce_max_v") for code in OP_CODES}
+
+
+def base_names(values, codes):
+    return {f"{line}_{finger['name']}_v_c{code}" for line in ("bo", "bd") for finger in values["fingers"]
+            for code in codes}
 
 
 def op_names(values):
     """Every figure that the op bench prints."""
-    names = {"idd_ma", "vce_max_v", "base_split_min_v"}
-    names |= {f"{figure}_c{code}" for figure in ("idd_ma", "vce_max_v") for code in (0, 15)}
+    names = {"idd_ma", "vce_max_v", "base_split_min_v"} | ENDS
     names |= {f"level_{node}" for node in LEVEL_NODES}
-    names |= {f"{line}_{finger['name']}_v_c{code}" for line in ("bo", "bd") for finger in values["fingers"]
-              for code in range(16)}
-    return names
+    return names | base_names(values, OP_CODES)
+
+
+def levels_names(values):
+    """Every figure that vga_levels.inc prints."""
+    return {"base_split_min_v"} | ENDS | base_names(values, range(16))
 
 
 def test_op_gives_every_figure(op_run, values):
@@ -368,49 +387,140 @@ def test_op_gives_every_figure(op_run, values):
     assert "error" not in (folder / "run.log").read_text().lower()
 
 
-def test_op_at_4ma_tail_and_85c(tmp_path):
+def test_levels_gives_every_figure(levels_run, values):
+    folder, figures = levels_run
+    assert set(figures) == levels_names(values)
+    assert "error" not in (folder / "run.log").read_text().lower()
+
+
+@pytest.mark.parametrize("figure", sorted(ENDS))
+def test_op_equals_the_16_code_sweep(op_figures, levels_run, figure):
+    """Code 15 reached from code 0 in one step gives the operating point of the 16-code sweep."""
+    assert op_figures[figure] == pytest.approx(levels_run[1][figure], rel=1e-6, abs=0)
+
+
+def test_op_figures_are_the_larger_end(op_figures):
+    for figure in ("idd_ma", "vce_max_v"):
+        ends = [op_figures[f"{figure}_c{code}"] for code in OP_CODES]
+        assert op_figures[figure] == max(ends)
+
+
+@pytest.mark.parametrize("bench", ["vga_op", "vga_levels"])
+def test_tail_4ma_at_85c(tmp_path, bench):
     values = vga.load(TAIL_4MA)
     assert values["tail_ma"] == 4.0
     text = block_text(vga.netlist(values, TAIL_4MA))
-    figures = run_bench(tmp_path, "vga_op", text, edits=[(".param vdd = 3.3\n", ".param vdd = 3.3\n.temp 85\n")])
+    figures = run_bench(tmp_path, bench, text, edits=[(".param vdd = 3.3\n", ".param vdd = 3.3\n.temp 85\n")])
     output = (tmp_path / "run.log").read_text()
     assert "Doing analysis at TEMP = 85" in output
     assert "error" not in output.lower(), output[-2000:]
-    assert set(figures) == op_names(values)
-    assert 4.0 < figures["idd_ma"] < 4.5
-    status, output = levels(tmp_path)
+    assert set(figures) == (op_names if bench == "vga_op" else levels_names)(values)
+    for code in OP_CODES:
+        assert 4.0 < figures[f"idd_ma_c{code}"] < 4.5
+    status, output = levels(tmp_path, *(OP_POST if bench == "vga_op" else ()))
     assert status == 0, output
 
 
 def test_op_levels_accepted(op_run):
-    status, output = levels(op_run[0])
+    status, output = levels(op_run[0], *OP_POST)
     assert status == 0, output
 
 
-def test_op_base_levels_complementary(op_figures, values):
-    """At every code each steered finger has one line at VBH and one at VBL."""
-    high, low = op_figures["level_vbh"], op_figures["level_vbl"]
-    assert op_figures["base_split_min_v"] == pytest.approx(high - low, abs=0.02)
+def test_levels_accepted(levels_run):
+    status, output = levels(levels_run[0])
+    assert status == 0, output
+    assert "base_pairs_checked = 80" in output
+
+
+def test_op_levels_need_the_codes_given(op_run):
+    """Without --codes the post looks for all 16 codes in the op bench's log and refuses it."""
+    status, output = levels(op_run[0])
+    assert status != 0 and "has no level" in output, output
+
+
+def assert_complementary(figures, values, codes):
+    """At every code each steered finger has one line at VBH and one at VBL, which the base finger's lines give."""
+    high, low = figures["bo_base_v_c0"], figures["bd_base_v_c0"]
+    assert figures["base_split_min_v"] == pytest.approx(high - low, abs=0.02)
     for finger in values["fingers"]:
-        for code in range(16):
-            output = op_figures[f"bo_{finger['name']}_v_c{code}"]
-            dump = op_figures[f"bd_{finger['name']}_v_c{code}"]
+        for code in codes:
+            output = figures[f"bo_{finger['name']}_v_c{code}"]
+            dump = figures[f"bd_{finger['name']}_v_c{code}"]
             selected = finger["name"] == "base" or code >> int(finger["name"][1:]) & 1
             assert output == pytest.approx(high if selected else low, abs=0.02), (finger, code)
             assert dump == pytest.approx(low if selected else high, abs=0.02), (finger, code)
 
 
-def test_op_fails_an_open_complement(tmp_path, shipped_subckts):
-    subckts = shipped_subckts
+def test_op_base_levels_complementary(op_figures, values):
+    assert op_figures["level_vbh"] - op_figures["level_vbl"] == pytest.approx(op_figures["base_split_min_v"],
+                                                                              abs=0.02)
+    assert_complementary(op_figures, values, OP_CODES)
+
+
+def test_levels_base_levels_complementary(levels_run, values):
+    assert_complementary(levels_run[1], values, range(16))
+
+
+@pytest.mark.parametrize("bench, post", [("vga_op", OP_POST), ("vga_levels", ())])
+def test_open_complement_refused(tmp_path, shipped_subckts, bench, post):
     """The complement of S0 tied to S0, so both lines of f0 take both levels (finding R4)."""
+    subckts = shipped_subckts
     text = block_text(subckts)
     switch = next(subckt for subckt in subckts if subckt.name.endswith("_switch"))
     broken = switch.text().replace(" SB0 ", " S0 ")
     assert broken != switch.text()
-    figures = run_bench(tmp_path, "vga_op", text.replace(switch.text(), broken))
+    figures = run_bench(tmp_path, bench, text.replace(switch.text(), broken))
     assert figures["base_split_min_v"] < 0.2
-    status, output = levels(tmp_path)
+    status, output = levels(tmp_path, *post)
     assert status != 0 and "finger f0 at code" in output, output
+
+
+def test_swapped_selects_need_the_16_codes(tmp_path, shipped_subckts):
+    """S1 and S2 swapped at the switch: codes 0 and 15 are right, so only the 16-code sweep refuses the run."""
+    text = block_text(shipped_subckts)
+    line = next(line for line in text.splitlines() if line.startswith("Xswitch S0 S1 S2 S3 "))
+    swapped = text.replace(line, line.replace("S0 S1 S2 S3", "S0 S2 S1 S3", 1))
+    run_bench(tmp_path / "op", "vga_op", swapped)
+    status, output = levels(tmp_path / "op", *OP_POST)
+    assert status == 0, output
+    run_bench(tmp_path / "levels", "vga_levels", swapped)
+    status, output = levels(tmp_path / "levels")
+    assert status != 0 and re.search(r"finger f[12] at code", output), output
+
+
+# ---------------------------------------------------------------- compression decks
+
+POWER = re.compile(r"^let powers\[(\d+)\]\s*=\s*(\S+)$", re.MULTILINE)
+
+
+def powers_of(deck):
+    """The input powers of a compression deck, in dBm, in their order."""
+    text = (benchrun.BENCHES / deck).read_text()
+    count = int(re.search(r"^let powers = vector\((\d+)\)$", text, re.MULTILINE)[1])
+    found = {int(index): float(value) for index, value in POWER.findall(text)}
+    assert sorted(found) == list(range(count)), deck
+    return [found[index] for index in range(count)]
+
+
+def without_powers(deck):
+    """A compression deck without its title, banner, power list and the comment on it."""
+    lines = (benchrun.BENCHES / deck).read_text().splitlines()[4:]
+    lines = [line for line in lines if not POWER.match(line) and not line.startswith("let powers = vector(")]
+    text = "\n".join(lines)
+    return re.sub(r"^\*\n\* After the small-signal run.*(?:\n\*.*)*\n", "", text, flags=re.MULTILINE)
+
+
+def test_compression_decks_differ_only_in_powers():
+    assert without_powers("vga_compression.sp") == without_powers("vga_compression_full.sp")
+
+
+def test_short_powers_are_a_run_of_the_full_sweep():
+    """The short sweep starts at the full sweep's small-signal power and then takes adjacent full-sweep powers."""
+    short, full = powers_of("vga_compression.sp"), powers_of("vga_compression_full.sp")
+    assert short[0] == full[0]
+    start = full.index(short[1])
+    assert short[1:] == full[start:start + len(short) - 1]
+    assert len(short) < len(full)
 
 
 @pytest.fixture(scope="module")
