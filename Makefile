@@ -53,8 +53,8 @@ SIGNOFF_ONLY  := $(if $(filter $(CELLS),$(ROW_CELLS)),,--only lock,drc,lvs,pex,f
 # blocks that the layout checks take, beside CELLS
 CHECK_BLOCKS ?= $(BLOCKS)
 
-.PHONY: all tools cells blocks vga pex $(CELLS:%=pex-%) $(BLOCKS:%=pex-%) signoff pictures test pytest clean \
-        check-rings check-current
+.PHONY: all tools cells blocks vga compression-full pex $(CELLS:%=pex-%) $(BLOCKS:%=pex-%) signoff pictures test \
+        pytest clean check-rings check-current
 
 all: tools
 	@$(MAKE) --no-print-directory signoff
@@ -115,6 +115,11 @@ signoff: pex
 vga: tools blocks
 	@$(MAKE) --no-print-directory pex-vga
 	@$(call signoff_run,vga)
+
+# The 13-power compression sweep of the datasheet, at every corner. No row
+# reads it, so signoff run leaves it out and CI runs the short sweep.
+compression-full: tools blocks
+	signoff sim signoff/vga.toml compression_full
 
 # ---------------------------------------------------------------- tests
 
