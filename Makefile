@@ -119,6 +119,7 @@ vga: tools blocks
 # The 13-power compression sweep of the datasheet, at every corner. No row
 # reads it, so signoff run leaves it out and CI runs the short sweep.
 compression-full: tools blocks
+	@$(MAKE) --no-print-directory pex-vga
 	signoff sim signoff/vga.toml compression_full
 
 # ---------------------------------------------------------------- tests
