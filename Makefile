@@ -53,7 +53,7 @@ SIGNOFF_ONLY  := $(if $(filter $(CELLS),$(ROW_CELLS)),,--only lock,drc,lvs,pex,f
 # blocks that the layout checks take, beside CELLS
 CHECK_BLOCKS ?= $(BLOCKS)
 
-.PHONY: all tools cells blocks vga compression-full pex $(CELLS:%=pex-%) $(BLOCKS:%=pex-%) signoff pictures test \
+.PHONY: all tools cells blocks vga compression-full compare-magic pex $(CELLS:%=pex-%) $(BLOCKS:%=pex-%) signoff pictures test \
         pytest clean check-rings check-current
 
 all: tools
@@ -121,6 +121,11 @@ vga: tools blocks
 compression-full: tools blocks
 	@$(MAKE) --no-print-directory pex-vga
 	signoff sim signoff/vga.toml compression_full
+
+# the .ac and .op benches at tt on Magic's netlist, for the comparison in doc/vga.rst
+compare-magic: tools blocks
+	signoff sim signoff/vga_magic.toml codes --corner tt
+	signoff sim signoff/vga_magic.toml op --corner tt
 
 # ---------------------------------------------------------------- tests
 

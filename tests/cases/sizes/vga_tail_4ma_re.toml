@@ -106,7 +106,7 @@ segments_per_unit = 6
 join              = "parallel"
 arrangement       = "mirrored"
 segment_width_um  = 3.0
-segment_length_um = 1.9
+segment_length_um = 1.7
 segment_space_um  = 0.9
 dummies_per_end   = 1
 pad_length_um     = 2.5
