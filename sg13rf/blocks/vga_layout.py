@@ -26,8 +26,12 @@ CHANNEL = {
 # space between the centre column and the instances beside it (um)
 SIDE_SPACE = 4.0
 
-# space between the VBH and VBL columns and the instances they pass (um)
+# space between the chain's TopMetal2 columns and the instances they pass, and their width (um)
 COLUMN_SPACE = 3.0
+COLUMN_WIDTH = 3.0
+
+# least room between the chain and the switch above it, for three runs (um)
+CHAIN_GAP = 6.0
 
 # room for the ten base-line columns between the switch and the array (um)
 SWITCH_SPACE = 7.5
@@ -163,13 +167,21 @@ class Floorplan:
         self.put("switch", steering.x0 - SWITCH_SPACE - switch.width / 2,
                  steering.center[1] - switch.height / 2)
 
-        # the chain left of the tail's top corner
-        left = min(tail.x0, steering.x0) - SIDE_SPACE
+        # The VCM column rises left of the centre instances beside the chain,
+        # and the chain stands left of it.
+        centre_left = min(self.placed[part].outline.x0 for part in ("tail", "degeneration", "pair"))
+        self.vcm_x = (centre_left - COLUMN_SPACE - COLUMN_WIDTH, centre_left - COLUMN_SPACE)
+        left = self.vcm_x[0] - COLUMN_SPACE
         bottom = draw.bounding_box(self.children["ladder_bottom"].cell)
         top = draw.bounding_box(self.children["ladder_top"].cell)
         y = self.placed["degeneration"].outline.y0
         self.put("ladder_bottom", left - bottom.width / 2, y)
-        self.put("ladder_top", left - top.width / 2, y + bottom.height + CHANNEL["bias"] + 4.0)
+        # turned over, so its supply pin faces the switch's supply riser
+        placed = self.put("ladder_top", left - top.width / 2, y + bottom.height + CHANNEL["bias"] + 4.0,
+                          flip_y=True)
+        if placed.outline.y1 + CHAIN_GAP > self.placed["switch"].outline.y0:
+            raise LayoutError("the chain reaches up into the switch beside the array; make [ladder_top] and "
+                              "[ladder_bottom] shorter or the array taller")
 
         # The decoupling sits beside the coupling, and further out where its
         # VBH and VBL plates would otherwise run up under the chain or the switch.
@@ -434,23 +446,26 @@ class Floorplan:
         # lower channel: REF lowest, then VCM, then VBL
         floor = tail.outline.y1
         low = {"REF": floor + 0.6, "VCM": floor + 1.4, "VBL": floor + 2.2}
-        # middle channel between the two ladders
+        # middle channel between the two ladders, and the gap under the switch
         mid_floor = bottom.outline.y1
-        mid = {"VCM": mid_floor + 0.8, "VDD": mid_floor + 2.6, "VBH": mid_floor + 4.4, "VBL": mid_floor + 6.2}
-        upper = top.outline.y1 + 1.5
+        mid = {"VCM": mid_floor + 0.8, "VBH": mid_floor + 4.4}
+        up_floor = top.outline.y1
+        up = {"VDD": up_floor + 1.0, "VBH": up_floor + 2.6, "VBL": up_floor + 4.6}
 
-        # REF: down onto the mirror's reference pin
+        # REF on Metal3, under the VCM column's landings, onto the mirror's reference pin
         ref_pin = bottom.pin("B2", "Metal4")
         ref = tail.pin("REF", "Metal3")
         self.stub(ref_pin, low["REF"])
-        self.drop(ref_pin.center[0], low["REF"], "Metal4", "Metal5")
-        self.run("Metal4", ref_pin.center[0], ref.center[0], low["REF"])
-        self.rect("Metal4", span(ref.x0, ref.x1, ref.y0, low["REF"] + 0.25))
-        self.cuts("Via3", ref)
-        self.label("REF", "Metal4", span(ref.x0, ref.x1, ref.y0, ref.y1))
+        self.drop(ref_pin.center[0], low["REF"], "Metal3", "Metal5")
+        self.run("Metal3", ref_pin.center[0], ref.center[0], low["REF"])
+        self.rect("Metal3", span(ref.x0, ref.x1, ref.y0, low["REF"] + 0.25))
+        self.label("REF", "Metal3", span(ref.x0, ref.x1, ref.y0, ref.y1))
 
-        # VCM: ladder pins and the bias run onto the column over the decoupling's T3
-        vcm = columns["VCM"]
+        # VCM: the decoupling's T3 over to the column left of the centre, the
+        # ladder pins and the bias run onto it
+        plate = columns["VCM"]
+        vcm = span(self.vcm_x[0], self.vcm_x[1], plate.y0, plate.y1)
+        self.rect("TopMetal2", span(min(vcm.x0, plate.x0), max(vcm.x1, plate.x1), plate.y0, plate.y1))
         for pin, level in ((bottom.pin("B1", "Metal4"), low["VCM"]), (bottom.pin("A2", "Metal4"), mid["VCM"])):
             self.stub(pin, level)
             self.drop(pin.center[0], level, "Metal4", "Metal5")
@@ -469,13 +484,13 @@ class Floorplan:
         self.run("Metal4", x1, vcm.center[0], level)
         self.column_landing(vcm, level, "Metal4")
         self.rect("TopMetal2", span(vcm.x0, vcm.x1, vcm.y0, mid["VCM"] + 1.1))
-        self.label("VCM", "TopMetal2", span(vcm.x0, vcm.x1, vcm.y1, vcm.y1 + 3))
+        self.label("VCM", "TopMetal2", span(vcm.x0, vcm.x1, vcm.y1 + 3, vcm.y1 + 6))
 
         # VBL and VBH: ladder pins onto their columns, which run on up to the switch
         switch_top = switch.outline.y1
         riser_top = {"VBL": switch_top + 1.0, "VBH": switch_top + 2.6}
-        for net, pins in (("VBL", [(bottom.pin("A1", "Metal4"), low["VBL"]), (top.pin("B2", "Metal4"), mid["VBL"])]),
-                          ("VBH", [(top.pin("B1", "Metal4"), mid["VBH"]), (top.pin("A2", "Metal4"), upper)])):
+        for net, pins in (("VBL", [(bottom.pin("A1", "Metal4"), low["VBL"]), (top.pin("B2", "Metal4"), up["VBL"])]),
+                          ("VBH", [(top.pin("A2", "Metal4"), mid["VBH"]), (top.pin("B1", "Metal4"), up["VBH"])])):
             column = columns[net]
             for pin, level in pins:
                 self.stub(pin, level)
@@ -491,8 +506,15 @@ class Floorplan:
             self.rect("TopMetal2", span(column.x0, column.x1, column.y0, level + 1.1))
             self.label(net, "TopMetal2", span(column.x0, column.x1, column.y1, column.y1 + 3))
 
-        # VDD of the chain up the left of the array onto its lower supply bar
-        self.routes["chain_vdd"] = (top.pin("A1", "Metal4"), mid["VDD"])
+        # the chain's supply pin onto the foot of the switch's supply riser
+        pin = top.pin("A1", "Metal4")
+        riser = switch.pin("VDD", "Metal3")
+        level = up["VDD"]
+        self.stub(pin, level)
+        self.drop(pin.center[0], level, "Metal4", "Metal5")
+        self.run("Metal4", pin.center[0], riser.center[0], level)
+        self.rect("Metal3", span(riser.x0, riser.x1, level - 0.25, switch.outline.y0 + 1.0))
+        self.drop(riser.center[0], level, "Metal3", "Metal4")
 
     def route_supply(self):
         """VDD: a TopMetal1 bar over the load's supply tracks, joined to the array's bars, the switch and the chain."""
@@ -529,17 +551,6 @@ class Floorplan:
         self.stack(pad, "Metal3", "TopMetal1")
         self.rect("TopMetal1", span(pad.x0, pad.x1, pad.y0, bar.y1))
 
-        # the chain's supply pin onto the array's lower bar
-        pin, level = self.routes["chain_vdd"]
-        lower_bar = [box for box in self.shapes(steering, "TopMetal1") if box.y1 < steering.pin("X2").y0]
-        lower_bar = max(lower_bar, key=lambda box: box.width)
-        self.stub(pin, level)
-        self.drop(pin.center[0], level, "Metal4", "Metal5")
-        x_drop = lower_bar.x0 + 0.1
-        self.run("Metal4", pin.center[0], x_drop, level)
-        pad = span(x_drop - 2.2, x_drop, level - 1.1, level + 1.1)
-        self.stack(pad, "Metal4", "TopMetal1")
-        self.rect("TopMetal1", span(pad.x0, lower_bar.x0 + 2.0, pad.y0, lower_bar.y1))
 
     def route_base_lines(self):
         """Each switch output on Metal3 out past the switch, Metal4 to its bus height, Metal5 into the bus."""
