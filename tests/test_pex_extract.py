@@ -132,6 +132,19 @@ def test_floating_net_leaves_no_netlist(tmp_path):
     assert not output.exists()
 
 
+def test_labelled_island_is_left_out(tmp_path):
+    """A labelled net with no device and no port, as the unused base lines of a finger of weight 0."""
+    cell = wire_cell("island")
+    draw.rect(cell, "Metal3", draw.Box(0, 5, 20, 6))
+    cell.add(gdstk.Label("ISLAND", (10, 5.5), **draw.text_layer("Metal3")))
+    write_cell(tmp_path, "island", cell, ["A", "VSS"])
+    result = extract_cell("island", tmp_path)
+    text = (tmp_path / "pex" / "island.spice").read_text()
+    body = [line for line in text.splitlines() if not line.startswith("*")]
+    assert not any("ISLAND" in line for line in body)
+    assert any("net ISLAND reaches no device and no port" in note for note in result.notes)
+
+
 def test_unknown_device_leaves_no_netlist(tmp_path):
     path = devices.fetch_one("rhigh", {"w": "0.5u", "l": "0.96u"})
     device = gdstk.read_gds(str(path)).top_level()[0]

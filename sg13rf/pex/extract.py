@@ -247,7 +247,16 @@ def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KP
 
     result = Extracted(cell, ports)
     terminal_nodes = {}
+    floating = set()
     for net in sorted(nets.values(), key=lambda item: item.name):
+        # A net that reaches no device and no port carries no current and sets
+        # no level, and its wiring alone would leave ngspice a node without a
+        # path to ground, so it is left out.
+        if net.name not in tied and net.name not in ports:
+            floating.add(net.name)
+            result.notes.append(f"net {net.name} reaches no device and no port; its wiring and capacitance "
+                                "are left out")
+            continue
         net_ports, nodes = terminal_ports(net, claims.get(net.name, []), devices)
         terminal_nodes.update(nodes)
         net_ports += [network.Port(metal, piece, net.name) for metal, region in net.labels
@@ -271,7 +280,7 @@ def extract(gds_path, cell, schematic, work_dir, stack=None, kpex=capacitance.KP
 
     caps = capacitance.extract_caps(annotated, cell, work_dir / "kpex", program=kpex)
     caps = without_mim_plates(cell, caps, devices)
-    result.capacitors = place_capacitors(cell, caps, result.main_nodes, joins)
+    result.capacitors = place_capacitors(cell, caps, result.main_nodes, joins, floating=floating)
     return result
 
 
@@ -348,10 +357,15 @@ def without_mim_plates(cell, caps, devices):
     return {nets: max(farad, 0.0) for nets, farad in caps.items()}
 
 
-def place_capacitors(cell, caps, main_nodes, joins, ground="VSS"):
-    """Capacitors between main nodes; the substrate is VSS, a well is the net its taps reach."""
+def place_capacitors(cell, caps, main_nodes, joins, ground="VSS", floating=()):
+    """Capacitors between main nodes; the substrate is VSS, a well is the net its taps reach.
+
+    Capacitors to a net left out as floating are left out with it.
+    """
     placed = []
     for (first, second), farad in sorted(caps.items()):
+        if first in floating or second in floating:
+            continue
         ends = []
         for name in (first, second):
             if name == capacitance.GROUND:
