@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------
-.. design_review.rst  review findings R1 to R16 and their covering runs
+.. design_review.rst  review findings R1 to R23 and their covering runs
 .. ----------------------------------------------------------------------
 
 Design Review Findings
@@ -9,7 +9,8 @@ This is the project's table of the findings of *Design Review of the
 Architecture* against *SG13G2 RF Primitives and Current-Steering VGA:
 Architecture*. Section 1 holds R1 to R7 (review section 1) and section 2
 holds R8 to R16 (review section 2, the findings on the landed primitives).
-Each table is listed most severe first, with the pending rows of
+Section 3 holds R17 to R23 (review section 4, the findings on the landed
+VGA schematic and the layout plan). Each table is listed most severe first, with the pending rows of
 signoff/pending that track every covering run not built yet.
 
 1 Findings on the plan
@@ -67,7 +68,7 @@ The findings R1 to R7 are listed in the following table.
        dropped and a smallest step of at most 2e-7 dB with f3 at weight 7,
        both caught at every corner on the schematic. A single device
        missing from the layout alone is left to the block's LVS, which
-       comes with the block's layout (``unbuilt:cell:vga``).
+       passes on the drawn block (signoff run of 2026-12-20).
    * - R3
      - medium
      - The mismatch budget left out the HBT mismatch of the kit (an area
@@ -109,9 +110,9 @@ The findings R1 to R7 are listed in the following table.
        code 0 or 15, so supply_current and hbt_soa fail too.
        tests/test_vga.py runs it on a netlist whose S0 complement is tied
        to S0, which it refuses. The fault tied_complement gates every pass
-       device by its select and fails gain_range at 5.06 to 5.17 dB. The LVS of the port list
-       comes with the layout (``unbuilt:cell:vga``), and the level shifter
-       with ``unbuilt:cell:decoder_stdcell``.
+       device by its select and fails gain_range at 5.06 to 5.17 dB. The
+       block's LVS checks its port list on the drawn block, and the level
+       shifter waits with ``unbuilt:cell:decoder_stdcell``.
    * - R5
      - medium
      - The supply current at ff, bcs rppd and 85 C is about 7.4 to 7.5 mA,
@@ -150,9 +151,9 @@ The findings R1 to R7 are listed in the following table.
      - Compression sweep of about 12 input powers. The extracted run time
        is measured as soon as the block exists, and .ci/run prints the time
        of each step.
-     - CI step times printed by .ci/run and recorded with each landing. Not
-       built yet, and no pending row tracks it. The first extracted run time
-       waits on the block's layout and extraction (``unbuilt:cell:vga``).
+     - CI step times printed by .ci/run and recorded with each landing. The
+       times with the block signed off on its own extraction are in the
+       closing note of that landing and in doc/vga.rst, section 10.
 
 2 Findings on the landed primitives
 -----------------------------------
@@ -196,8 +197,9 @@ equal currents drawn at every terminal, at the typical wiring corner
        0.77 um tracks and 1.6 um Metal4 straps at the centre, and the
        steering array's supply on 3 um TopMetal1 straps and bars.
        The fault thin_collector_tracks draws the pair's collector tracks
-       0.3 um wide and must fail the check. The block's check comes with the
-       block (``unbuilt:cell:vga``).
+       0.3 um wide and must fail the check. The block's own routes are
+       checked from the pins of its instances (doc/vga.rst, section 8.3),
+       worst 0.938 of a limit.
    * - R9
      - high
      - Magic extracts no wire resistance on npn13G2 nets, so sign-off could
@@ -306,13 +308,10 @@ equal currents drawn at every terminal, at the typical wiring corner
        schematic leaves the clean own netlist in place, so signoff cannot
        run the fault.
      - Every fault's build step reruns the own extraction.
-     - The three parameter faults of the block write the netlist again in
-       their build step (``make blocks``). The block has no layout and no
-       own extraction yet, so the extraction joins the build step with the
-       layout, and removed_guard_ring is tracked by
-       ``unbuilt:fault:removed_guard_ring``.
-       The primitives' fault removed_guard_ring is judged by the ring check,
-       which reads the layout only.
+     - The four parameter faults of the block draw it again and repeat its
+       own extraction in their build step (``make blocks pex-vga``). The
+       block's removed_guard_ring fault patches the pair's generator and is
+       judged by the ring check on the block, which reads the layout only.
    * - R16
      - medium
      - The CI budget had no line for the own extraction of 7 primitives, the
@@ -323,3 +322,90 @@ equal currents drawn at every terminal, at the typical wiring corner
        this landing are in its closing note. The comparison with Magic
        (section 1.2 of doc/primitives.rst) is a run made once, outside CI.
 
+
+3 Findings on the landed VGA schematic
+--------------------------------------
+
+The findings R17 to R23 (review section 4) are listed in the following
+table. The figures are from ``signoff run signoff/vga.toml`` of 2026-12-20
+on the block's own extraction, and doc/vga.rst, sections 8 and 9, holds
+the tables behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - id
+     - severity
+     - failing case
+     - fix in the design
+     - covering test or run
+   * - R17
+     - high
+     - The fixed emitter resistance (pair wiring, the degeneration's wiring
+       and routing) stays when Re halves, so halved_degeneration stopped
+       failing p1db at slow_hot once the wiring was counted.
+     - The degeneration is drawn as a mirrored pair, and E1 and E2 land on
+       TopMetal1 straight from the pair's feeds onto their own side's
+       track. The fixed wiring is 1.0 ohm a side at tt, 2.0 ohm at
+       slow_hot and 0.54 ohm at the cold corners.
+     - benches/vga_emitter_resistance.py at every corner (doc/vga.rst,
+       section 8.2), held against a hand-solved network by
+       tests/test_vga_emitter_resistance.py; the halved_degeneration
+       [[fault]] on the block's own extraction at four corners.
+   * - R18
+     - high
+     - The bandwidth row failed at slow_hot once the output wiring was
+       added (8.15 GHz before routing, under 8 GHz with it).
+     - The load is a mirrored pair with no OUTP track beside an OUTN
+       track, the outputs run on Metal4 straight from the array onto the
+       load with no cut in the path, and the load is 1.7 um segments
+       (28.35 ohm). The lowest bandwidth at slow_hot is 8.54 GHz.
+     - bandwidth row on the block's own extraction at four corners; the
+       output-capacitance table against its budget (doc/vga.rst, section
+       8.1); tests/test_vga_layout.py holds OUTP and OUTN to equal drawn
+       length.
+   * - R19
+     - medium
+     - The own extraction wrote typical capacitance at every corner.
+     - Every wiring capacitor carries ``scale={wire_cap}``, 0.7692 at
+       wire_corner = -1 and 1.2308 at 1, from the *SG13G2 Process
+       Specification*, section 2.17, in sg13rf/pex/wire_corners.toml.
+     - tests/test_pex_corners.py simulates one plate capacitor at the three
+       corners against the hand values; every row of the block on its own
+       extraction.
+   * - R20
+     - medium
+     - The lowest compression point lies at a crossed corner that signoff
+       did not run.
+     - The locked corner cold_mixed. On the block's own extraction it
+       gives -16.43 dBm, 1.57 dB above the limit.
+     - every VGA row at cold_mixed; the halved_degeneration figure at the
+       hot mix (doc/vga.rst, section 9.2).
+   * - R21
+     - low
+     - The emitter network reached one emitter window of an Nx = 2
+       device, not both.
+     - The extraction claims the emitter over every EmWind window of the
+       device and fails naming the device when a window cannot be found.
+       The pair's emitter wiring is 0.300 ohm at tt, against 0.305 ohm
+       from a count of the drawn cuts and straps.
+     - tests/test_pex_extract.py (single devices of Nx = 1, 2 and 4, the
+       failing cases, and the count against the extraction within 5 %).
+   * - R22
+     - high
+     - CI would pass 60 minutes on two cores with the block signed off on
+       its extraction.
+     - The op bench runs codes 0 and 15 only, the 16-code level check
+       rides on the compression bench once a corner, and CI runs 8
+       compression powers. The hierarchical extraction of issue 21 is not
+       landed.
+     - CI step times in the closing note of this landing.
+   * - R23
+     - medium
+     - The output budget gave 8.24 GHz at slow_hot, not 8.5 GHz.
+     - A lower load (1.7 um segments), chosen from a study on the block's
+       own extraction (doc/vga.rst, section 8.1). The gain at code 15 is
+       +0.66 dB at tt and -0.63 dB at slow_hot.
+     - bandwidth row at slow_hot; the gain at code 15 in doc/vga.rst,
+       section 9.

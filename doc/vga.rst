@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------
-.. vga.rst  current-steering VGA datasheet, schematic level
+.. vga.rst  current-steering VGA datasheet
 .. ----------------------------------------------------------------------
 
 Current-Steering VGA
@@ -14,8 +14,11 @@ current at every code, and the share that reaches the load is (2 + code) /
 17, so the gain spans 20log10(17/2) = 18.59 dB in steps of at least
 20log10(17/16) = 0.53 dB. The block is written by sg13rf/blocks/vga.py from
 designs/vga.toml, and every instance is a primitive whose own netlist
-writer makes its subcircuit. The netlist is build/spice/vga.spice, written
-by ``make blocks``. The layout is not drawn yet.
+writer makes its subcircuit. ``make blocks`` writes the netlist
+build/spice/vga.spice and the layout build/gds/vga.gds, which is drawn from
+the same file (section 8). The signed-off figures are those of the block's
+own extraction (section 9). Sections 5 to 7 hold the figures of the
+schematic, run before the layout with the load at 1.9 um segments.
 
 The ports are listed in the following table.
 
@@ -43,7 +46,7 @@ coupling       cap_array        INP to BASE1, INN to BASE2            8 units of
 bias           resistor_pair    VCM to BASE1, VCM to BASE2            5.155 kohm a side
 steering       steering_quad    X1 to OUTN or VDD, X2 to OUTP or VDD  17 units a side and role
 switch         steering_switch  VBH, VBL to the 10 base lines         4 um a unit, S inverters
-load           resistor_pair    VDD to OUTN, VDD to OUTP              31.22 ohm a side
+load           resistor_pair    VDD to OUTN, VDD to OUTP              28.35 ohm a side
 tail           tail_mirror      REF to T                              ratio 30
 ladder_top     resistor_pair    VDD to VBH, VBH to VBL                2.468 and 1.410 kohm
 ladder_bottom  resistor_pair    VBL to VCM, VCM to REF                4.584 and 2.116 kohm
@@ -444,25 +447,267 @@ signoff/vga.toml --only faults`` of 2026-12-20 caught all four faults in
 -22.67 and -25.21 dBm at tt, slow_hot, fast_cold and cold_mixed, lower
 than in the table wherever the point lies under -19 dBm (section 4).
 
-8 Open points
--------------
+8 Layout
+--------
 
-1. The layout, its extraction and every row on the extracted netlist wait
-   for the block's layout, so the rows stay in signoff/pending.
-2. The base levels have no row of their own, because a row on a block
-   without a layout fails. levels.py holds them in every op run (codes 0
-   and 15) and every compression run (all 16 codes) instead.
-   tests/test_vga.py runs it on a netlist whose S0 complement is tied to
-   S0, which both forms refuse, and on one with S1 and S2 swapped, which
-   only the 16-code sweep refuses. A row on levels.base_split_sensed_min_v
-   (at least 0.2 V) would let vga_levels.sp run alone once a corner, in
-   place of riding on the compression bench.
-3. The decoder's ngspice d_cosim bench is not written.
-4. No 300-sample mismatch run was made.
-5. The fault patches edit the text of the shipped designs/vga.toml (f3
+The block is drawn by sg13rf/blocks/vga.py and sg13rf/blocks/vga_layout.py
+from the same designs/vga.toml that writes its netlist, with every
+instance drawn by its primitive and placed as a cell of its own. The
+instances that hold a matched pair sit on the vertical axis, from the
+bottom: the coupling capacitors with INP and INN at the bottom edge, the
+bias resistors, the tail mirror, the degeneration, the input pair, the
+steering array and the loads beside OUTN and OUTP at the top. The switches
+sit left of the array, the resistor chain left of the pair and the
+decoupling left of the coupling capacitors. The tail mirror is turned so
+that its reference pin faces the chain, and the degeneration and the load
+are turned over so that their signal tracks face the pair and the array.
+At the shipped size the block is 189.0 um by 231.4 um (43,728 um2 of
+bounding box, ``make blocks`` of 2026-12-20).
+
+The degeneration and the load are drawn as mirrored pairs
+(``arrangement = "mirrored"`` in their tables): resistor A on the left,
+resistor B on the right and a dummy segment between them, tied to VSS
+under the tracks. The emitter feeds of the pair then land straight on
+their own side's track, and no OUTP track runs beside an OUTN track. The
+other resistor pairs stay interdigitated.
+
+The routes of the block are listed in the following table. Every DC
+route is sized from its instance's design current, and ``make
+check-current`` holds the block to the current-density limits (section
+8.3).
+
+==========  =================================================================
+net         route
+==========  =================================================================
+E1, E2      TopMetal1 straight down from the pair's emitter feed onto its own
+            side's degeneration track, with TopVia1 and Via4 over the overlap
+T           a Metal5 plate over both tail-side tracks of the degeneration, fed
+            at its centre on TopMetal1 from the mirror's output
+X2          the pair's collector strap on up through the channel, with a jog
+            under the array's base lines, into the array's X2 strap
+X1          a stack of two by two TopVia2 cuts in the channel, TopMetal2 over
+            the X2 route, and a stack in the array's free Metal5 window
+OUTN, OUTP  each output strap of the array drawn over all four rows and on
+            up on Metal4 onto the load's track, with no cut in the path
+BASE1, 2    TopMetal2 from each coupling capacitor's top plate up to the inner
+            base strap of its end of the pair, BASE1 on the right
+VBH, VBL    TopMetal2 columns from the decoupling plates past the chain up to
+            the switch, with Metal4 runs from the chain and the switch
+VCM         a TopMetal2 column left of the tail, from the decoupling plate to
+            the chain, and a Metal4 run from the bias resistors
+REF         Metal3 from the chain onto the mirror's reference pin
+base lines  Metal3 out of the switch, a Metal4 column each, Metal5 into the
+            array's bus
+VDD         a TopMetal1 bar over the load's supply tracks with drops onto the
+            array's upper bar, and the switch's and the chain's risers
+VSS         Metal1 between the rings of neighbouring instances, and the port
+            on a stack over the mirror's source bus
+==========  =================================================================
+
+The ports and the internal nets X1, X2, E1, E2, T, VBH, VBL, VCM, BASE1,
+BASE2, REF and the ten base lines are labelled in the top cell on metal of
+their net. tests/test_vga_layout.py checks at both sizes of tests/cases
+that every such label lies on its net and that the net touches every
+instance pin that the netlist puts on it, that the halves of every matched
+instance mirror about the axis, and that OUTP and OUTN have equal drawn
+length (30.28 um each on Metal4 at the shipped size). The block passes the
+ring check (96 npn13G2 devices, each in a closed ring) and fails it with
+the pair's ring removed.
+
+8.1 Output capacitance
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each output net was budgeted before the block was drawn (architecture,
+section 1.3). The extracted parts of one output net are listed in the
+following table, against the budget. The steering array and the load are
+each extracted alone as placed in the block, the routing is the block's
+total less those two, and the slow_hot column carries the wiring
+capacitance scale of 1.2308 (own extraction of 2026-12-20).
+
+===================================  ========  ===========  ===========  ===========
+part of OUTN                         budget    tt           slow_hot     OUTP, tt
+===================================  ========  ===========  ===========  ===========
+load, 200 fF differential            400 fF    fixed        fixed        fixed
+17 output devices (Cbc, Ccs)         46 fF     model        model        model
+steering array output wiring         35 fF     34.41 fF     42.35 fF     34.20 fF
+load resistor wiring                 10 fF     11.79 fF     14.51 fF     11.79 fF
+routing (straps through the array)   10 fF     8.54 fF      10.51 fF     8.65 fF
+total wiring                         55 fF     54.74 fF     67.37 fF     54.64 fF
+===================================  ========  ===========  ===========  ===========
+
+The two outputs differ by 0.1 fF. The largest parts of each total are 19.6
+fF to VSS, 10.3 fF to VDD and 9.4 fF to its own side's X net. The outputs
+no longer couple to each other, where the interdigitated load gave 15.8 fF
+between them.
+
+Resistance in the output path mattered as much as capacitance. The first
+layout took each output up through the array on TopMetal2 with one
+TopVia2 cut at each end, which put about 6 ohm of wiring between the load
+and the array's collectors and gave 7.30 GHz at slow_hot (signoff run of
+2026-12-20). The outputs now run on Metal4 straight onto the load's
+track, and 2.7 ohm remains between the load's resistors and the array's
+collectors. With the load at 1.9 um segments the lowest bandwidth at slow_hot
+was then 7.92 GHz. A study on that extraction, with the load's segment
+length changed in the netlist (ngspice, all 16 codes at slow_hot, the
+-3 dB point read from the .ac data by interpolation, 2026-12-20), gave the figures in the following table.
+
+===============  =====================  ===================
+load segment     lowest bandwidth       gain at code 15
+===============  =====================  ===================
+1.90 um          7.91 GHz               +0.19 dB
+1.75 um          8.36 GHz               -0.42 dB
+1.72 um          8.46 GHz               -0.54 dB
+1.70 um          8.53 GHz               -0.63 dB
+1.68 um          8.60 GHz               -0.72 dB
+===============  =====================  ===================
+
+The shipped load uses 1.7 um segments, which on the block's own
+extraction give 8.54 GHz at slow_hot (section 9). The cost is about
+0.8 dB of gain at code 15 against 1.9 um.
+
+8.2 Fixed emitter resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The resistance of each side between the pair's emitters and T that does
+not scale with Re is listed in the following table, from
+``python benches/vga_emitter_resistance.py`` on the block's own
+extraction (2026-12-20). The emitter wiring runs from the emitters through
+the pair's straps, the TopMetal1 feed and the degeneration's tracks and
+risers to the resistor ends. The T wiring is the differential part of the
+T plate and the degeneration's far tracks, which is what a differential
+signal sees. The heads are the part of the rppd model that does not scale
+with length, for one side's segments in parallel. Re is the whole
+resistor of one side at the corner.
+
+==========  ==========  ==========  ==========  ==========  ==========
+corner      E1 wiring   E2 wiring   T wiring    heads       Re
+==========  ==========  ==========  ==========  ==========  ==========
+tt          0.764 ohm   0.757 ohm   0.233 ohm   3.889 ohm   11.80 ohm
+slow_hot    1.544 ohm   1.534 ohm   0.471 ohm   3.675 ohm   12.48 ohm
+fast_cold   0.409 ohm   0.404 ohm   0.134 ohm   4.136 ohm   11.19 ohm
+cold_mixed  0.409 ohm   0.404 ohm   0.134 ohm   4.136 ohm   12.76 ohm
+==========  ==========  ==========  ==========  ==========  ==========
+
+The wiring is 1.0 ohm a side at tt, 2.0 ohm at slow_hot and 0.54 ohm at
+the cold corners, against about 14.6 ohm of total emitter resistance at
+tt with the model's own 1.78 ohm. The pair's own part is 0.30 ohm at tt
+(doc/primitives.rst). The halved_degeneration fault doubles the segments,
+so it halves the heads with the body and leaves only the wiring fixed.
+tests/test_vga_emitter_resistance.py holds the study against a small
+network solved by hand.
+
+The degeneration was not changed. On the block's own extraction the
+compression point at cold_mixed, the corner with the least margin, is
+-16.43 dBm, a margin of 1.57 dB to the -18 dBm limit, which lies in the
+1.5 to 2 dB window that the plan sets.
+
+8.3 Current density
+~~~~~~~~~~~~~~~~~~~
+
+``make check-current`` checks the block's own routes. Every instance is
+checked alone, so at block level each net's current enters and leaves at
+the instance pins that the block joins, at the instance's design current
+(``pin_currents`` in sg13rf/blocks/vga.py), and the wiring between them is
+solved for its current density. The worst figure is 0.938 of the limit,
+on the pair's collector strap that carries X2 into the channel, and the T
+route reaches 0.80 of it (run of 2026-12-20). tests/test_current.py runs
+the block just under and just over its worst limit.
+
+9 Results on the own extraction
+-------------------------------
+
+The figures of ``signoff run signoff/vga.toml`` of 2026-12-20 on the
+block's own extraction (build/pex/vga.spice, 366 devices, 5,146 wire
+resistors and 488 capacitors) are listed in the following table. DRC,
+LVS and the extraction check pass, and every binding row is met at every
+corner. The gain_mismatch figure is 3 sigma of 30 samples at tt.
+
+=================  =========  ==========  ==========  ==========  ==========  ===========
+row                limit      tt          slow_hot    fast_cold   cold_mixed  status
+=================  =========  ==========  ==========  ==========  ==========  ===========
+gain_range         >= 15 dB   18.546 dB   18.512 dB   18.560 dB   18.564 dB   met
+gain_monotonic     >= 0.1 dB  0.542 dB    0.543 dB    0.541 dB    0.539 dB    met
+phase_spread       <= 6 deg   1.198 deg   2.272 deg   0.595 deg   0.681 deg   met
+bandwidth          >= 8 GHz   10.43 GHz   8.54 GHz    12.28 GHz   10.41 GHz   met
+p1db               >= -18     -15.44 dBm  -15.32 dBm  -15.75 dBm  -16.43 dBm  met
+gain_mismatch      <= 0.5 dB  0.130 dB    not run     not run     not run     met
+noise_figure       <= 12 dB   4.23 dB     6.08 dB     2.78 dB     2.90 dB     met (stretch)
+area               <= 20000   43,728 um2                                      missed (stretch)
+=================  =========  ==========  ==========  ==========  ==========  ===========
+
+The supply current and the largest Vce are listed in the following table.
+
+===================  ==========  ==========  ==========  ==========  ==========  ==========
+corner               idd -40 C   idd 27 C    idd 85 C    Vce -40 C   Vce 27 C    Vce 85 C
+===================  ==========  ==========  ==========  ==========  ==========  ==========
+tt                   5.911 mA    5.873 mA    5.823 mA    1.404 V     1.355 V     1.308 V
+slow_hot             5.020 mA    4.931 mA    4.844 mA    1.412 V     1.371 V     1.331 V
+fast_cold            6.742 mA    6.748 mA    6.733 mA    1.402 V     1.348 V     1.300 V
+cold_mixed           5.599 mA    5.605 mA    5.593 mA    1.379 V     1.325 V     1.273 V
+===================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The gain at code 15 is +0.66, -0.63, +1.75 and +2.16 dB and at code 0
+-17.89, -19.14, -16.81 and -16.40 dB (tt, slow_hot, fast_cold,
+cold_mixed). Against the schematic the block loses 1.6 dB of gain at tt
+and 2.0 dB at slow_hot, from the lower load of section 8.1 and the
+emitter wiring, and the noise figure rises by 0.6 to 2.0 dB. The supply
+current at tt is 0.37 mA under the schematic's, and the cause was not
+traced.
+
+9.1 Comparison with Magic
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The .ac and .op benches were run at tt on signoff's Magic extraction of
+the same layout (``make compare-magic``, signoff/vga_magic.toml, run of
+2026-12-20). Magic gives no wire resistance on any net that touches an
+npn13G2. The figures are listed in the following table.
+
+=========================  ===============  ===============  ============
+figure, tt                 own extraction   Magic            difference
+=========================  ===============  ===============  ============
+gain at code 15, 1 GHz     0.659 dB         0.567 dB         -0.09 dB
+gain at code 0, 1 GHz      -17.887 dB       -17.993 dB       -0.11 dB
+lowest bandwidth           10.43 GHz        10.32 GHz        -1.0 %
+phase spread, 5 GHz        1.198 deg        1.836 deg        +0.64 deg
+supply current, 27 C       5.873 mA         5.855 mA         -0.3 %
+largest Vce, 27 C          1.355 V          1.350 V          -0.005 V
+=========================  ===============  ===============  ============
+
+Magic's netlist leaves out the wire resistance of the output nets, which
+in the own extraction adds to the load and raises the gain by about
+0.1 dB. Its larger capacitance lowers the bandwidth by 1 %, and its phase
+spread is larger by 0.64 deg, which is still a ninth of the limit.
+
+11 Open points
+--------------
+
+1. The base levels have no row of their own. levels.py holds them in
+   every op run (codes 0 and 15) and every compression run (all 16
+   codes). tests/test_vga.py runs it on a netlist whose S0 complement is
+   tied to S0, which both forms refuse, and on one with S1 and S2 swapped,
+   which only the 16-code sweep refuses. A row on
+   levels.base_split_sensed_min_v (at least 0.2 V) would let
+   vga_levels.sp run alone once a corner.
+2. The decoder's ngspice d_cosim bench is not written, and no 300-sample
+   mismatch run was made.
+3. The fault patches edit the text of the shipped designs/vga.toml (f3
    at weight 8, the degeneration at 6 segments). A file regenerated with
    other values there cannot take the patch, and signoff's faults check
    fails on it for that reason (section 2.1).
-6. vga_op.sp and vga_levels.inc still solve code 0 from scratch. In the
+4. vga_op.sp and vga_levels.inc still solve code 0 from scratch. In the
    sweep study of section 4 that point always converged, but in 4 of 348
    runs only after dynamic gmin stepping had failed.
+5. The block's own extraction is flat, so each parameter fault extracts
+   the whole block again (about 3 minutes on one core). The hierarchical
+   extraction with cached primitives of the plan (architecture, section 6)
+   is not landed.
+6. KLayout's triangulation fails on the Metal4 polygon of OUTN (the load's
+   track with the output strap), so that polygon's resistance is taken by
+   square counting, where OUTP's is meshed. The long TopMetal2 columns of
+   BASE2 and VBH gave a negative mesh element and are taken by square
+   counting too. Each case is a note in the extracted netlist's head.
+7. The supply current on the extraction is 0.37 mA under the schematic's
+   at tt, and the cause was not traced.
+8. The area is 43,728 um2 against the 20,000 um2 stretch row. The two
+   capacitor arrays take 10,200 um2 of it, and the chain and switches
+   stand in a column of their own.

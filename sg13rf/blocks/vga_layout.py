@@ -46,6 +46,10 @@ class LayoutError(ValueError):
     pass
 
 
+class MissingRing(LayoutError):
+    pass
+
+
 # ---------------------------------------------------------------- placed instances
 
 class Placed:
@@ -648,12 +652,17 @@ class Floorplan:
             else:
                 found = [s for s in shapes if s.x1 >= max(b.x1 for b in shapes) - 1e-6 and s.height > outline.height / 2]
             if not found:
-                raise LayoutError(f"{placed.built.cell.name} has no Metal1 ring bar at its {side}")
+                raise MissingRing(f"{placed.built.cell.name} has no Metal1 ring bar at its {side}")
             bars[side] = max(found, key=lambda s: s.width * s.height)
         return bars
 
     def join_rings(self, lower, upper):
-        low, high = self.ring_bars(lower)["top"], self.ring_bars(upper)["bottom"]
+        # An instance drawn without its ring has nothing to join here. The
+        # ring check fails such a block, and LVS fails a ground left open.
+        try:
+            low, high = self.ring_bars(lower)["top"], self.ring_bars(upper)["bottom"]
+        except MissingRing:
+            return
         x0, x1 = max(low.x0, high.x0), min(low.x1, high.x1)
         if x1 - x0 < 1.0:
             raise LayoutError(f"the rings of {lower.part} and {upper.part} do not face each other")
