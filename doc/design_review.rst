@@ -217,8 +217,9 @@ equal currents drawn at every terminal, at the typical wiring corner
        section 1.2. The pair is now fed from the centre on Metal5 straps and
        TopMetal1 feeds (doc/primitives.rst, section 3.1). The row
        pair_emitter_wiring of ``signoff run signoff/primitives.toml`` of
-       2026-12-20 gives 0.371, 0.757 and 0.204 ohm at tt, slow_hot and
-       fast_cold, against 4.80 and 4.68 ohm at tt before, and pair_split
+       2026-12-20 gives 0.300, 0.600 and 0.165 ohm at tt, slow_hot and
+       fast_cold with every emitter window joined (R21), against 4.80 and
+       4.68 ohm at tt before, and pair_split
        gives at most 0.0006 %.
    * - R10
      - high
@@ -278,10 +279,11 @@ equal currents drawn at every terminal, at the typical wiring corner
        on the own extraction.
      - The pair_emitter_wiring row holds the wiring to at most 1.0 ohm per
        side and pair_emitter_match the two sides to within 1 %.
-       ``signoff run signoff/primitives.toml`` of 2026-12-20 gives 0.371,
-       0.757 and 0.204 ohm and at most 0.043 % at tt, slow_hot and
+       ``signoff run signoff/primitives.toml`` of 2026-12-20 gives 0.300,
+       0.600 and 0.165 ohm and at most 0.053 % at tt, slow_hot and
        fast_cold. The bench agrees with a solve of the extracted network
-       within 1 % and with the hand value of 0.32 ohm within 12 % at tt
+       within 1 %, with a count of the drawn cuts and straps (0.305 ohm)
+       within 1.6 % and with the hand value of 0.32 ohm within 6 % at tt
        (doc/primitives.rst, section 3.4.3). The block's halved_degeneration
        fault is caught on the schematic at every corner by 0.63 dB or more
        (run of 2026-12-20, doc/vga.rst, section 7). With the pair's own
@@ -352,7 +354,9 @@ the tables behind them.
      - benches/vga_emitter_resistance.py at every corner (doc/vga.rst,
        section 8.2), held against a hand-solved network by
        tests/test_vga_emitter_resistance.py; the halved_degeneration
-       [[fault]] on the block's own extraction at four corners.
+       [[fault]] on the block's own extraction at four corners, caught at
+       tt, fast_cold and cold_mixed and missed at slow_hot by 0.09 dB
+       (doc/vga.rst, section 9.1).
    * - R18
      - high
      - The bandwidth row failed at slow_hot once the output wiring was
@@ -379,9 +383,10 @@ the tables behind them.
      - The lowest compression point lies at a crossed corner that signoff
        did not run.
      - The locked corner cold_mixed. On the block's own extraction it
-       gives -16.43 dBm, 1.57 dB above the limit.
+       gives -16.43 dBm, 1.57 dB above the limit. With Re halved it gives
+       -23.67 dBm there (8-power sweep), and -17.58 dBm at the hot mix.
      - every VGA row at cold_mixed; the halved_degeneration figure at the
-       hot mix (doc/vga.rst, section 9.2).
+       hot mix (doc/vga.rst, section 9.1).
    * - R21
      - low
      - The emitter network reached one emitter window of an Nx = 2

@@ -260,7 +260,10 @@ tail_mirror      REF   126        3.46 ohm    6.08 ohm    2.08 ohm     24.3 ohm
 ===============  ====  =========  ==========  ==========  ===========  ===========
 
 The pair's emitter wiring was 4.80 and 4.68 ohm at tt on the earlier layout
-and is 0.371 ohm on both sides now (section 3.4.3). The steering array's X
+and 0.371 ohm in the table above, which is from the extraction that joined
+one emitter window of each device. With every window joined (finding R21)
+the pair_emitter_wiring row reads 0.300, 0.600 and 0.165 ohm at tt,
+slow_hot and fast_cold (section 3.4.3). The steering array's X
 wiring was 5.52 and 6.79 ohm, and its output wiring 5.99 and 7.29 ohm.
 
 The rows of signoff/primitives.toml on the own extraction are given in the
@@ -274,7 +277,7 @@ row                       limit         tt          slow_hot    fast_cold
 ========================  ============  ==========  ==========  ==========
 pair_offset               7.0 mV        5.60 mV
 pair_split                0.5 %         0.0004 %    0.0006 %    0.0002 %
-pair_emitter_wiring       1.0 ohm       0.371 ohm   0.757 ohm   0.204 ohm
+pair_emitter_wiring       1.0 ohm       0.300 ohm   0.600 ohm   0.165 ohm
 pair_emitter_match        1.0 %         0.039 %     0.030 %     0.043 %
 steering_fraction         2.0 %         0.757 %     0.646 %     0.862 %
 steering_out_cap          60 fF         34.41 fF    34.41 fF    34.41 fF
@@ -1132,9 +1135,13 @@ TopVia1 onto the straps                  18 cuts a row, 2 rows               0.0
 side                                     sum                                 0.32
 =======================================  ==================================  =========
 
-The bench gives 0.371 ohm at tt, 12 % above the hand value, and a solve of
-the extracted resistor network with 1 A split evenly among the emitters of
-a side gives the same value within 1 % (tests/test_pex_extract.py).
+The bench gives 0.300 ohm at tt (``signoff run signoff/primitives.toml``
+of 2026-12-20, with the emitter joined over both windows of each device),
+6 % under the hand value above, and a solve of the extracted resistor
+network with 1 A split evenly among the emitters of a side gives the same
+value within 1 %. A count of the drawn cuts and straps that follows
+designs/diffpair.toml gives 0.305 ohm, within 1.6 % of the bench
+(tests/test_pex_extract.py).
 
 The rows of the pair are listed in the following table. split_pct is
 printed for its sign and gets no row.
@@ -1161,9 +1168,9 @@ pair_offset          tt, 3 sigma of 30 samples  5.60 mV             max 7.0 mV
 pair_split           tt                         0.0004 %            max 0.5 %
 pair_split           slow_hot                   0.0006 %            max 0.5 %
 pair_split           fast_cold                  0.0002 %            max 0.5 %
-pair_emitter_wiring  tt                         0.371 ohm           max 1.0 ohm
-pair_emitter_wiring  slow_hot                   0.757 ohm           max 1.0 ohm
-pair_emitter_wiring  fast_cold                  0.204 ohm           max 1.0 ohm
+pair_emitter_wiring  tt                         0.300 ohm           max 1.0 ohm
+pair_emitter_wiring  slow_hot                   0.600 ohm           max 1.0 ohm
+pair_emitter_wiring  fast_cold                  0.165 ohm           max 1.0 ohm
 pair_emitter_match   tt                         0.039 %             max 1.0 %
 pair_emitter_match   slow_hot                   0.030 %             max 1.0 %
 pair_emitter_match   fast_cold                  0.043 %             max 1.0 %

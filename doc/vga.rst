@@ -654,7 +654,39 @@ emitter wiring, and the noise figure rises by 0.6 to 2.0 dB. The supply
 current at tt is 0.37 mA under the schematic's, and the cause was not
 traced.
 
-9.1 Comparison with Magic
+9.1 Faults on the own extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every parameter fault draws the block again and repeats its own
+extraction in its build step (``make blocks pex-vga``), and
+removed_guard_ring patches the pair's generator and is judged by the ring
+check on the block (``make check-rings``), which prints "open ring" for
+the 20 devices of the pair. The faulted figures of ``signoff run
+signoff/vga.toml`` of 2026-12-20 are listed in the following table. The
+compression figures are from the 8-power sweep, which reads a point under
+-19 dBm low (section 4).
+
+====================  ===================  ===========  ===========  ===========  ===========  ========
+fault                 row (limit)          tt           slow_hot     fast_cold    cold_mixed   caught
+====================  ===================  ===========  ===========  ===========  ===========  ========
+halved_degeneration   p1db (>= -18)        -18.51 dBm   -17.91 dBm   -20.54 dBm   -23.67 dBm   yes
+dropped_finger        gain_range (>= 15)   13.04 dB     13.03 dB     13.05 dB     13.05 dB     yes
+dropped_unit          gain_monotonic       0.023 dB     -0.008 dB    0.030 dB     0.027 dB     yes
+tied_complement       gain_range (>= 15)   5.19 dB      5.08 dB      5.12 dB      5.18 dB      yes
+====================  ===================  ===========  ===========  ===========  ===========  ========
+
+halved_degeneration fails the row at tt, fast_cold and cold_mixed and
+passes it at slow_hot by 0.09 dB, where the emitter wiring is at its
+largest (section 8.2). At the hot mix of the review (ff MOS, bcs rppd and
+MIM, wcs HBT, 85 C, with the least wiring), the same faulted netlist gives
+-17.58 dBm, which passes the row (ngspice on signoff's faulted netlist
+outside signoff, 8-power deck, 2026-12-20). The fault is therefore caught
+only at the signoff corners where the wiring is small, and the design was
+not changed to catch it. dropped_finger leaves the lines of f3 without a
+device, and the own extraction leaves their wiring out, so ngspice finds
+every node a path to ground.
+
+9.2 Comparison with Magic
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The .ac and .op benches were run at tt on signoff's Magic extraction of
