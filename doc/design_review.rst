@@ -397,6 +397,11 @@ the tables behind them.
        from a count of the drawn cuts and straps.
      - tests/test_pex_extract.py (single devices of Nx = 1, 2 and 4, the
        failing cases, and the count against the extraction within 5 %).
+       That count takes each cut array as one node, as the extraction
+       does. A count cut by cut gives 0.321 ohm and the review's count
+       0.329 ohm, so the extraction reads 6.5 to 8.8 % low against those,
+       which is outside 5 % and is listed as open (doc/vga.rst, section
+       11).
    * - R22
      - high
      - CI would pass 60 minutes on two cores with the block signed off on

@@ -594,7 +594,7 @@ tt with the model's own 1.78 ohm. The pair's own part is 0.30 ohm at tt
 (doc/primitives.rst). The halved_degeneration fault doubles the segments,
 so it halves the heads with the body and leaves only the wiring fixed.
 tests/test_vga_emitter_resistance.py holds the study against a small
-network solved by hand.
+network whose figures are worked out in closed form.
 
 The degeneration was not changed. On the block's own extraction the
 compression point at cold_mixed, the corner with the least margin, is
@@ -740,6 +740,13 @@ spread is larger by 0.64 deg, which is still a ninth of the limit.
    counting too. Each case is a note in the extracted netlist's head.
 7. The supply current on the extraction is 0.37 mA under the schematic's
    at tt, and the cause was not traced.
-8. The area is 43,728 um2 against the 20,000 um2 stretch row. The two
+8. The pair's emitter wiring on the own extraction (0.300 ohm at tt) is
+   within 1.6 % of a count that takes each cut array as one node, as the
+   extraction does, but 6.5 % under a count cut by cut (0.321 ohm) and
+   8.8 % under the review's count (0.329 ohm). The extraction joins every
+   cut of an array into one node (ARRAY_GAP_UM in sg13rf/pex/network.py),
+   and with every cut its own port it gives 0.314 ohm. The low reading
+   makes halved_degeneration slightly easier to catch.
+9. The area is 43,728 um2 against the 20,000 um2 stretch row. The two
    capacitor arrays take 10,200 um2 of it, and the chain and switches
    stand in a column of their own.

@@ -17,7 +17,7 @@ TT = {"name": "tt", "temp": 27, "res": "typ", "params": {"wire_corner": 0}}
 HOT = {"name": "slow_hot", "temp": 85, "res": "wcs", "params": {"wire_corner": 1}}
 
 # Two emitters a side, each on its own wire to a shared node and on to one
-# degeneration end. By hand, with 1 mA shared evenly: the mean drop of side 1
+# degeneration end. In closed form, with 1 mA shared evenly: the mean drop of side 1
 # is 0.5 mA x (2 + 4) / 2 + 1 mA x 1 over 1 mA, which is 2.5 ohm; side 2 is
 # 0.5 x (1 + 1) / 2 + 3 = 3.5 ohm. T: each end is 1 ohm from T, and no net
 # current flows from T to the drain, so the differential drop per side is 1 ohm.

@@ -7,7 +7,6 @@ import gdstk
 from .. import draw, tech
 from ..density import check_cuts, check_width, least_cuts
 from ..primitives.common import count_cuts
-from ..primitives.hbt import BETA_MIN
 
 # Every instance that holds a matched pair sits on the vertical axis x = 0.
 CENTRE = ["coupling", "bias", "tail", "degeneration", "pair", "steering", "load"]
@@ -113,10 +112,6 @@ def snap_box(box):
 
 def span(x0, x1, y0, y1):
     return draw.Box(x0, y0, x1, y1)
-
-
-def mirror_point(x, y):
-    return (-x, y)
 
 
 # ---------------------------------------------------------------- floorplan
