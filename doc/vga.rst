@@ -710,6 +710,38 @@ in the own extraction adds to the load and raises the gain by about
 0.1 dB. Its larger capacitance lowers the bandwidth by 1 %, and its phase
 spread is larger by 0.64 deg, which is still a ninth of the limit.
 
+10 Run time
+-----------
+
+The times are listed in the following table. The CI figures are from
+.ci/run on a fresh clone with an empty HOME, on two cores (``taskset -c
+0,1``) of a machine shared with other runs, on 2026-12-20.
+
+=============================================  ==============================
+step                                           time
+=============================================  ==============================
+block build, cold device cache                 72 s (two cores)
+block build, warm device cache                 2.4 s
+own extraction of the block (flat)             167 to 220 s on one core
+signoff vga, four cores                        1,215 s (spec 400 s,
+                                               faults 813 s)
+CI: venv                                       84 s
+CI: cells and the block                        53 s
+CI: own extraction of the primitives           178 s
+CI: own extraction of the block                220 s
+CI: pytest                                     471 s
+CI: check-rings and check-current              35 s
+CI: signoff primitives                         125 s
+CI: signoff vga                                1,824 s (spec 630 s,
+                                               faults 1,193 s)
+=============================================  ==============================
+
+The signoff vga step is most of CI. Each of the four parameter faults
+extracts the whole block again (about 200 s) and runs its row at four
+corners on one core, so the faults take twice the clean rows. CI runs the
+8-power compression sweep and the two-code op bench of section 4, and no
+row or corner is dropped.
+
 11 Open points
 --------------
 
@@ -730,9 +762,15 @@ spread is larger by 0.64 deg, which is still a ninth of the limit.
    sweep study of section 4 that point always converged, but in 4 of 348
    runs only after dynamic gmin stepping had failed.
 5. The block's own extraction is flat, so each parameter fault extracts
-   the whole block again (about 3 minutes on one core). The hierarchical
-   extraction with cached primitives of the plan (architecture, section 6)
-   is not landed.
+   the whole block again (about 3 minutes on one core). A hierarchical
+   extraction with cached primitives (architecture, section 6) was written
+   on the branch hier but is not landed. On the block it took 89 to 131 s
+   from a warm cache against 167 to 215 s flat, and 269 to 325 s from a
+   cold one, and against the flat netlist it gave the supply current
+   within 0.11 %, the gain at every code within 0.04 dB and the lowest
+   bandwidth within 0.1 % (runs on that branch, 2026-12-20, on a layout
+   before the last changes of this section). signoff's extraction check
+   was not run on its netlist.
 6. KLayout's triangulation fails on the Metal4 polygon of OUTN (the load's
    track with the output strap), so that polygon's resistance is taken by
    square counting, where OUTP's is meshed. The long TopMetal2 columns of
