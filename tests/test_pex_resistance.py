@@ -2,11 +2,13 @@
 # test_pex_resistance.py  wire resistance, stack data and corner scaling
 # ----------------------------------------------------------------------
 
+import json
 import re
 import shutil
 import subprocess
 
 import klayout.db as kdb
+import klayout.pex as kpex
 import pytest
 
 from sg13rf.pex import connect, extract, network, resistance
@@ -316,3 +318,31 @@ def test_negative_mesh_element(share, kept):
             network.prune(elements)
     else:
         assert ("B", "C", weak, "Metal1") not in network.prune(elements)
+
+
+# ---------------------------------------------------------------- a mesh with a negative element
+
+def test_negative_mesh_falls_back_to_square_counting():
+    """The VGA's VBH column, whose coarse mesh gives a negative element, is taken by square counting.
+
+    Between two ports with none between them, square counting gives the strip
+    from centre to centre: 14.5 um over 3 um at 11 mohm/sq, 0.05317 ohm.
+    """
+    case = json.loads((generators.CASES / "pex" / "negative_mesh.json").read_text())
+    polygon = kdb.Polygon([kdb.Point(x, y) for x, y in case["polygon"]])
+    local = [(kdb.Polygon([kdb.Point(x, y) for x, y in points]), node) for points, node in case["ports"]]
+
+    # the case still gives the coarse mesh a negative element past the share
+    coarse = kpex.RExtractor.tesselation_extractor(case["dbu"], network.MESH_MIN_B, 0.0, False)
+    found = network.named_elements(coarse.extract(polygon, [], [shape for shape, _ in local]), local, 0.011,
+                                   case["layer"], case["net"], [0])
+    with pytest.raises(PexError, match="negative resistor"):
+        network.prune(found)
+
+    notes = []
+    elements = network.mesh(polygon, local, 0.011, case["layer"], case["dbu"], case["net"], [0], notes)
+    assert all(ohm > 0 for _, _, ohm, _ in elements)
+    assert len(notes) == 1 and "square counting" in notes[0] and "negative" in notes[0]
+    ends = {local[3][1], local[4][1]}
+    between = [ohm for a, b, ohm, _ in elements if {a, b} == ends]
+    assert between == [pytest.approx(14.5 / 3 * 0.011, rel=1e-3)]
