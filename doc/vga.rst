@@ -715,7 +715,8 @@ spread is larger by 0.64 deg, which is still a ninth of the limit.
 
 The times are listed in the following table. The CI figures are from
 .ci/run on a fresh clone with an empty HOME, on two cores (``taskset -c
-0,1``) of a machine shared with other runs, on 2026-12-20.
+4,5``) of a machine shared with other runs, on 2026-12-20. That run was
+green in 2,846 s.
 
 =============================================  ==============================
 step                                           time
@@ -725,15 +726,15 @@ block build, warm device cache                 2.4 s
 own extraction of the block (flat)             167 to 220 s on one core
 signoff vga, four cores                        1,215 s (spec 400 s,
                                                faults 813 s)
-CI: venv                                       84 s
-CI: cells and the block                        53 s
-CI: own extraction of the primitives           178 s
-CI: own extraction of the block                220 s
-CI: pytest                                     471 s
-CI: check-rings and check-current              35 s
-CI: signoff primitives                         125 s
-CI: signoff vga                                1,824 s (spec 630 s,
-                                               faults 1,193 s)
+CI: venv                                       80 s
+CI: cells and the block                        57 s
+CI: own extraction of the primitives           181 s
+CI: own extraction of the block                199 s
+CI: pytest                                     445 s
+CI: check-rings and check-current              30 s
+CI: signoff primitives                         127 s
+CI: signoff vga                                1,727 s (spec 576 s,
+                                               faults 1,150 s)
 =============================================  ==============================
 
 The signoff vga step is most of CI. Each of the four parameter faults
