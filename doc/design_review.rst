@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------
-.. design_review.rst  review findings R1 to R23 and their covering runs
+.. design_review.rst  review findings R1 to R24 and their covering runs
 .. ----------------------------------------------------------------------
 
 Design Review Findings
@@ -10,8 +10,9 @@ Architecture* against *SG13G2 RF Primitives and Current-Steering VGA:
 Architecture*. Section 1 holds R1 to R7 (review section 1) and section 2
 holds R8 to R16 (review section 2, the findings on the landed primitives).
 Section 3 holds R17 to R23 (review section 4, the findings on the landed
-VGA schematic and the layout plan). Each table is listed most severe first, with the pending rows of
-signoff/pending that track every covering run not built yet.
+VGA schematic and the layout plan) and R24 (issue 27). Each table is
+listed most severe first, with the pending rows of signoff/pending that
+track every covering run not built yet.
 
 1 Findings on the plan
 ----------------------
@@ -328,10 +329,10 @@ equal currents drawn at every terminal, at the typical wiring corner
 3 Findings on the landed VGA schematic
 --------------------------------------
 
-The findings R17 to R23 (review section 4) are listed in the following
-table. The figures are from ``signoff run signoff/vga.toml`` of 2026-12-20
-on the block's own extraction, and doc/vga.rst, sections 8 and 9, holds
-the tables behind them.
+The findings R17 to R23 (review section 4) and R24 (issue 27) are listed
+in the following table. The figures are from ``signoff run
+signoff/vga.toml`` of 2026-12-20 on the block's own extraction, and
+doc/vga.rst, sections 8 and 9, holds the tables behind them.
 
 .. list-table::
    :header-rows: 1
@@ -419,3 +420,10 @@ the tables behind them.
        +0.66 dB at tt and -0.63 dB at slow_hot.
      - bandwidth row at slow_hot; the gain at code 15 in doc/vga.rst,
        section 9.
+   * - R24
+     - medium
+     - The datasheet named the 100 ohm source, not the pin reference of
+       gain and bandwidth. From that source the slow_hot bandwidth is
+       under 8 GHz.
+     - Datasheet text only.
+     - doc/vga.rst, sections 1, 4, 5 and 9.

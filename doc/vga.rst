@@ -22,15 +22,15 @@ schematic, run before the layout with the load at 1.9 um segments.
 
 The ports are listed in the following table.
 
-==========  =========  ==============================================
+==========  =========  ==============================================================================
 port        direction  description
-==========  =========  ==============================================
+==========  =========  ==============================================================================
 VDD         supply     3.3 V
 VSS         supply     ground, substrate and every guard ring
-INP, INN    input      RF input, AC-coupled inside the block
+INP, INN    input      RF input, AC-coupled inside the block, driven from a low impedance (section 4)
 OUTP, OUTN  output     RF output, DC level about 3.21 V
 S0 to S3    input      finger selects, 3.3 V logic, S3 the heaviest
-==========  =========  ==============================================
+==========  =========  ==============================================================================
 
 The instances are listed in the following table with the nets that they
 join and their values at tt and 27 C. The resistor values are from an
@@ -224,8 +224,13 @@ swapped, which must fail.
 
 Every bench drives the block from one ideal source split evenly about
 ground by two controlled sources, behind two 50 ohm resistors, and loads
-the output with 200 fF between OUTP and OUTN. The benches are listed in
-the following table.
+the output with 200 fF between OUTP and OUTN. Gain, insertion phase and
+bandwidth are taken from the input pins, V(OUTP, OUTN) / V(INP, INN).
+From the 100 ohm differential source itself, the source resistance and
+the input capacitance of the block add a pole, and the bandwidth falls
+under 8 GHz at slow_hot, so the bandwidth row holds only for a
+low-impedance driver. The compression point and the noise figure are
+referred to the source. The benches are listed in the following table.
 
 ===============================  ==================  ============================================
 deck                             post script         figures
@@ -335,17 +340,17 @@ The least distance of the base lines is from that run. It covers the 16
 codes at the corner's temperature, where the earlier figure was the op
 bench's at 27 C.
 
-=================  =========  ==========  ==========  ==========  ==========  ===========
-row                limit      tt          slow_hot    fast_cold   cold_mixed  status
-=================  =========  ==========  ==========  ==========  ==========  ===========
-gain_range         >= 15 dB   18.590 dB   18.581 dB   18.593 dB   18.593 dB   met
-gain_monotonic     >= 0.1 dB  0.529 dB    0.528 dB    0.530 dB    0.530 dB    met
-phase_spread       <= 6 deg   0.053 deg   0.064 deg   0.043 deg   0.044 deg   met
-bandwidth          >= 8 GHz   11.31 GHz   10.16 GHz   12.59 GHz   10.60 GHz   met
-p1db               >= -18     -15.86 dBm  -15.80 dBm  -16.06 dBm  -16.73 dBm  met
-gain_mismatch      <= 0.5 dB  0.105 dB    not run     not run     not run     met
-noise_figure       <= 12 dB   3.09 dB     4.04 dB     2.19 dB     2.29 dB     met (stretch)
-=================  =========  ==========  ==========  ==========  ==========  ===========
+========================  =========  ==========  ==========  ==========  ==========  ===========
+row                       limit      tt          slow_hot    fast_cold   cold_mixed  status
+========================  =========  ==========  ==========  ==========  ==========  ===========
+gain_range                >= 15 dB   18.590 dB   18.581 dB   18.593 dB   18.593 dB   met
+gain_monotonic            >= 0.1 dB  0.529 dB    0.528 dB    0.530 dB    0.530 dB    met
+phase_spread              <= 6 deg   0.053 deg   0.064 deg   0.043 deg   0.044 deg   met
+bandwidth, from the pins  >= 8 GHz   11.31 GHz   10.16 GHz   12.59 GHz   10.60 GHz   met
+p1db                      >= -18     -15.86 dBm  -15.80 dBm  -16.06 dBm  -16.73 dBm  met
+gain_mismatch             <= 0.5 dB  0.105 dB    not run     not run     not run     met
+noise_figure              <= 12 dB   3.09 dB     4.04 dB     2.19 dB     2.29 dB     met (stretch)
+========================  =========  ==========  ==========  ==========  ==========  ===========
 
 The supply current and the largest Vce are also run at -40, 27 and 85 C
 at every corner. They are listed in the following table.
@@ -622,18 +627,18 @@ resistors and 488 capacitors) are listed in the following table. DRC,
 LVS and the extraction check pass, and every binding row is met at every
 corner. The gain_mismatch figure is 3 sigma of 30 samples at tt.
 
-=================  =========  ==========  ==========  ==========  ==========  ===========
-row                limit      tt          slow_hot    fast_cold   cold_mixed  status
-=================  =========  ==========  ==========  ==========  ==========  ===========
-gain_range         >= 15 dB   18.546 dB   18.512 dB   18.560 dB   18.564 dB   met
-gain_monotonic     >= 0.1 dB  0.542 dB    0.543 dB    0.541 dB    0.539 dB    met
-phase_spread       <= 6 deg   1.198 deg   2.272 deg   0.595 deg   0.681 deg   met
-bandwidth          >= 8 GHz   10.43 GHz   8.54 GHz    12.28 GHz   10.41 GHz   met
-p1db               >= -18     -15.44 dBm  -15.32 dBm  -15.75 dBm  -16.43 dBm  met
-gain_mismatch      <= 0.5 dB  0.130 dB    not run     not run     not run     met
-noise_figure       <= 12 dB   4.23 dB     6.08 dB     2.78 dB     2.90 dB     met (stretch)
-area               <= 20000   43,728 um2                                      missed (stretch)
-=================  =========  ==========  ==========  ==========  ==========  ===========
+========================  =========  ==========  ==========  ==========  ==========  ===========
+row                       limit      tt          slow_hot    fast_cold   cold_mixed  status
+========================  =========  ==========  ==========  ==========  ==========  ===========
+gain_range                >= 15 dB   18.546 dB   18.512 dB   18.560 dB   18.564 dB   met
+gain_monotonic            >= 0.1 dB  0.542 dB    0.543 dB    0.541 dB    0.539 dB    met
+phase_spread              <= 6 deg   1.198 deg   2.272 deg   0.595 deg   0.681 deg   met
+bandwidth, from the pins  >= 8 GHz   10.43 GHz   8.54 GHz    12.28 GHz   10.41 GHz   met
+p1db                      >= -18     -15.44 dBm  -15.32 dBm  -15.75 dBm  -16.43 dBm  met
+gain_mismatch             <= 0.5 dB  0.130 dB    not run     not run     not run     met
+noise_figure              <= 12 dB   4.23 dB     6.08 dB     2.78 dB     2.90 dB     met (stretch)
+area                      <= 20000   43,728 um2                                      missed (stretch)
+========================  =========  ==========  ==========  ==========  ==========  ===========
 
 The supply current and the largest Vce are listed in the following table.
 
